@@ -1,0 +1,78 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was designed.
+The reviewers worked concrete cases by hand (headroom, range, stability, start-up,
+the sequencer's states and the CPU time of the longest run) and reported only the
+faults that they could show with a failing case. Each fault below is fixed in the
+plan, and the last column names the run that covers it with the figure that the
+run gave.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run, with its figure
+   * - R1
+     - Wake at ss_cold. The OTA slews its Miller node and vbp from their clamps at
+       2 to 4 V/us, vbc on a 1 x Iref branch charges 30 pF of cascode gates, and
+       vbn overshoots before vbc arrives. The sum is 400 to 740 ns against 500 ns.
+     - serious
+     - Prebias diode-connects the pass device at wake. The input pair is
+       degenerated for 15 V/us or more. vbc comes from 4 x Iref and is released
+       with ref_en, vbn with bias_en. Cascodes are short.
+     - The wake row at every corner (``wake.wake_ns``). RESULT_R1
+   * - R2
+     - Supply sensitivity. The pass device's drain sits at vref, so its Vds moves
+       with vdd while the mirror copies' Vds does not, which gives about 3% of
+       full-scale change against 1%.
+     - serious
+     - A PMOS cascode on vbpc between the pass device and the resistor, so every
+       device on vbp sees the same Vds.
+     - The supply row at every corner (``supply.fs_change_pct``). RESULT_R2
+   * - R3
+     - Reference loop phase margin. vbp carries every mirror of 6 x Iref, and a
+       second stage of about 10 uA puts p2 near the unity-gain frequency, which
+       gives 40 to 52 degrees against 60.
+     - serious
+     - gm2 is at least 2.2 x unity-gain frequency x C(vbp), and the stability
+       bench loads vbp with the whole bias block.
+     - The stability row at every corner (``stability.phase_margin_deg``). RESULT_R3
+   * - R4
+     - Undefined start state. The divider, mode register, retime flops and
+       latches had no reset, so a power-down deck that stops the clock at once
+       can leave a latch at its trip point (about 0.7 mA), and in Icarus a
+       resetless Johnson counter stays unknown.
+     - serious
+     - rst_n resets the divider and the mode register. The power-down bench clocks
+       4 cycles with pd high before it stops the clock and fails if a storage node
+       is off its rail.
+     - The power-down row (``powerdown.idd_ua``) and its rail check. RESULT_R4
+   * - R5
+     - CPU. A transient of about 1,500 PSP devices over 1 us with an 800 MHz clock
+       may pass the 30-minute limit of one run, and fault reruns may pass CI's
+       time limit.
+     - serious
+     - A 50 ns slice of the core at ss_cold is timed first and every window is
+       sized from it. The images bench runs its three modes as parallel
+       processes. Faults aim at short benches.
+     - The CPU time printed by every bench (``cpu_s``), listed in the README. RESULT_R5
+   * - R6
+     - Headroom at ss_cold. With body effect the switch Vgs is 0.72 to 0.75 V, so
+       the common-source node falls to 0.33 to 0.36 V against 0.35 V needed, and a
+       cascoded PMOS mirror over the vbc diode needs 1.21 V.
+     - moderate
+     - Switches sized for a Vgs of 0.70 V or less at ss_cold. Unit Vov of 0.13 V.
+       vbc comes from a plain PMOS copy.
+     - The supply and linearity rows at ss_cold. RESULT_R6
+   * - R7
+     - The power row is defined for the macro, but the images bench runs the core
+       without the sequencer.
+     - moderate
+     - A power bench on the whole macro after wake, in RC mode with a full-scale
+       tone.
+     - The power row at tt (``power.power_mw``). RESULT_R7

@@ -1,0 +1,186 @@
+"""Waveform measurements for the mmdac6 benches."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A waveform or file that cannot give a figure."""
+
+
+def fail(message):
+    raise MeasureError(message)
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        fail(f"{path}: missing")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        fail(f"{path}: fewer than two data rows")
+    header = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            fail(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            fail(f"{path}:{number}: not a number: {line.strip()}")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        fail(f"{path}: NaN or infinite values")
+    columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
+    result = {"time": data[:, 0]}
+    for name in names:
+        key = name.lower()
+        if key not in columns:
+            fail(f"{path}: no column {name}")
+        result[name] = columns[key]
+    if np.any(np.diff(result["time"]) < 0):
+        fail(f"{path}: time runs backwards")
+    return result
+
+
+def time_average(time, value, start, stop):
+    """Mean of a piecewise-linear waveform over [start, stop]."""
+    if not stop > start:
+        fail(f"empty window {start}..{stop}")
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15:
+        fail(f"window {start:.4g}..{stop:.4g} s outside the waveform {time[0]:.4g}..{time[-1]:.4g} s")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, value)
+    area = np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid))
+    return area / (stop - start)
+
+
+def sample_means(time, value, first_edge, period, count, skip=0.4, width=0.5):
+    """Mean of each sample over its settled part, skip and width as shares of a period."""
+    means = []
+    for index in range(count):
+        start = first_edge + (index + skip) * period
+        means.append(time_average(time, value, start, start + width * period))
+    return np.array(means)
+
+
+def inl_dnl(levels):
+    """Endpoint INL and DNL in LSB of a code ramp: (worst INL, worst DNL, LSB, codes of each)."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 1 or len(levels) < 3:
+        fail("a ramp needs three codes or more")
+    lsb = (levels[-1] - levels[0]) / (len(levels) - 1)
+    if not lsb > 0:
+        fail(f"full scale {levels[-1] - levels[0]:.4g} is not positive")
+    inl = (levels - levels[0]) / lsb - np.arange(len(levels))
+    dnl = np.diff(levels) / lsb - 1.0
+    worst_inl = int(np.argmax(np.abs(inl)))
+    worst_dnl = int(np.argmax(np.abs(dnl)))
+    return abs(inl[worst_inl]), abs(dnl[worst_dnl]), lsb, worst_inl, worst_dnl
+
+
+def tone_codes(samples=128, cycles=15, bits=6):
+    """Full-scale sine codes with an exact number of cycles in the record."""
+    top = 2**bits - 1
+    phase = 2 * math.pi * cycles * np.arange(samples) / samples
+    return np.clip(np.round(top / 2 + top / 2 * np.sin(phase)), 0, top).astype(int)
+
+
+def bin_amplitude(time, value, start, period, harmonic, points=16384):
+    """Amplitude of one harmonic of a waveform over exactly one period."""
+    if start < time[0] - 1e-15 or start + period > time[-1] + 1e-15:
+        fail(f"record {start:.4g}..{start + period:.4g} s outside the waveform")
+    if not 0 < harmonic < points // 2:
+        fail(f"harmonic {harmonic} outside 1..{points // 2 - 1}")
+    grid = start + period * np.arange(points) / points
+    spectrum = np.fft.rfft(np.interp(grid, time, value))
+    return 2 * abs(spectrum[harmonic]) / points
+
+
+def sinc(x):
+    return 1.0 if x == 0 else math.sin(math.pi * x) / (math.pi * x)
+
+
+def expected_image_ratio(mode, f0, fs):
+    """Image against the NRZ fundamental for ideal RC and RCR pulses (Kim, IEEE Access 2022, II.A)."""
+    if mode == "rc":
+        image = fs - f0
+        ratio = sinc(image / (2 * fs)) * math.sin(math.pi * image / (2 * fs))
+    elif mode == "rcr":
+        image = 2 * fs - f0
+        ratio = 0.5 * sinc(image / (4 * fs)) * math.sin(math.pi * image / (4 * fs))
+    else:
+        fail(f"no image for mode {mode}")
+    return image, abs(ratio) / sinc(f0 / fs)
+
+
+def image_error_db(fundamental, image_amplitude, mode, f0, fs):
+    """Measured image level against the NRZ fundamental, less the ideal level, in dB."""
+    if not fundamental > 0 or not image_amplitude > 0:
+        fail("amplitudes must be positive")
+    _, ratio = expected_image_ratio(mode, f0, fs)
+    return 20 * math.log10(image_amplitude / fundamental) - 20 * math.log10(ratio)
+
+
+def moving_average(time, value, width, points_per_width=50):
+    """Mean over a trailing window of the given width, on a uniform grid."""
+    step = width / points_per_width
+    grid = np.arange(time[0], time[-1], step)
+    uniform = np.interp(grid, time, value)
+    kernel = np.ones(points_per_width) / points_per_width
+    averaged = np.convolve(uniform, kernel, mode="full")[: len(grid)]
+    return grid[points_per_width:], averaged[points_per_width:]
+
+
+def settle_time(time, value, release, band, final_window, smoothing):
+    """Time from release until the smoothed waveform stays within band of its final value."""
+    if release < time[0] or release >= time[-1] - final_window:
+        fail(f"release at {release:.4g} s leaves no settled record")
+    grid, smooth = moving_average(time, value, smoothing)
+    final = time_average(time, value, time[-1] - final_window, time[-1])
+    middle = time[-1] - final_window / 2
+    drift = time_average(time, value, middle, time[-1]) - time_average(time, value, time[-1] - final_window, middle)
+    if abs(drift) > band / 4:
+        fail(f"still drifting by {drift:.3g} in the final window, more than a quarter of the band")
+    outside = np.nonzero(np.abs(smooth - final) > band)[0]
+    if len(outside) == 0:
+        fail("never outside the band: the output did not start from power-down")
+    last = grid[outside[-1]]
+    if last > time[-1] - final_window:
+        fail(f"still outside the band at {last:.4g} s, inside the final window")
+    if last < release:
+        fail("settled before the release")
+    return last - release, final
+
+
+def average_power(time, sources, start, stop):
+    """Mean power delivered by supplies, each given as (volts, current into its positive node)."""
+    total = 0.0
+    for volts, current in sources:
+        total += -volts * time_average(time, current, start, stop)
+    return total
+
+
+def rail_errors(values, vdd, share=0.1):
+    """Names of nodes that sit further than share x vdd from both rails."""
+    return [name for name, volts in values.items()
+            if min(abs(volts), abs(volts - vdd)) > share * vdd]
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def main_guard(function):
+    """Run a bench script, turning a measurement failure into a non-zero exit."""
+    try:
+        function()
+    except MeasureError as error:
+        print(f"measurement failed: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)

@@ -1,0 +1,241 @@
+"""Tests of the bench figures and the tone data."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import bench_post
+import make_tone_data
+import measure
+from measure import MeasureError
+
+SCRIPTS = Path(__file__).resolve().parents[1] / "scripts"
+PERIOD = 2.5e-9
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    rows = ["  ".join(names)]
+    for values in zip(*columns.values()):
+        rows.append("  ".join(f"{value:.12e}" for value in values))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def ramp_waveform(levels, first, vterm=1.2, points=40):
+    """Output voltages of a code ramp, each sample a flat level after a short edge."""
+    time = np.arange(0, first + (len(levels) + 1) * PERIOD, PERIOD / points)
+    index = np.clip(np.floor((time - first) / PERIOD).astype(int), 0, len(levels) - 1)
+    positive = np.asarray(levels)[index]
+    negative = positive[-1] + positive[0] - positive
+    return {"time": time, "v(outp)": vterm - 50 * positive, "v(outn)": vterm - 50 * negative}
+
+
+def run_post(tmp_path, monkeypatch, bench, vdd=1.2, vterm=1.2):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
+    monkeypatch.setenv("SIGNOFF_VTERM", str(vterm))
+    handler = {"linearity": bench_post.linearity, "wake": bench_post.wake,
+               "powerdown": bench_post.powerdown, "power": bench_post.power}[bench]
+    handler(tmp_path)
+
+
+def figures(text):
+    result = {}
+    for line in text.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            result[name.strip()] = float(value)
+    return result
+
+
+# linearity
+
+def test_linearity_ideal_ramp(tmp_path, monkeypatch, capsys):
+    first = 20e-9
+    write_wrdata(tmp_path / "linearity.txt", ramp_waveform(np.arange(64) * 63.5e-6, first))
+    (tmp_path / "timing.txt").write_text(f"{first}\n")
+    run_post(tmp_path, monkeypatch, "linearity")
+    result = figures(capsys.readouterr().out)
+    assert result["ifs_ma"] == pytest.approx(4.0005, rel=1e-3)
+    assert result["inl_lsb"] == pytest.approx(0, abs=1e-3)
+    assert result["dnl_lsb"] == pytest.approx(0, abs=1e-3)
+
+
+def test_linearity_unit_error(tmp_path, monkeypatch, capsys):
+    first = 20e-9
+    levels = np.arange(64) * 63.5e-6
+    levels[40:] += 0.5 * 63.5e-6
+    write_wrdata(tmp_path / "linearity.txt", ramp_waveform(levels, first))
+    (tmp_path / "timing.txt").write_text(f"{first}\n")
+    run_post(tmp_path, monkeypatch, "linearity")
+    result = figures(capsys.readouterr().out)
+    lsb = levels[-1] / 63
+    assert result["dnl_lsb"] == pytest.approx(1.5 * 63.5e-6 / lsb - 1, abs=2e-3)
+    assert result["inl_lsb"] > 0.25
+
+
+def test_linearity_swapped_outputs_give_negative_full_scale(tmp_path, monkeypatch):
+    first = 20e-9
+    waves = ramp_waveform(np.arange(64) * 63.5e-6, first)
+    waves["v(outp)"], waves["v(outn)"] = waves["v(outn)"], waves["v(outp)"]
+    write_wrdata(tmp_path / "linearity.txt", waves)
+    (tmp_path / "timing.txt").write_text(f"{first}\n")
+    with pytest.raises(MeasureError, match="not positive"):
+        run_post(tmp_path, monkeypatch, "linearity")
+
+
+def test_linearity_missing_timing(tmp_path, monkeypatch):
+    write_wrdata(tmp_path / "linearity.txt", ramp_waveform(np.arange(64) * 63.5e-6, 20e-9))
+    with pytest.raises(MeasureError, match="missing"):
+        run_post(tmp_path, monkeypatch, "linearity")
+
+
+# wake
+
+def wake_waveform(release, tau, final=4e-3, stop=1.2e-6, vterm=1.2, ready_at=300e-9):
+    time = np.arange(0, stop, 0.1e-9)
+    current = np.where(time < release, 0.0, final * (1 - np.exp(-(time - release) / tau)))
+    ready = np.where(time > release + ready_at, 1.2, 0.0)
+    return {"time": time, "v(outp)": vterm - 50 * current, "v(outn)": np.full_like(time, vterm),
+            "v(ready)": ready}
+
+
+def test_wake_known_time_constant(tmp_path, monkeypatch, capsys):
+    write_wrdata(tmp_path / "wake.txt", wake_waveform(20e-9, 40e-9))
+    (tmp_path / "timing.txt").write_text("2e-8\n")
+    run_post(tmp_path, monkeypatch, "wake")
+    result = figures(capsys.readouterr().out)
+    assert result["wake_ns"] == pytest.approx(40 * np.log(126) + 1.25, abs=3)
+    assert result["ready_ns"] == pytest.approx(300, abs=1)
+
+
+def test_wake_not_settled_fails(tmp_path, monkeypatch):
+    write_wrdata(tmp_path / "wake.txt", wake_waveform(20e-9, 300e-9))
+    (tmp_path / "timing.txt").write_text("2e-8\n")
+    with pytest.raises(MeasureError):
+        run_post(tmp_path, monkeypatch, "wake")
+
+
+# power-down
+
+def powerdown_waveform(current, node_levels, stop=80e-9):
+    time = np.arange(0, stop, 0.1e-9)
+    columns = {"time": time, "i(vsupply)": np.full_like(time, -current)}
+    for name, level in node_levels.items():
+        columns[name] = np.full_like(time, level)
+    return columns
+
+
+def write_powerdown(folder, current, levels, cell_levels):
+    write_wrdata(folder / "powerdown.txt", powerdown_waveform(current, levels))
+    columns = powerdown_waveform(0, cell_levels)
+    del columns["i(vsupply)"]
+    write_wrdata(folder / "powerdown_cell_t0.txt", columns)
+    (folder / "timing.txt").write_text("4e-8\n")
+
+
+def test_powerdown_current(tmp_path, monkeypatch, capsys):
+    write_powerdown(tmp_path, 2.5e-6, {"v(a)": 0.0, "v(b)": 1.2}, {"v(q)": 1.2, "v(qb)": 0.0})
+    run_post(tmp_path, monkeypatch, "powerdown")
+    assert figures(capsys.readouterr().out)["idd_ua"] == pytest.approx(2.5, rel=1e-6)
+
+
+def test_powerdown_undecided_node_fails(tmp_path, monkeypatch):
+    write_powerdown(tmp_path, 2.5e-6, {"v(a)": 0.0, "v(b)": 0.6}, {"v(q)": 1.2, "v(qb)": 0.0})
+    with pytest.raises(MeasureError, match="v\\(b\\)"):
+        run_post(tmp_path, monkeypatch, "powerdown")
+
+
+def test_powerdown_undecided_cell_node_fails(tmp_path, monkeypatch):
+    write_powerdown(tmp_path, 2.5e-6, {"v(a)": 0.0}, {"v(q)": 0.5, "v(qb)": 0.0})
+    with pytest.raises(MeasureError, match="v\\(q\\)"):
+        run_post(tmp_path, monkeypatch, "powerdown")
+
+
+def test_powerdown_without_cell_files_fails(tmp_path, monkeypatch):
+    write_wrdata(tmp_path / "powerdown.txt", powerdown_waveform(2.5e-6, {"v(a)": 0.0}))
+    (tmp_path / "timing.txt").write_text("4e-8\n")
+    with pytest.raises(MeasureError, match="no storage node files"):
+        run_post(tmp_path, monkeypatch, "powerdown")
+
+
+# power
+
+def test_power_sum_of_rails(tmp_path, monkeypatch, capsys):
+    time = np.arange(0, 700e-9, 0.1e-9)
+    columns = {"time": time, "i(vsupply)": np.full_like(time, -5e-3),
+               "i(vtermination)": np.full_like(time, -4e-3), "v(ready)": np.full_like(time, 1.2)}
+    write_wrdata(tmp_path / "power.txt", columns)
+    (tmp_path / "timing.txt").write_text("3.66e-7 1.6e-7 1.2\n")
+    run_post(tmp_path, monkeypatch, "power")
+    result = figures(capsys.readouterr().out)
+    assert result["power_mw"] == pytest.approx(10.8, rel=1e-6)
+    assert result["supply_mw"] == pytest.approx(6.0, rel=1e-6)
+
+
+def test_power_before_ready_fails(tmp_path, monkeypatch):
+    time = np.arange(0, 700e-9, 0.1e-9)
+    columns = {"time": time, "i(vsupply)": np.full_like(time, -5e-3),
+               "i(vtermination)": np.full_like(time, -4e-3), "v(ready)": np.zeros_like(time)}
+    write_wrdata(tmp_path / "power.txt", columns)
+    (tmp_path / "timing.txt").write_text("3.66e-7 1.6e-7 1.2\n")
+    with pytest.raises(MeasureError, match="not awake"):
+        run_post(tmp_path, monkeypatch, "power")
+
+
+# CPU time and the command line
+
+def test_cpu_seconds_sums_every_run(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Total analysis time (seconds) = 1.5\nTotal analysis time (seconds) = 12.25\n")
+    assert bench_post.cpu_seconds(log) == pytest.approx(13.75)
+
+
+def test_cpu_seconds_without_report_fails(tmp_path):
+    (tmp_path / "run.log").write_text("no time here\n")
+    with pytest.raises(MeasureError, match="analysis time"):
+        bench_post.cpu_seconds(tmp_path / "run.log")
+
+
+def test_unknown_bench_exits_non_zero(tmp_path):
+    result = subprocess.run([sys.executable, str(SCRIPTS / "bench_post.py"), "nonesuch"],
+                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"},
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "unknown bench" in result.stderr
+
+
+# tone data
+
+def test_bit_streams_rebuild_codes():
+    codes = measure.tone_codes()
+    streams = make_tone_data.bit_streams(codes)
+    rebuilt = 4 * sum(np.array(streams[f"d_t{unit}"]) for unit in range(15))
+    rebuilt += 2 * np.array(streams["d_b1"]) + np.array(streams["d_b0"])
+    assert list(rebuilt) == list(codes)
+
+
+def seconds(text):
+    """Value of a PWL time written as N*tsample, N*tsample+EDGE or EDGE."""
+    total = 0.0
+    for term in text.split("+"):
+        if term.endswith("*tsample"):
+            total += int(term[:-len("*tsample")]) * PERIOD
+        elif term.endswith("p"):
+            total += float(term[:-1]) * 1e-12
+        else:
+            total += float(term)
+    return total
+
+
+def test_pwl_points_are_periodic_and_rising():
+    levels = [1, 0, 0, 1, 1, 0]
+    points = make_tone_data.pwl_points(levels)
+    assert points[0] == ("0", 0)
+    assert points[1] == (make_tone_data.EDGE, 1)
+    assert points[-1] == ("6*tsample", 0)
+    times = [seconds(time) for time, _ in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))

@@ -1,0 +1,35 @@
+# Design notes
+
+Each note records a design failure met on the way, with its cause and its fix. The figures come from hand runs of the block named, unless a note names a sign-off bench.
+
+## Reference
+
+**First-stage gain of 3.** A plain NMOS mirror behind the degenerated input pair gave a first-stage gain of 3 and 2.5 mV of systematic offset. The fix was a low-voltage cascoded load, a cascode on the second stage and a trimmed width of the second-stage device.
+
+**Miller capacitor charged in power-down.** The Miller capacitor held 1.2 V in power-down, and recharging it at wake pushed vbp to vdd after prebias, which cost about 100 ns. Its plate is now held at vdd in power-down and precharged during prebias.
+
+**OTA unbiased through prebias.** A 10 uA bias branch needed 25 to 40 ns to pull its gate line off the clamp at ss_cold. The branch now runs at 30 uA.
+
+**Slew capped at 11 V/us.** When vbp is pulled down, the sense node cannot go below 0 V, so the 0.3 V input range capped the slew. The pass device and its 4 x Iref copies now have 0.1 V of rppd degeneration, which gives 22 V/us at ss_cold.
+
+**Second-stage leakage.** The second-stage device leaked 136 nA at ff_hot in power-down. A minimum-length foot switch cut it. On this kit the minimum-length devices leak least (2.6 nA/um at L = 0.13 um against about 15 nA/um at 1 um), because the threshold of the low-voltage NMOS falls as L grows.
+
+**Pass device at the saturation knee.** After degeneration the pass device sat at the knee at ss_cold. The vbpc diode was lengthened to 6 um and the upper resistor cut to 0.3 of the sense resistor.
+
+## Unit array
+
+**Cascode length.** A minimum-length cascode (8u/0.13u) was tried for its lower off current (18 nA a unit at ff_hot against 68 nA) and its lower overdrive. It needs vbc about 0.1 V higher than the bias block can give with its plain PMOS copy at ss_cold, which left the unit drains at 0.09 to 0.16 V, in triode, and raised the full-scale change over supply to about 3%. The array and the bias replicas use 8u/0.4u. The off current of the array flows from the termination rail through the outputs, not from the macro supply.
+
+**Weak vbn clamp.** A 4 um clamp held vbn at 79 mV with 350 uA pushed in at ss_cold. At 8 um with four fingers it holds 36 mV.
+
+**Mismatch seeds ignored.** A second `.option seed=N` after the mismatch header was ignored in hand runs, and every seed gave the same draw. The header's own seed line must be the one that changes.
+
+## Sequencer
+
+**Outputs reported undriven.** Yosys `check -assert` reported the outputs as undriven after mapping because the Liberty cells had no port directions. The library is now loaded with `read_liberty -lib` before synthesis.
+
+**Unknown outputs after reset.** With rst_n set low in its declaration, the flops' asynchronous clear never saw an edge in Icarus, and the outputs stayed unknown until the first dclk edge. The testbench now asserts reset from an unknown level.
+
+## Simulation time
+
+**A 50 ns slice of the core costs 21 CPU-minutes at ss_cold.** The first job of the design was to time a 50 ns transient of `mmdac6_core` at ss_cold on one thread, with an 800 MHz clock, RC mode and a full-scale tone (hand run, first-cut blocks of every leaf, `reltol=1e-4`, 5 ps output step). It took 1,278 s for 10,773 time points, which is 426 CPU-minutes a microsecond, seven times the plan's worst estimate. Two causes were found. The output step of the `.tran` line also caps the internal step in ngspice, and `reltol=1e-4` halves the step again. With a 25 ps cap the same slice took 14 minutes, and a 5 ns slice at tt took 62 s of transient with `reltol=1e-4` and 29 s with the default `reltol=1e-3`, whose outputs agreed with the tighter run within 1 mV on average. The benches therefore run with the default tolerance and an explicit maximum step, and the switch cells, which hold three quarters of the core's devices, are the place to cut device count.
