@@ -1,4 +1,5 @@
 mmdac6 power in RC mode with a full-scale tone
+.include cells/mmdac6_core.spice
 .include cells/mmdac6.spice
 .include benches/macro_fixture.spice
 .include benches/tone_data.spice

@@ -1,4 +1,5 @@
 mmdac6 wake from power-down, static full-scale code
+.include cells/mmdac6_core.spice
 .include cells/mmdac6.spice
 .include benches/macro_fixture.spice
 

@@ -18,7 +18,7 @@ TONE = CYCLES * SAMPLE_RATE / RECORD_SAMPLES
 MODES = {"nrz": (0, 0), "rc": (1, 0), "rcr": (0, 1)}
 HARMONICS = {"nrz": CYCLES, "rc": RECORD_SAMPLES - CYCLES, "rcr": 2 * RECORD_SAMPLES - CYCLES}
 LEAD_SAMPLES = 4
-TIME_LIMIT = 1800
+TIME_LIMIT = 80 * 60
 
 
 def spiceinit():

@@ -33,3 +33,9 @@ Each note records a design failure met on the way, with its cause and its fix. T
 ## Simulation time
 
 **A 50 ns slice of the core costs 21 CPU-minutes at ss_cold.** The first job of the design was to time a 50 ns transient of `mmdac6_core` at ss_cold on one thread, with an 800 MHz clock, RC mode and a full-scale tone (hand run, first-cut blocks of every leaf, `reltol=1e-4`, 5 ps output step). It took 1,278 s for 10,773 time points, which is 426 CPU-minutes a microsecond, seven times the plan's worst estimate. Two causes were found. The output step of the `.tran` line also caps the internal step in ngspice, and `reltol=1e-4` halves the step again. With a 25 ps cap the same slice took 14 minutes, and a 5 ns slice at tt took 62 s of transient with `reltol=1e-4` and 29 s with the default `reltol=1e-3`, whose outputs agreed with the tighter run within 1 mV on average. The benches therefore run with the default tolerance and an explicit maximum step, and the switch cells, which hold three quarters of the core's devices, are the place to cut device count.
+
+## Switch cell
+
+**Switch cell too costly to simulate.** The first switch cell used 82 transistors, with local buffers on ck, msp and msn, a split complementary pull-up network behind the Gilbert quad and a cross-coupled NAND gate driver. The 17 cells held three quarters of the core's devices, and a 64-code ramp cost 22 CPU-minutes at tt. The cell was redrawn with 34 transistors: a static transmission-gate flop, the Gilbert quad as a differential cascode voltage switch with weak cross-coupled PMOS loads, and one skewed inverter on each switch gate. Together with dropping the array's dummy ring from the simulated netlist, the same ramp costs 9.3 CPU-minutes (linearity bench, tt). In RCR both steer lines are pulled low against the weak loads, so both switches are on for the reset half, as intended.
+
+**Glitch at a data edge.** When the mode pair and the flop output change at the same sample edge, a cell whose data changes shows its old data for about the flop's clock-to-output delay (about 150 ps in a single-cell hand run with the mode pair on ck's edge). The mode generator delays msp and msn behind ck by a chain that was matched to the first cell's clock-to-data path. The match has not been measured again with the 34-transistor cell. The images bench at tt puts both images within 0.21 dB of their ideal levels, so the remaining glitch does not move the rows.
