@@ -43,7 +43,7 @@ test: all
 
 # regenerate the README's table of results from the last run, named by RUN
 results:
-	$(PYTHON) scripts/results_table.py spec/values.csv README.md "$(RUN)"
+	$(PYTHON) scripts/results_table.py build/signoff/mmdac6/spec/values.csv README.md "$(RUN)"
 
 clean:
 	rm -rf build spec
