@@ -33,7 +33,7 @@ run gave.
      - serious
      - A PMOS cascode on vbpc between the pass device and the resistor, so every
        device on vbp sees the same Vds.
-     - The supply row at every corner (``supply.fs_change_pct``). RESULT_R2
+     - The supply row at every corner (``supply.fs_change_pct``). Full-scale change of 0.62 to 0.67% at tt, ss_cold and ff_hot.
    * - R3
      - Reference loop phase margin. vbp carries every mirror of 6 x Iref, and a
        second stage of about 10 uA puts p2 near the unity-gain frequency, which
@@ -41,7 +41,7 @@ run gave.
      - serious
      - gm2 is at least 2.2 x unity-gain frequency x C(vbp), and the stability
        bench loads vbp with the whole bias block.
-     - The stability row at every corner (``stability.phase_margin_deg``). RESULT_R3
+     - The stability row at every corner (``stability.phase_margin_deg``). Phase margin of 74.4 degrees at tt, 85.6 at ss_cold and 68.3 at ff_hot.
    * - R4
      - Undefined start state. The divider, mode register, retime flops and
        latches had no reset, so a power-down deck that stops the clock at once
@@ -51,7 +51,7 @@ run gave.
      - rst_n resets the divider and the mode register. The power-down bench clocks
        4 cycles with pd high before it stops the clock and fails if a storage node
        is off its rail.
-     - The power-down row (``powerdown.idd_ua``) and its rail check. RESULT_R4
+     - The power-down row (``powerdown.idd_ua``) and its rail check. Power-down current of 0.04 uA at tt, 0.01 uA at ss_cold and 1.52 uA at ff_hot, with every listed storage node at a rail.
    * - R5
      - CPU. A transient of about 1,500 PSP devices over 1 us with an 800 MHz clock
        may pass the 30-minute limit of one run, and fault reruns may pass CI's
@@ -68,7 +68,7 @@ run gave.
      - moderate
      - Switches sized for a Vgs of 0.70 V or less at ss_cold. Unit Vov of 0.13 V.
        vbc comes from a plain PMOS copy.
-     - The supply and linearity rows at ss_cold. RESULT_R6
+     - The supply and linearity rows at ss_cold. At ss_cold the full-scale change is 0.64%, and the ramp gives an INL of 0.14 LSB and a DNL of 0.15 LSB (nominal devices).
    * - R7
      - The power row is defined for the macro, but the images bench runs the core
        without the sequencer.

@@ -18,6 +18,24 @@ The macro uses sg13_lv MOS, rppd and cap_cmim only, on one supply of 1.08 to 1.3
 No run yet.
 <!-- results end -->
 
+## Figures and how they are measured
+
+Every figure comes from ngspice with every analog block as transistors (schematic netlists with the kit's junction areas and estimated wire loads). The wake, power-down and power benches also simulate the sequencer as its synthesised standard cells. No block is drawn yet, so the INL and DNL rows are measured on the schematic array, not on the extracted one that the specification asks for.
+
+| bench | circuit | what it does | figures |
+|---|---|---|---|
+| wake | macro | releases pd at 10 ns with a static full-scale NRZ code and runs to 400 ns | wake_ns, ready_ns |
+| powerdown | macro | holds pd, clocks 4 cycles after reset, stops the clock and averages the supply current over 20 ns, failing if a storage node is off its rail | idd_ua |
+| power | macro | wakes, then plays 64 samples of the full-scale tone in RC mode and averages both rails | power_mw, supply_mw |
+| supply | core | static full-scale code at 1.08, 1.2 and 1.32 V | fs_change_pct |
+| stability | reference and bias | Middlebrook loop break at the sense resistor | phase_margin_deg |
+| linearity | core | 64-code ramp at 400 MS/s in NRZ mode | ifs_ma, inl_lsb, dnl_lsb |
+| images | core | 128-sample tone in NRZ, RC and RCR, three parallel runs | rc_image_error_db, rcr_image_error_db |
+
+ifs_ma is half the change of the differential output current from code 0 to code 63. The wake time is measured on the outp current smoothed over one sample, from the pd release to the last time it leaves a band of 0.5 LSB around its final value (the mean of the last 100 ns). Every bench prints the CPU time of its ngspice runs as cpu_s.
+
+A 50 ns slice of the core cost 21 CPU-minutes at ss_cold in the first timing run, so every window is as short as its figure allows. The wake deck stops at 400 ns rather than the 1 us that was planned, so a wake time above about 290 ns cannot be measured and fails the run. The power deck averages 64 samples of the tone rather than 128.
+
 ## Set-up
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice, Yosys, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
