@@ -21,11 +21,13 @@ $(SEQUENCER_NETLIST): rtl/mmdac6_sequencer.sv scripts/synth_sequencer.sh
 bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# run every bench of the macro at the typical corner
+# run every bench of the macro at the typical corner, nominal devices
+# A row that is still pending makes signoff sim exit non-zero, so every bench runs and
+# the rows' verdicts are in its output. Only signoff run signs off.
 typical: all
 	@for bench in $(TYPICAL_BENCHES); do \
 		echo "== $$bench at tt"; \
-		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || echo "== $$bench: a row is not met, see above"; \
 	done
 
 # run the whole sign-off on every configuration

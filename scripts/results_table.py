@@ -81,6 +81,26 @@ def table(values_path, run_name):
     return "\n".join(lines)
 
 
+def cpu_table(run_folder):
+    """CPU seconds that each bench printed, for each corner and sample of the run."""
+    run_folder = Path(run_folder)
+    rows = {}
+    for log in sorted(run_folder.glob("*/*/*.log")):
+        if log.name not in ("post.log", "command.log", "run.log"):
+            continue
+        match = re.search(r"^cpu_s = ([0-9.eE+-]+)$", log.read_text(), re.MULTILINE)
+        if match:
+            bench, corner = log.parts[-3], log.parts[-2]
+            rows.setdefault(bench, {})[corner] = float(match.group(1))
+    if not rows:
+        fail(f"{run_folder}: no bench printed cpu_s")
+    lines = ["| bench | runs | CPU minutes, each run | CPU minutes, total |", "|---|---|---|---|"]
+    for bench, corners in sorted(rows.items()):
+        each = ", ".join(f"{corner} {seconds / 60:.1f}" for corner, seconds in sorted(corners.items()))
+        lines.append(f"| {bench} | {len(corners)} | {each} | {sum(corners.values()) / 60:.1f} |")
+    return "\n".join(lines)
+
+
 def main():
     if len(sys.argv) != 4:
         fail("usage: results_table.py VALUES_CSV README RUN_NAME")
@@ -90,7 +110,9 @@ def main():
         fail(f"{readme}: no results markers")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    readme.write_text(head + BEGIN + "\n" + table(sys.argv[1], sys.argv[3]) + "\n" + END + tail)
+    cpu = cpu_table(Path(sys.argv[1]).parent)
+    text = table(sys.argv[1], sys.argv[3]) + "\n\nCPU time of the same run, one ngspice thread a run:\n\n" + cpu
+    readme.write_text(head + BEGIN + "\n" + text + "\n" + END + tail)
     print(f"wrote the table of results into {readme}", flush=True)
 
 

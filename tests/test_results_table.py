@@ -28,3 +28,17 @@ def test_worst_of_a_window_and_a_miss():
 def test_missing_values_file_fails(tmp_path):
     with pytest.raises(MeasureError, match="missing"):
         results_table.table(tmp_path / "absent.csv", "no run")
+
+
+def test_cpu_table_sums_runs(tmp_path):
+    for corner, seconds in (("tt", 60), ("ss_cold", 120)):
+        folder = tmp_path / "linearity" / corner
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"ifs_ma = 4\ncpu_s = {seconds}\n")
+    table = results_table.cpu_table(tmp_path)
+    assert "| linearity | 2 | ss_cold 2.0, tt 1.0 | 3.0 |" in table
+
+
+def test_cpu_table_without_figures_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no bench printed cpu_s"):
+        results_table.cpu_table(tmp_path)
