@@ -39,3 +39,19 @@ Each note records a design failure met on the way, with its cause and its fix. T
 **Switch cell too costly to simulate.** The first switch cell used 82 transistors, with local buffers on ck, msp and msn, a split complementary pull-up network behind the Gilbert quad and a cross-coupled NAND gate driver. The 17 cells held three quarters of the core's devices, and a 64-code ramp cost 22 CPU-minutes at tt. The cell was redrawn with 34 transistors: a static transmission-gate flop, the Gilbert quad as a differential cascode voltage switch with weak cross-coupled PMOS loads, and one skewed inverter on each switch gate. Together with dropping the array's dummy ring from the simulated netlist, the same ramp costs 9.3 CPU-minutes (linearity bench, tt). In RCR both steer lines are pulled low against the weak loads, so both switches are on for the reset half, as intended.
 
 **Glitch at a data edge.** When the mode pair and the flop output change at the same sample edge, a cell whose data changes shows its old data for about the flop's clock-to-output delay (about 150 ps in a single-cell hand run with the mode pair on ck's edge). The mode generator delays msp and msn behind ck by a chain that was matched to the first cell's clock-to-data path. The match has not been measured again with the 34-transistor cell. The images bench at tt puts both images within 0.21 dB of their ideal levels, so the remaining glitch does not move the rows.
+
+**The 34-transistor cell misses the 20 ps edge target.** In a hand run with the mode generator, its rising gate edges lead the falling ones by about 210 ps at tt and 300 ps at ss_cold, so the edges spread from -130 to +159 ps about the quarter boundaries at tt, and at ss_cold the RC and RCR quarters are not settled at mid-quarter. The cause is the 0.8 um NMOS that discharges about 60 fF of switch gate, together with a msp and msn delay chain matched to the first cell's slower flop. The image rows still hold at every corner (CI run), but the target is open. The first cell met it (within 20 ps at every corner, cells within 7 ps) at twice the CPU cost.
+
+## Mode generator
+
+**Decode too slow for a quarter.** Flop delay plus next-quarter decode took longer than 625 ps, so RCR quarters came out wrong. The rising-edge latch now reads only phase_a and the falling-edge latch only phase_b, which gives each a whole clk period.
+
+**Clock skew between quarters.** True and complement clk came from two and three stages, which put 20 to 50 ps between the rising-edge and falling-edge quarters. A pass gate now stands in for the missing stage, and the skew is 3 to 5 ps.
+
+**First RCR sample wrong at ss_cold.** The mode register, clocked by the retimed ck, was too late for the quarter-1 edge. It is now clocked by clk, and quarter 1 reads the mode pins.
+
+**Reset released late at ss_cold.** The internal reset took 670 ps after the falling edge, so the divider started one clk period late. Stronger drivers release it about 250 ps before the next rising edge.
+
+**Operating point failed at ss_cold.** A node between two off NMOS in an AOI21 with both inputs of one term grounded had no DC path. The unused term is tied to the rails.
+
+**Cell latches metastable after the operating point.** The switch cells' latches have no reset, and at ss_cold both gates were high at the first sample. ck now follows clk while reset is held, so any clock cycle in reset sets every cell latch to a rail.
