@@ -25,7 +25,7 @@ run gave.
      - Prebias diode-connects the pass device at wake. The input pair is
        degenerated for 15 V/us or more. vbc comes from 4 x Iref and is released
        with ref_en, vbn with bias_en. Cascodes are short.
-     - The wake row at every corner (``wake.wake_ns``). RESULT_R1
+     - The wake row at every corner (``wake.wake_ns``). Wake time of 135 ns at tt, 135 ns at ss_cold, 138 ns at ff_hot, with the sequencer as transistors (CI run).
    * - R2
      - Supply sensitivity. The pass device's drain sits at vref, so its Vds moves
        with vdd while the mirror copies' Vds does not, which gives about 3% of
@@ -60,7 +60,7 @@ run gave.
      - A 50 ns slice of the core at ss_cold is timed first and every window is
        sized from it. The images bench runs its three modes as parallel
        processes. Faults aim at short benches.
-     - The CPU time printed by every bench (``cpu_s``), listed in the README. RESULT_R5
+     - The CPU time printed by every bench (``cpu_s``), listed in the README. The first 50 ns slice of the core cost 21 CPU-minutes at ss_cold. After the switch cell was cut to 34 transistors the 64-code ramp costs 11 to 16 CPU-minutes, the wake deck about 43 to 59 and a whole CI run about 96 minutes (README). The wake deck stops at 400 ns instead of 1 us to fit. Still open.
    * - R6
      - Headroom at ss_cold. With body effect the switch Vgs is 0.72 to 0.75 V, so
        the common-source node falls to 0.33 to 0.36 V against 0.35 V needed, and a
@@ -75,4 +75,4 @@ run gave.
      - moderate
      - A power bench on the whole macro after wake, in RC mode with a full-scale
        tone.
-     - The power row at tt (``power.power_mw``). RESULT_R7
+     - The power row at tt (``power.power_mw``). Power of 7.73 mW at tt (CI run).
