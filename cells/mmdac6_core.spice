@@ -15,6 +15,25 @@ xarray vdd vss vbn vbc ref_en bias_en
 + i_t0 i_t1 i_t2 i_t3 i_t4 i_t5 i_t6 i_t7 i_t8 i_t9 i_t10 i_t11 i_t12 i_t13 i_t14 i_b0 i_b1
 + unit_array
 
+* array outputs, about 100 um of route each from the array edge to the switch cells
+croute_t0 i_t0 vss 12f
+croute_t1 i_t1 vss 12f
+croute_t2 i_t2 vss 12f
+croute_t3 i_t3 vss 12f
+croute_t4 i_t4 vss 12f
+croute_t5 i_t5 vss 12f
+croute_t6 i_t6 vss 12f
+croute_t7 i_t7 vss 12f
+croute_t8 i_t8 vss 12f
+croute_t9 i_t9 vss 12f
+croute_t10 i_t10 vss 12f
+croute_t11 i_t11 vss 12f
+croute_t12 i_t12 vss 12f
+croute_t13 i_t13 vss 12f
+croute_t14 i_t14 vss 12f
+croute_b1 i_b1 vss 12f
+croute_b0 i_b0 vss 12f
+
 * mode generator and trees
 xmodes vdd vss clk rst_n mode0 mode1 ck msp msn dclk mode_generator
 
