@@ -4,12 +4,31 @@ CONFIG := signoff/mmdac6.toml
 BENCH ?= linearity
 CORNER ?= tt
 PYTHON ?= python3
+JOBS ?= $(shell nproc)
+SETUP := build/setup.stamp
 SEQUENCER_NETLIST := build/sequencer/mmdac6_sequencer.spice
-TYPICAL_BENCHES := stability supply linearity images powerdown wake power
+REDUCED_ARRAY := build/layout/unit_array_reduced.spice
+TYPICAL_BENCHES := images power wake linearity powerdown supply stability
+TYPICAL_LOGS := $(TYPICAL_BENCHES:%=build/typical/%.log)
 
-.PHONY: all sequencer bench typical check test results clean
+.PHONY: all setup sequencer bench typical check test results clean
 
-all: sequencer
+all: sequencer layout $(REDUCED_ARRAY)
+
+include mk/layout.mk
+
+# extract the drawn array and join its fingers for the macro's transient benches
+$(REDUCED_ARRAY): $(LAYOUT_GDS) scripts/reduce_extraction.py signoff/unit_array.toml
+	signoff extract signoff/unit_array.toml unit_array
+	$(PYTHON) scripts/reduce_extraction.py build/extracted/unit_array.spice $@
+
+# install the Python packages that the scripts and tests import
+setup: $(SETUP)
+
+$(SETUP): requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	mkdir -p build
+	touch $@
 
 # synthesise the sequencer to kit cells
 sequencer: $(SEQUENCER_NETLIST)
@@ -18,20 +37,28 @@ $(SEQUENCER_NETLIST): rtl/mmdac6_sequencer.sv scripts/synth_sequencer.sh
 	bash scripts/synth_sequencer.sh
 
 # run one bench at one corner
-bench: all
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+bench: all $(SETUP)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-# run every bench of the macro at the typical corner, nominal devices
-# A row that is still pending makes signoff sim exit non-zero, so every bench runs and
-# the rows' verdicts are in its output. Only signoff run signs off.
-typical: all
-	@for bench in $(TYPICAL_BENCHES); do \
-		echo "== $$bench at tt"; \
-		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || echo "== $$bench: a row is not met, see above"; \
-	done
+# run every bench of the macro at the typical corner, side by side, and print their figures
+# A row that is not met makes signoff sim exit non-zero; its verdict stays in the bench's log.
+# Only signoff run signs off.
+typical: all $(SETUP)
+	rm -rf build/typical
+	$(MAKE) --no-print-directory -j$(JOBS) $(TYPICAL_LOGS)
+	$(PYTHON) scripts/results_table.py print "make typical" \
+		$(TYPICAL_BENCHES:%=build/signoff/mmdac6.sim.%/spec/values.csv)
+	@grep -h "^== " $(TYPICAL_LOGS)
+
+build/typical/%.log:
+	@mkdir -p build/typical
+	@echo "== $* at tt started"
+	@start=$$(date +%s); \
+	signoff sim $(CONFIG) $* --corner tt --samples 0 > $@ 2>&1; status=$$?; \
+	echo "== $* at tt: exit $$status after $$(( $$(date +%s) - start )) s" | tee -a $@
 
 # run the whole sign-off on every configuration
-check: all
+check: all $(SETUP)
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		echo "== signoff run $$config"; \
@@ -39,13 +66,14 @@ check: all
 	done
 
 # run the project's own tests
-test: all
+test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 	bash tests/sequencer/run.sh
 
-# regenerate the README's table of results from the last run, named by RUN
-results:
-	$(PYTHON) scripts/results_table.py build/signoff/mmdac6/spec/values.csv README.md "$(RUN)"
+# regenerate the README's table of results from the last sign-off run, named by RUN
+results: $(SETUP)
+	$(PYTHON) scripts/results_table.py readme README.md "$(RUN)" \
+		build/signoff/mmdac6/spec/values.csv build/signoff/unit_array/spec/values.csv
 
 clean:
 	rm -rf build spec

@@ -7,15 +7,17 @@ vreference vref_src 0 0.3
 rreference vref_src vref 1k
 
 * 800 MHz clock through the source impedance
-.param tclk=1.25n trelease=2n
+.param tclk=1.25n
 * The deck sets clock_pulses, 0 for a free-running clock.
 vclock clk_src 0 pulse(0 {vdd} 0 30p 30p {tclk/2 - 30p} {tclk} {clock_pulses})
 rclock clk_src clk 50
 
-* first sample edge after the reset release
-.param tedge0=5.5n
-
-* reset release
+* reset release and first sample edge
+* rst_n crosses half supply at 2.5 ns, on a rising clk edge and half a clk period from either
+* falling edge, so the synchroniser takes it at the falling edge of 3.14 ns at every corner.
+* The first sample edge is then the clk edge of 3.765 ns, which ck shows about 0.5 ns later at tt.
+.param trelease=2.475n tedge0=4.27n
+.csparam tedge0={tedge0}
 vreset rst_n_src 0 pulse(0 {vdd} {trelease} 50p 50p 1 2)
 rreset rst_n_src rst_n 100
 

@@ -42,8 +42,8 @@ vd_b0 d_b0_src 0 pulse(0 {vdd} {tlaunch + tsample} 50p 50p {tsample - 50p} {2*ts
 set wr_singlescale
 set wr_vecnames
 run
-echo "$&tfirst" > timing.txt
-wrdata linearity.txt v(outp) v(outn)
+echo "$&tedge0 $&tfirst" > timing.txt
+wrdata linearity.txt v(outp) v(outn) v(xdut.ck) v(xdut.xmodes.sync_q)
 rusage everything
 .endc
 .end

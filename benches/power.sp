@@ -4,9 +4,9 @@ mmdac6 power in RC mode with a full-scale tone
 .include benches/macro_fixture.spice
 .include benches/tone_data.spice
 
-* wake, then the tone from a sample edge after ready
+* wake, then the tone from the first sample edge after ready, which rises near 180 ns
 .param tpd=10n tsample=2.5n clock_pulses=0 record_samples=64
-.param tfirst={tedge0 + 130*tsample}
+.param tfirst={tedge0 + 72*tsample}
 .param tlaunch={tfirst - 0.5*tsample}
 .csparam tfirst={tfirst}
 .csparam record={record_samples*tsample}
@@ -22,8 +22,8 @@ vmode1 mode1_src 0 0
 set wr_singlescale
 set wr_vecnames
 run
-echo "$&tfirst $&record $&vterm_level" > timing.txt
-wrdata power.txt i(vsupply) i(vtermination) v(ready)
+echo "$&tedge0 $&tfirst $&record $&vterm_level" > timing.txt
+wrdata power.txt i(vsupply) i(vtermination) v(ready) v(xdut.xcore.ck) v(xdut.xcore.xmodes.sync_q)
 rusage everything
 .endc
 .end

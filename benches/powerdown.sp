@@ -18,7 +18,7 @@ set wr_singlescale
 set wr_vecnames
 run
 echo "$&twindow" > timing.txt
-wrdata powerdown.txt i(vsupply) v(xdut.xcore.xmodes.sync_q) v(xdut.xcore.xmodes.phase_a) v(xdut.xcore.xmodes.phase_b) v(xdut.xcore.xmodes.rc) v(xdut.xcore.xmodes.rcr) v(xdut.xcore.ck) v(xdut.xcore.msp) v(xdut.xcore.msn) v(dclk) v(xdut.ref_en) v(xdut.prebias) v(xdut.bias_en) v(ready)
+wrdata powerdown.txt i(vsupply) i(vtermination) v(xdut.xcore.xmodes.sync_q) v(xdut.xcore.xmodes.phase_a) v(xdut.xcore.xmodes.phase_b) v(xdut.xcore.xmodes.rc) v(xdut.xcore.xmodes.rcr) v(xdut.xcore.ck) v(xdut.xcore.msp) v(xdut.xcore.msn) v(dclk) v(xdut.ref_en) v(xdut.prebias) v(xdut.bias_en) v(ready)
 wrdata powerdown_cell_t0.txt v(xdut.xcore.xcell_t0.master_in) v(xdut.xcore.xcell_t0.master) v(xdut.xcore.xcell_t0.qb) v(xdut.xcore.xcell_t0.q) v(xdut.xcore.xcell_t0.steer_p_b) v(xdut.xcore.xcell_t0.steer_n_b) v(xdut.xcore.xcell_t0.gate_p) v(xdut.xcore.xcell_t0.gate_n)
 wrdata powerdown_cell_t1.txt v(xdut.xcore.xcell_t1.master_in) v(xdut.xcore.xcell_t1.master) v(xdut.xcore.xcell_t1.qb) v(xdut.xcore.xcell_t1.q) v(xdut.xcore.xcell_t1.steer_p_b) v(xdut.xcore.xcell_t1.steer_n_b) v(xdut.xcore.xcell_t1.gate_p) v(xdut.xcore.xcell_t1.gate_n)
 wrdata powerdown_cell_t2.txt v(xdut.xcore.xcell_t2.master_in) v(xdut.xcore.xcell_t2.master) v(xdut.xcore.xcell_t2.qb) v(xdut.xcore.xcell_t2.q) v(xdut.xcore.xcell_t2.steer_p_b) v(xdut.xcore.xcell_t2.steer_n_b) v(xdut.xcore.xcell_t2.gate_p) v(xdut.xcore.xcell_t2.gate_n)

@@ -35,26 +35,26 @@ croute_b1 i_b1 vss 12f
 croute_b0 i_b0 vss 12f
 
 * mode generator and trees
-xmodes vdd vss clk rst_n mode0 mode1 ck msp msn dclk mode_generator
+xmodes vdd vss clk rst_n mode0 mode1 ref_en ck msp msn dclk mode_generator
 
 * switch cells
-xcell_t0 vdd vss d_t0 ck msp msn i_t0 outp outn switch_cell weight=4
-xcell_t1 vdd vss d_t1 ck msp msn i_t1 outp outn switch_cell weight=4
-xcell_t2 vdd vss d_t2 ck msp msn i_t2 outp outn switch_cell weight=4
-xcell_t3 vdd vss d_t3 ck msp msn i_t3 outp outn switch_cell weight=4
-xcell_t4 vdd vss d_t4 ck msp msn i_t4 outp outn switch_cell weight=4
-xcell_t5 vdd vss d_t5 ck msp msn i_t5 outp outn switch_cell weight=4
-xcell_t6 vdd vss d_t6 ck msp msn i_t6 outp outn switch_cell weight=4
-xcell_t7 vdd vss d_t7 ck msp msn i_t7 outp outn switch_cell weight=4
-xcell_t8 vdd vss d_t8 ck msp msn i_t8 outp outn switch_cell weight=4
-xcell_t9 vdd vss d_t9 ck msp msn i_t9 outp outn switch_cell weight=4
-xcell_t10 vdd vss d_t10 ck msp msn i_t10 outp outn switch_cell weight=4
-xcell_t11 vdd vss d_t11 ck msp msn i_t11 outp outn switch_cell weight=4
-xcell_t12 vdd vss d_t12 ck msp msn i_t12 outp outn switch_cell weight=4
-xcell_t13 vdd vss d_t13 ck msp msn i_t13 outp outn switch_cell weight=4
-xcell_t14 vdd vss d_t14 ck msp msn i_t14 outp outn switch_cell weight=4
-xcell_b1 vdd vss d_b1 ck msp msn i_b1 outp outn switch_cell weight=2
-xcell_b0 vdd vss d_b0 ck msp msn i_b0 outp outn switch_cell weight=1
+xcell_t0 vdd vss d_t0 ck msp msn ref_en i_t0 outp outn switch_cell weight=4
+xcell_t1 vdd vss d_t1 ck msp msn ref_en i_t1 outp outn switch_cell weight=4
+xcell_t2 vdd vss d_t2 ck msp msn ref_en i_t2 outp outn switch_cell weight=4
+xcell_t3 vdd vss d_t3 ck msp msn ref_en i_t3 outp outn switch_cell weight=4
+xcell_t4 vdd vss d_t4 ck msp msn ref_en i_t4 outp outn switch_cell weight=4
+xcell_t5 vdd vss d_t5 ck msp msn ref_en i_t5 outp outn switch_cell weight=4
+xcell_t6 vdd vss d_t6 ck msp msn ref_en i_t6 outp outn switch_cell weight=4
+xcell_t7 vdd vss d_t7 ck msp msn ref_en i_t7 outp outn switch_cell weight=4
+xcell_t8 vdd vss d_t8 ck msp msn ref_en i_t8 outp outn switch_cell weight=4
+xcell_t9 vdd vss d_t9 ck msp msn ref_en i_t9 outp outn switch_cell weight=4
+xcell_t10 vdd vss d_t10 ck msp msn ref_en i_t10 outp outn switch_cell weight=4
+xcell_t11 vdd vss d_t11 ck msp msn ref_en i_t11 outp outn switch_cell weight=4
+xcell_t12 vdd vss d_t12 ck msp msn ref_en i_t12 outp outn switch_cell weight=4
+xcell_t13 vdd vss d_t13 ck msp msn ref_en i_t13 outp outn switch_cell weight=4
+xcell_t14 vdd vss d_t14 ck msp msn ref_en i_t14 outp outn switch_cell weight=4
+xcell_b1 vdd vss d_b1 ck msp msn ref_en i_b1 outp outn switch_cell weight=2
+xcell_b0 vdd vss d_b0 ck msp msn ref_en i_b0 outp outn switch_cell weight=1
 
 * output bus, 17 drains and about 300 um of wide metal to each pad
 coutp outp vss 120f

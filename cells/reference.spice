@@ -16,12 +16,12 @@ xbias_enable bias_foot ref_en vss vss sg13_lv_nmos w=2u l=0.13u ; drop of a few 
 * Compare vref with the sense tap
 xtail_a source_a pbias vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ; four bias units, 20 uA sets the slew current
 xtail_b source_b pbias vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ; four bias units, 20 uA sets the slew current
-xdegen source_a source_b vss rppd w=0.5u l=76u ; about 39 kohm sets Gm1 near 35 uS and the crossover near 16 MHz
-xin_ref mirror vref source_a source_a sg13_lv_pmos w=10u l=1u ng=2 ; own well, no body effect at the 0.3 V input
-xin_sense stage1 sense_gate source_b source_b sg13_lv_pmos w=10u l=1u ng=2 ; own well, no body effect at the 0.3 V input
+xdegen source_a source_b vss rppd w=0.5u l=14u ; about 7.4 kohm sets Gm1 near 100 uS, low enough that tail mismatch adds under 1 mV of offset
+xin_ref mirror vref source_a source_a sg13_lv_pmos w=20u l=2u ng=4 ; own well, no body effect at the 0.3 V input, long for matching and equal currents at unequal drains
+xin_sense stage1 sense_gate source_b source_b sg13_lv_pmos w=20u l=2u ng=4 ; matches the reference input
 xsense_res sense sense_gate vss rppd w=0.5u l=2u ; about 1.1 kohm in the sense line, where the stability testbench breaks the loop
-xload_diode load_a mirror vss vss sg13_lv_nmos w=12u l=2u ng=4 ; large area because load mismatch dominates the offset
-xload_out load_b mirror vss vss sg13_lv_nmos w=12u l=2u ng=4 ; matches the diode
+xload_diode load_a mirror vss vss sg13_lv_nmos w=16u l=3u ng=4 ; twice the area of 12u/2u at nearly the same Vgs, because load mismatch over Gm1 dominates the offset
+xload_out load_b mirror vss vss sg13_lv_nmos w=16u l=3u ng=4 ; matches the diode
 xload_casc_a mirror load_cg load_a vss sg13_lv_nmos w=16u l=1u ng=4 ; low Vov fits under the 0.31 V Miller node at ff_hot
 xload_casc_b stage1 load_cg load_b vss sg13_lv_nmos w=16u l=1u ng=4 ; keeps the first-stage gain up behind the degenerated pair
 
@@ -34,10 +34,10 @@ xstage2 stage2_mid stage1 stage2_foot vss sg13_lv_nmos w=16u l=1u ng=8 ; 45 uA, 
 xstage2_enable stage2_foot ref_en vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; minimum-L foot cuts the stage leakage at ff_hot from 72 nA to a few nA
 xstage2_cascode vbp load_cg stage2_mid vss sg13_lv_nmos w=24u l=0.5u ng=4 ; holds the second-stage Vds near the load Vds as vdd moves
 xstage2_load vbp pbias vdd vdd sg13_lv_pmos w=36u l=1u ng=9 ; nine bias units, 45 uA, gm2 for p2 above twice the crossover
-xzero stage1 zero_mid vss rppd w=1u l=15u ; about 3.9 kohm puts the Miller zero in the left half plane near p2
+xzero stage1 zero_mid vss rppd w=1u l=15u ; about 3.9 kohm puts the Miller zero in the left half plane, well above the crossover
 xmiller_switch_a zero_mid ref_en miller_series vss sg13_lv_nmos w=4u l=0.13u ; a few hundred ohm in series with the zero resistor
 xmiller_switch_b miller_series prebias_n miller vss sg13_lv_nmos w=4u l=0.13u ; opens the Miller path while prebias charges the capacitor
-xmiller vbp miller cap_cmim w=18.3u l=18.3u ; 0.5 pF
+xmiller vbp miller cap_cmim w=29u l=29u ; about 1.25 pF, scaled with Gm1 so that the crossover and the input-limited slew stay
 
 * Set Iref through the pass device, cascode and resistors
 xpass pass_drain vbp pass_source vdd sg13_lv_pmos w=24u l=0.5u ng=4 ; Vov near 0.17 V at Iref, unit of every vbp mirror

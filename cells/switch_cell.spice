@@ -1,6 +1,6 @@
 * Switch cell
 
-.subckt switch_cell vdd vss d ck msp msn src outp outn weight=4
+.subckt switch_cell vdd vss d ck msp msn ref_en src outp outn weight=4
 
 * local clock complement
 xck_inv_n ck_b ck vss vss sg13_lv_nmos w=0.6u l=0.13u ; drives four transmission and feedback gates
@@ -28,20 +28,26 @@ xslave_keep_n1 slave_keep_n q vss vss sg13_lv_nmos w=0.2u l=0.13u ; weak feedbac
 
 * multiply data by the mode pair in the Gilbert quad
 * The cross-coupled loads make the quad a static differential gate. In RCR both steer lines are pulled low together.
-xtail_p tail_p msp vss vss sg13_lv_nmos w=2u l=0.13u ; carries either steer line's pull-down
-xtail_n tail_n msn vss vss sg13_lv_nmos w=2u l=0.13u ; carries either steer line's pull-down
-xquad_pp steer_p_b q tail_p vss sg13_lv_nmos w=1.6u l=0.13u ; steer_p_b low for d and msp
-xquad_np steer_n_b qb tail_p vss sg13_lv_nmos w=1.6u l=0.13u ; steer_n_b low for not d and msp
-xquad_pn steer_p_b qb tail_n vss sg13_lv_nmos w=1.6u l=0.13u ; steer_p_b low for not d and msn
-xquad_nn steer_n_b q tail_n vss sg13_lv_nmos w=1.6u l=0.13u ; steer_n_b low for d and msn
-xload_p steer_p_b steer_n_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; weak against the quad so both lines can sit low
-xload_n steer_n_b steer_p_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; weak against the quad so both lines can sit low
+xtail_p tail_p msp vss vss sg13_lv_nmos w=3u l=0.13u ; carries either steer line's pull-down
+xtail_n tail_n msn vss vss sg13_lv_nmos w=3u l=0.13u ; carries either steer line's pull-down
+xquad_pp steer_p_b q tail_p vss sg13_lv_nmos w=2.4u l=0.13u ; steer_p_b low for d and msp
+xquad_np steer_n_b qb tail_p vss sg13_lv_nmos w=2.4u l=0.13u ; steer_n_b low for not d and msp
+xquad_pn steer_p_b qb tail_n vss sg13_lv_nmos w=2.4u l=0.13u ; steer_p_b low for not d and msn
+xquad_nn steer_n_b q tail_n vss sg13_lv_nmos w=2.4u l=0.13u ; steer_n_b low for d and msn
+xload_p steer_p_b steer_n_b vdd vdd sg13_lv_pmos w=1u l=0.13u ; sets how soon the released line rises, weak against the quad so both lines can sit low
+xload_n steer_n_b steer_p_b vdd vdd sg13_lv_pmos w=1u l=0.13u ; sets how soon the released line rises, weak against the quad so both lines can sit low
+* In power-down the mode pair is low, so nothing pulls the steer lines down. Both are pulled high and both switches turn
+* off, which cuts the termination rail's leakage into the off array.
+xrelease_p steer_p_b ref_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; holds steer_p_b at vdd in power-down, off otherwise
+xrelease_n steer_n_b ref_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; holds steer_n_b at vdd in power-down, off otherwise
 
-* drive the switch gates, rising faster than falling for a high crossing point
-xdrive_p_p gate_p steer_p_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; fast rise into 20 um of switch gate
-xdrive_p_n gate_p steer_p_b vss vss sg13_lv_nmos w=0.8u l=0.13u ; slow fall keeps the crossing high
-xdrive_n_p gate_n steer_n_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; fast rise into 20 um of switch gate
-xdrive_n_n gate_n steer_n_b vss vss sg13_lv_nmos w=0.8u l=0.13u ; slow fall keeps the crossing high
+* drive the switch gates
+* The released steer line rises only after the other one has fallen, so every rising gate edge leads its falling partner
+* and the switches cross high. The pull-downs are wide, so the lead is set by the steer lines alone and stays short.
+xdrive_p_p gate_p steer_p_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; rise into about 60 fF of switch gate
+xdrive_p_n gate_p steer_p_b vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; discharges the switch gate within the steer lines' lead
+xdrive_n_p gate_n steer_n_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; rise into about 60 fF of switch gate
+xdrive_n_n gate_n steer_n_b vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; discharges the switch gate within the steer lines' lead
 
 * steer the source current
 * Every cell carries 20 um of switch gate a side, the unused part as a dummy with drain on src, so gate load and timing do not depend on weight.

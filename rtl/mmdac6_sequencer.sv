@@ -1,9 +1,11 @@
 // mmdac6 wake sequencer
 
+// Counts are dclk cycles after the synchroniser sees pd low. The output settles
+// about 35 ns after bias_en at every corner, so ready follows bias_en by 60 ns.
 module mmdac6_sequencer #(
     parameter int PREBIAS_CYCLES = 8,
     parameter int BIAS_CYCLES    = 40,
-    parameter int READY_CYCLES   = 120
+    parameter int READY_CYCLES   = 64
 ) (
     input  logic dclk,
     input  logic rst_n,

@@ -15,6 +15,9 @@ LOAD = 50.0
 LSB_COUNT = 63
 FINAL_WINDOW = 100e-9
 POWERDOWN_WINDOW = 20e-9
+EDGE_TOLERANCE = 0.2 * SAMPLE
+SETTLE_LIMIT_LSB = 0.1
+TAIL_AFTER_RELEASE = 1e-6
 
 
 def run_dir():
@@ -54,15 +57,31 @@ def output_currents(data, vterm):
     return (vterm - data["v(outp)"]) / LOAD, (vterm - data["v(outn)"]) / LOAD
 
 
+def schedule(data, vdd, first_sample, record_start, count, ck="v(xdut.ck)", sync="v(xdut.xmodes.sync_q)"):
+    """Print the reset release and the first sample edge, and hold the record's edges to the bench."""
+    release, first, worst = measure.sample_schedule(data["time"], data[ck], data[sync], vdd, first_sample,
+                                                    record_start, SAMPLE, count, EDGE_TOLERANCE)
+    print(f"sample edges within {abs(worst) * 1e12:.0f} ps of the schedule", flush=True)
+    report("sync_release_ns", release * 1e9)
+    report("first_edge_ns", first * 1e9)
+
+
 def linearity(folder):
     vterm = float(os.environ["SIGNOFF_VTERM"])
-    data = measure.read_wrdata(folder / "linearity.txt", ["v(outp)", "v(outn)"])
-    first, = read_numbers(folder / "timing.txt")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    data = measure.read_wrdata(folder / "linearity.txt", ["v(outp)", "v(outn)", "v(xdut.ck)", "v(xdut.xmodes.sync_q)"])
+    edge, first = read_numbers(folder / "timing.txt", 2)
+    schedule(data, vdd, edge, first, 64)
     positive, negative = output_currents(data, vterm)
     print(f"reading 64 codes from {first * 1e9:.3f} ns", flush=True)
-    differential = measure.sample_means(data["time"], positive - negative, first, SAMPLE, 64)
-    inl, dnl, _, inl_code, dnl_code = measure.inl_dnl(differential)
-    full_scale = (differential[-1] - differential[0]) / 2
+    differential = positive - negative
+    levels = measure.sample_means(data["time"], differential, first, SAMPLE, 64)
+    inl, dnl, lsb, inl_code, dnl_code = measure.inl_dnl(levels)
+    unsettled = measure.unsettled_samples(data["time"], differential, first, SAMPLE, 64, SETTLE_LIMIT_LSB * lsb)
+    if unsettled:
+        index, difference = unsettled[0]
+        fail(f"{len(unsettled)} codes not settled in their windows, first code {index} moves by {difference / lsb:.3f} LSB")
+    full_scale = (levels[-1] - levels[0]) / 2
     print(f"worst INL at code {inl_code}, worst DNL at step {dnl_code}", flush=True)
     report("ifs_ma", full_scale * 1e3)
     report("inl_lsb", inl)
@@ -72,18 +91,35 @@ def linearity(folder):
 def wake(folder):
     vterm = float(os.environ["SIGNOFF_VTERM"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    data = measure.read_wrdata(folder / "wake.txt", ["v(outp)", "v(ready)"])
-    release, = read_numbers(folder / "timing.txt")
+    ck, sync = "v(xdut.xcore.ck)", "v(xdut.xcore.xmodes.sync_q)"
+    data = measure.read_wrdata(folder / "wake.txt", ["v(outp)", "v(ready)", ck, sync])
+    edge, release, clock_stop = read_numbers(folder / "timing.txt", 3)
+    if data["time"][-1] - FINAL_WINDOW < release + TAIL_AFTER_RELEASE - 1e-12:
+        fail(f"the final window starts {(data['time'][-1] - FINAL_WINDOW - release) * 1e9:.0f} ns after the release, "
+             f"less than {TAIL_AFTER_RELEASE * 1e9:.0f} ns")
+    schedule(data, vdd, edge, edge, 0, ck, sync)
     positive = (vterm - data["v(outp)"]) / LOAD
     final = measure.time_average(data["time"], positive, data["time"][-1] - FINAL_WINDOW, data["time"][-1])
     band = 0.5 * final / LSB_COUNT
     print(f"final full scale {final * 1e3:.4f} mA, band {band * 1e6:.2f} uA", flush=True)
     settle, _ = measure.settle_time(data["time"], positive, release, band, FINAL_WINDOW, SAMPLE)
-    ready = data["time"][np.nonzero(data["v(ready)"] > vdd / 2)[0]]
+    ready = measure.crossings(data["time"], data["v(ready)"], vdd / 2)
     if len(ready) == 0:
         fail("ready never rose")
+    if ready[0] > clock_stop:
+        fail(f"ready rose at {ready[0] * 1e9:.1f} ns, after the clock stopped at {clock_stop * 1e9:.1f} ns")
     report("wake_ns", settle * 1e9)
     report("ready_ns", (ready[0] - release) * 1e9)
+    report("ready_margin_ns", (ready[0] - release - settle) * 1e9)
+
+
+def supply(folder):
+    *drifts, full_scale = read_numbers(folder / "settle.txt", 4)
+    lsb = full_scale / LSB_COUNT
+    worst = max(abs(drift) for drift in drifts) / lsb
+    print(f"full-scale current moves by {worst:.4f} LSB between the window halves", flush=True)
+    if worst > SETTLE_LIMIT_LSB:
+        fail(f"the full-scale current is not settled in its window ({worst:.3f} LSB between halves)")
 
 
 def column_names(path):
@@ -101,29 +137,34 @@ def powerdown(folder):
     if not cell_files:
         fail(f"{folder}: no storage node files of the switch cells")
     levels = {}
-    current = None
+    currents = {}
     for path in [folder / "powerdown.txt"] + cell_files:
         nodes = [name for name in column_names(path) if name != "time"]
         data = measure.read_wrdata(path, nodes)
         for name in nodes:
             average = measure.time_average(data["time"], data[name], window, stop)
-            if name == "i(vsupply)":
-                current = -average
+            if name.startswith("i("):
+                currents[name] = -average
             else:
                 levels[name] = average
-    if current is None:
-        fail("no supply current recorded")
+    for name in ("i(vsupply)", "i(vtermination)"):
+        if name not in currents:
+            fail(f"no {name} recorded")
     undecided = measure.rail_errors(levels, vdd)
     print(f"{len(levels)} storage nodes checked, {len(undecided)} off their rails", flush=True)
     if undecided:
         fail("storage nodes off their rails: " + ", ".join(f"{name} {levels[name]:.3f} V" for name in undecided))
-    report("idd_ua", current * 1e6)
+    report("idd_ua", currents["i(vsupply)"] * 1e6)
+    report("term_ua", currents["i(vtermination)"] * 1e6)
+    report("total_ua", (currents["i(vsupply)"] + currents["i(vtermination)"]) * 1e6)
 
 
 def power(folder):
     vdd = float(os.environ["SIGNOFF_VDD"])
-    first, record, vterm = read_numbers(folder / "timing.txt", 3)
-    data = measure.read_wrdata(folder / "power.txt", ["i(vsupply)", "i(vtermination)", "v(ready)"])
+    ck, sync = "v(xdut.xcore.ck)", "v(xdut.xcore.xmodes.sync_q)"
+    edge, first, record, vterm = read_numbers(folder / "timing.txt", 4)
+    data = measure.read_wrdata(folder / "power.txt", ["i(vsupply)", "i(vtermination)", "v(ready)", ck, sync])
+    schedule(data, vdd, edge, first, round(record / SAMPLE), ck, sync)
     if np.interp(first, data["time"], data["v(ready)"]) < vdd / 2:
         fail(f"ready is low at {first * 1e9:.1f} ns, the macro is not awake")
     supplies = [(vdd, data["i(vsupply)"]), (vterm, data["i(vtermination)"])]
@@ -138,7 +179,7 @@ def main():
     bench = sys.argv[1]
     folder = run_dir()
     handlers = {"linearity": linearity, "wake": wake, "powerdown": powerdown, "power": power,
-                "cpu": lambda folder: None}
+                "supply": supply, "cpu": lambda folder: None}
     if bench not in handlers:
         fail(f"unknown bench {bench}")
     handlers[bench](folder)

@@ -7,6 +7,7 @@ import subprocess
 from pathlib import Path
 
 import measure
+from bench_post import cpu_seconds
 from measure import fail, report
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,7 +19,8 @@ TONE = CYCLES * SAMPLE_RATE / RECORD_SAMPLES
 MODES = {"nrz": (0, 0), "rc": (1, 0), "rcr": (0, 1)}
 HARMONICS = {"nrz": CYCLES, "rc": RECORD_SAMPLES - CYCLES, "rcr": 2 * RECORD_SAMPLES - CYCLES}
 LEAD_SAMPLES = 4
-TIME_LIMIT = 80 * 60
+EDGE_TOLERANCE = 0.2 * SAMPLE
+TIME_LIMIT = 30 * 60
 
 
 def spiceinit():
@@ -40,7 +42,6 @@ def deck(mode, header, netlist):
 .include {ROOT}/cells/mmdac6_core.spice
 .include {ROOT}/benches/core_fixture.spice
 .include {ROOT}/benches/tone_data.spice
-.options method=gear
 
 .param tsample=2.5n clock_pulses=0
 .param tfirst={{tedge0 + {LEAD_SAMPLES}*tsample}}
@@ -58,8 +59,8 @@ vprebias prebias_src 0 0
 set wr_singlescale
 set wr_vecnames
 run
-echo "$&tfirst" > timing.txt
-wrdata waves.txt v(outp) v(outn)
+echo "$&tedge0 $&tfirst" > timing.txt
+wrdata waves.txt v(outp) v(outn) v(xdut.ck) v(xdut.xmodes.sync_q)
 rusage everything
 .endc
 .end
@@ -94,9 +95,28 @@ def simulate(folder, header, netlist):
         fail("ngspice failed: " + ", ".join(failed))
 
 
-def amplitude(folder, mode):
-    data = measure.read_wrdata(folder / mode / "waves.txt", ["v(outp)", "v(outn)"])
-    first = float((folder / mode / "timing.txt").read_text().split()[0])
+def timing(folder, mode):
+    path = folder / mode / "timing.txt"
+    if not path.is_file():
+        fail(f"{path}: missing")
+    try:
+        edge, first = (float(word) for word in path.read_text().split()[:2])
+    except ValueError:
+        fail(f"{path}: two numbers expected")
+    return edge, first
+
+
+def amplitude(folder, mode, vdd):
+    ck, sync = "v(xdut.ck)", "v(xdut.xmodes.sync_q)"
+    data = measure.read_wrdata(folder / mode / "waves.txt", ["v(outp)", "v(outn)", ck, sync])
+    edge, first = timing(folder, mode)
+    release, first_edge, worst = measure.sample_schedule(data["time"], data[ck], data[sync], vdd, edge, first,
+                                                         SAMPLE, RECORD_SAMPLES, EDGE_TOLERANCE)
+    print(f"{mode}: reset released at {release * 1e9:.3f} ns, first sample edge at {first_edge * 1e9:.3f} ns, "
+          f"record edges within {abs(worst) * 1e12:.0f} ps", flush=True)
+    if mode == "nrz":
+        report("sync_release_ns", release * 1e9)
+        report("first_edge_ns", first_edge * 1e9)
     differential = (data["v(outn)"] - data["v(outp)"]) / 50.0
     level = measure.bin_amplitude(data["time"], differential, first, RECORD_SAMPLES * SAMPLE, HARMONICS[mode])
     print(f"{mode}: bin {HARMONICS[mode]} amplitude {level * 1e3:.4f} mA", flush=True)
@@ -104,16 +124,19 @@ def amplitude(folder, mode):
 
 
 def main():
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         if not os.environ.get(name):
             fail(f"{name} is not set")
     folder = Path(os.environ["SIGNOFF_DIR"])
     simulate(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-    fundamental = amplitude(folder, "nrz")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    fundamental = amplitude(folder, "nrz", vdd)
     for mode in ("rc", "rcr"):
-        image = amplitude(folder, mode)
+        image = amplitude(folder, mode, vdd)
         report(f"{mode}_image_error_db", measure.image_error_db(fundamental, image, mode, TONE, SAMPLE_RATE))
     report("fundamental_ma", fundamental * 1e3)
+    for mode in MODES:
+        report(f"{mode}_cpu_s", cpu_seconds(folder / mode / "run.log"))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     report("cpu_s", usage.ru_utime + usage.ru_stime)
 

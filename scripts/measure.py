@@ -70,6 +70,63 @@ def sample_means(time, value, first_edge, period, count, skip=0.4, width=0.5):
     return np.array(means)
 
 
+def unsettled_samples(time, value, first_edge, period, count, limit, skip=0.4, width=0.5):
+    """Samples whose two window halves differ by more than limit, as (index, difference)."""
+    found = []
+    for index in range(count):
+        start = first_edge + (index + skip) * period
+        middle = start + width * period / 2
+        difference = (time_average(time, value, middle, start + width * period)
+                      - time_average(time, value, start, middle))
+        if abs(difference) > limit:
+            found.append((index, difference))
+    return found
+
+
+def crossings(time, value, level, rising=True):
+    """Times at which a waveform crosses a level in one direction, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    start, stop = time[index], time[index + 1]
+    low, high = value[index], value[index + 1]
+    return start + (level - low) * (stop - start) / (high - low)
+
+
+def sample_schedule(time, ck, sync, vdd, first_sample, record_start, period, count, tolerance):
+    """Release of the reset synchroniser and the first sample edge, held to the bench's schedule.
+
+    The first ck edge after the release must be at first_sample, and the count edges of the
+    record at record_start + k * period, each within tolerance.
+    Returns the release, the first edge and the worst offset of the record's edges.
+    """
+    releases = crossings(time, sync, vdd / 2)
+    if len(releases) == 0:
+        fail("the reset synchroniser never released")
+    release = releases[0]
+    edges = crossings(time, ck, vdd / 2)
+    edges = edges[edges > release]
+    if len(edges) == 0:
+        fail(f"no sample edge after the reset release at {release * 1e9:.3f} ns")
+    first = edges[0]
+    if abs(first - first_sample) > tolerance:
+        fail(f"first sample edge at {first * 1e9:.3f} ns, the bench puts it at {first_sample * 1e9:.3f} ns")
+    worst = 0.0
+    if count:
+        inside = edges[(edges >= record_start - period / 2) & (edges < record_start + (count - 0.5) * period)]
+        if len(inside) != count:
+            fail(f"{len(inside)} sample edges in the record, {count} expected")
+        offsets = inside - (record_start + period * np.arange(count))
+        worst = offsets[np.argmax(np.abs(offsets))]
+        if abs(worst) > tolerance:
+            fail(f"a sample edge lies {worst * 1e12:.0f} ps from the bench's schedule")
+    return release, first, worst
+
+
 def inl_dnl(levels):
     """Endpoint INL and DNL in LSB of a code ramp: (worst INL, worst DNL, LSB, codes of each)."""
     levels = np.asarray(levels, dtype=float)

@@ -24,13 +24,29 @@ def write_wrdata(path, columns):
     path.write_text("\n".join(rows) + "\n")
 
 
-def ramp_waveform(levels, first, vterm=1.2, points=40):
+def clock_columns(time, first_edge, vdd=1.2, release=None, prefix="xdut"):
+    """A 400 MHz ck that rises at first_edge + k * PERIOD, and the synchroniser released before it."""
+    phase = np.mod(time - first_edge, PERIOD)
+    ck = np.where((phase < PERIOD / 2) & (time >= first_edge - 1e-13), vdd, 0.0)
+    release = first_edge - 3e-9 if release is None else release
+    sync = np.where(time > release, vdd, 0.0)
+    return {f"v({prefix}.ck)": ck, f"v({prefix}.xmodes.sync_q)": sync}
+
+
+def ramp_waveform(levels, first, vterm=1.2, points=40, clock_first=None):
     """Output voltages of a code ramp, each sample a flat level after a short edge."""
     time = np.arange(0, first + (len(levels) + 1) * PERIOD, PERIOD / points)
     index = np.clip(np.floor((time - first) / PERIOD).astype(int), 0, len(levels) - 1)
     positive = np.asarray(levels)[index]
     negative = positive[-1] + positive[0] - positive
-    return {"time": time, "v(outp)": vterm - 50 * positive, "v(outn)": vterm - 50 * negative}
+    columns = {"time": time, "v(outp)": vterm - 50 * positive, "v(outn)": vterm - 50 * negative}
+    columns.update(clock_columns(time, first - 4 * PERIOD if clock_first is None else clock_first))
+    return columns
+
+
+def write_linearity(folder, levels, first, **options):
+    write_wrdata(folder / "linearity.txt", ramp_waveform(levels, first, **options))
+    (folder / "timing.txt").write_text(f"{first - 4 * PERIOD} {first}\n")
 
 
 def run_post(tmp_path, monkeypatch, bench, vdd=1.2, vterm=1.2):
@@ -55,10 +71,11 @@ def figures(text):
 
 def test_linearity_ideal_ramp(tmp_path, monkeypatch, capsys):
     first = 20e-9
-    write_wrdata(tmp_path / "linearity.txt", ramp_waveform(np.arange(64) * 63.5e-6, first))
-    (tmp_path / "timing.txt").write_text(f"{first}\n")
+    write_linearity(tmp_path, np.arange(64) * 63.5e-6, first)
     run_post(tmp_path, monkeypatch, "linearity")
     result = figures(capsys.readouterr().out)
+    assert result["first_edge_ns"] == pytest.approx(10, abs=0.05)
+    assert result["sync_release_ns"] == pytest.approx(7, abs=0.05)
     assert result["ifs_ma"] == pytest.approx(4.0005, rel=1e-3)
     assert result["inl_lsb"] == pytest.approx(0, abs=1e-3)
     assert result["dnl_lsb"] == pytest.approx(0, abs=1e-3)
@@ -68,8 +85,7 @@ def test_linearity_unit_error(tmp_path, monkeypatch, capsys):
     first = 20e-9
     levels = np.arange(64) * 63.5e-6
     levels[40:] += 0.5 * 63.5e-6
-    write_wrdata(tmp_path / "linearity.txt", ramp_waveform(levels, first))
-    (tmp_path / "timing.txt").write_text(f"{first}\n")
+    write_linearity(tmp_path, levels, first)
     run_post(tmp_path, monkeypatch, "linearity")
     result = figures(capsys.readouterr().out)
     lsb = levels[-1] / 63
@@ -82,8 +98,43 @@ def test_linearity_swapped_outputs_give_negative_full_scale(tmp_path, monkeypatc
     waves = ramp_waveform(np.arange(64) * 63.5e-6, first)
     waves["v(outp)"], waves["v(outn)"] = waves["v(outn)"], waves["v(outp)"]
     write_wrdata(tmp_path / "linearity.txt", waves)
-    (tmp_path / "timing.txt").write_text(f"{first}\n")
+    (tmp_path / "timing.txt").write_text(f"{first - 4 * PERIOD} {first}\n")
     with pytest.raises(MeasureError, match="not positive"):
+        run_post(tmp_path, monkeypatch, "linearity")
+
+
+def test_linearity_clock_one_period_late_fails(tmp_path, monkeypatch):
+    first = 20e-9
+    write_linearity(tmp_path, np.arange(64) * 63.5e-6, first, clock_first=first - 4 * PERIOD + 1.25e-9)
+    with pytest.raises(MeasureError, match="first sample edge"):
+        run_post(tmp_path, monkeypatch, "linearity")
+
+
+def test_linearity_record_edges_off_schedule_fail(tmp_path, monkeypatch):
+    first = 20e-9
+    write_linearity(tmp_path, np.arange(64) * 63.5e-6, first)
+    (tmp_path / "timing.txt").write_text(f"{first - 4 * PERIOD} {first + 1.25e-9}\n")
+    with pytest.raises(MeasureError, match="schedule"):
+        run_post(tmp_path, monkeypatch, "linearity")
+
+
+def test_linearity_window_on_a_transition_fails(tmp_path, monkeypatch):
+    # Outputs that change 1.5 ns into each sample put the edge inside the settled window.
+    first = 20e-9
+    write_linearity(tmp_path, np.arange(64) * 63.5e-6, first)
+    waves = ramp_waveform(np.arange(64) * 63.5e-6, first + 1.5e-9, clock_first=first - 4 * PERIOD)
+    write_wrdata(tmp_path / "linearity.txt", waves)
+    with pytest.raises(MeasureError, match="not settled"):
+        run_post(tmp_path, monkeypatch, "linearity")
+
+
+def test_linearity_without_synchroniser_release_fails(tmp_path, monkeypatch):
+    first = 20e-9
+    waves = ramp_waveform(np.arange(64) * 63.5e-6, first)
+    waves["v(xdut.xmodes.sync_q)"] = np.zeros_like(waves["time"])
+    write_wrdata(tmp_path / "linearity.txt", waves)
+    (tmp_path / "timing.txt").write_text(f"{first - 4 * PERIOD} {first}\n")
+    with pytest.raises(MeasureError, match="never released"):
         run_post(tmp_path, monkeypatch, "linearity")
 
 
@@ -95,35 +146,54 @@ def test_linearity_missing_timing(tmp_path, monkeypatch):
 
 # wake
 
-def wake_waveform(release, tau, final=4e-3, stop=1.2e-6, vterm=1.2, ready_at=300e-9):
+def wake_waveform(release, tau, final=4e-3, stop=1.2e-6, vterm=1.2, ready_at=170e-9):
     time = np.arange(0, stop, 0.1e-9)
     current = np.where(time < release, 0.0, final * (1 - np.exp(-(time - release) / tau)))
     ready = np.where(time > release + ready_at, 1.2, 0.0)
-    return {"time": time, "v(outp)": vterm - 50 * current, "v(outn)": np.full_like(time, vterm),
-            "v(ready)": ready}
+    columns = {"time": time, "v(outp)": vterm - 50 * current, "v(outn)": np.full_like(time, vterm),
+               "v(ready)": ready}
+    columns.update(clock_columns(time, 6.75e-9, prefix="xdut.xcore"))
+    return columns
 
 
 def test_wake_known_time_constant(tmp_path, monkeypatch, capsys):
-    write_wrdata(tmp_path / "wake.txt", wake_waveform(20e-9, 40e-9))
-    (tmp_path / "timing.txt").write_text("2e-8\n")
+    write_wrdata(tmp_path / "wake.txt", wake_waveform(20e-9, 25e-9))
+    (tmp_path / "timing.txt").write_text("6.75e-9 2e-8 2.1e-7\n")
     run_post(tmp_path, monkeypatch, "wake")
     result = figures(capsys.readouterr().out)
-    assert result["wake_ns"] == pytest.approx(40 * np.log(126) + 1.25, abs=3)
-    assert result["ready_ns"] == pytest.approx(300, abs=1)
+    assert result["wake_ns"] == pytest.approx(25 * np.log(126) + 1.25, abs=2)
+    assert result["ready_ns"] == pytest.approx(170, abs=1)
+    assert result["ready_margin_ns"] == pytest.approx(170 - 25 * np.log(126) - 1.25, abs=2)
+    assert result["first_edge_ns"] == pytest.approx(6.75, abs=0.05)
 
 
 def test_wake_not_settled_fails(tmp_path, monkeypatch):
     write_wrdata(tmp_path / "wake.txt", wake_waveform(20e-9, 300e-9))
-    (tmp_path / "timing.txt").write_text("2e-8\n")
+    (tmp_path / "timing.txt").write_text("6.75e-9 2e-8 2.1e-7\n")
     with pytest.raises(MeasureError):
+        run_post(tmp_path, monkeypatch, "wake")
+
+
+def test_wake_short_tail_fails(tmp_path, monkeypatch):
+    write_wrdata(tmp_path / "wake.txt", wake_waveform(20e-9, 25e-9, stop=0.5e-6))
+    (tmp_path / "timing.txt").write_text("6.75e-9 2e-8 2.1e-7\n")
+    with pytest.raises(MeasureError, match="final window"):
+        run_post(tmp_path, monkeypatch, "wake")
+
+
+def test_wake_ready_after_clock_stop_fails(tmp_path, monkeypatch):
+    write_wrdata(tmp_path / "wake.txt", wake_waveform(20e-9, 25e-9, ready_at=250e-9))
+    (tmp_path / "timing.txt").write_text("6.75e-9 2e-8 2.1e-7\n")
+    with pytest.raises(MeasureError, match="after the clock stopped"):
         run_post(tmp_path, monkeypatch, "wake")
 
 
 # power-down
 
-def powerdown_waveform(current, node_levels, stop=80e-9):
+def powerdown_waveform(current, node_levels, stop=80e-9, termination=1.5e-6):
     time = np.arange(0, stop, 0.1e-9)
-    columns = {"time": time, "i(vsupply)": np.full_like(time, -current)}
+    columns = {"time": time, "i(vsupply)": np.full_like(time, -current),
+               "i(vtermination)": np.full_like(time, -termination)}
     for name, level in node_levels.items():
         columns[name] = np.full_like(time, level)
     return columns
@@ -133,6 +203,7 @@ def write_powerdown(folder, current, levels, cell_levels):
     write_wrdata(folder / "powerdown.txt", powerdown_waveform(current, levels))
     columns = powerdown_waveform(0, cell_levels)
     del columns["i(vsupply)"]
+    del columns["i(vtermination)"]
     write_wrdata(folder / "powerdown_cell_t0.txt", columns)
     (folder / "timing.txt").write_text("4e-8\n")
 
@@ -140,7 +211,19 @@ def write_powerdown(folder, current, levels, cell_levels):
 def test_powerdown_current(tmp_path, monkeypatch, capsys):
     write_powerdown(tmp_path, 2.5e-6, {"v(a)": 0.0, "v(b)": 1.2}, {"v(q)": 1.2, "v(qb)": 0.0})
     run_post(tmp_path, monkeypatch, "powerdown")
-    assert figures(capsys.readouterr().out)["idd_ua"] == pytest.approx(2.5, rel=1e-6)
+    result = figures(capsys.readouterr().out)
+    assert result["idd_ua"] == pytest.approx(2.5, rel=1e-6)
+    assert result["term_ua"] == pytest.approx(1.5, rel=1e-6)
+    assert result["total_ua"] == pytest.approx(4.0, rel=1e-6)
+
+
+def test_powerdown_without_termination_current_fails(tmp_path, monkeypatch):
+    write_powerdown(tmp_path, 2.5e-6, {"v(a)": 0.0}, {"v(q)": 1.2})
+    columns = powerdown_waveform(2.5e-6, {"v(a)": 0.0})
+    del columns["i(vtermination)"]
+    write_wrdata(tmp_path / "powerdown.txt", columns)
+    with pytest.raises(MeasureError, match="vtermination"):
+        run_post(tmp_path, monkeypatch, "powerdown")
 
 
 def test_powerdown_undecided_node_fails(tmp_path, monkeypatch):
@@ -168,8 +251,9 @@ def test_power_sum_of_rails(tmp_path, monkeypatch, capsys):
     time = np.arange(0, 700e-9, 0.1e-9)
     columns = {"time": time, "i(vsupply)": np.full_like(time, -5e-3),
                "i(vtermination)": np.full_like(time, -4e-3), "v(ready)": np.full_like(time, 1.2)}
+    columns.update(clock_columns(time, 6.75e-9, prefix="xdut.xcore"))
     write_wrdata(tmp_path / "power.txt", columns)
-    (tmp_path / "timing.txt").write_text("3.66e-7 1.6e-7 1.2\n")
+    (tmp_path / "timing.txt").write_text("6.75e-9 1.8675e-7 1.6e-7 1.2\n")
     run_post(tmp_path, monkeypatch, "power")
     result = figures(capsys.readouterr().out)
     assert result["power_mw"] == pytest.approx(10.8, rel=1e-6)
@@ -180,8 +264,9 @@ def test_power_before_ready_fails(tmp_path, monkeypatch):
     time = np.arange(0, 700e-9, 0.1e-9)
     columns = {"time": time, "i(vsupply)": np.full_like(time, -5e-3),
                "i(vtermination)": np.full_like(time, -4e-3), "v(ready)": np.zeros_like(time)}
+    columns.update(clock_columns(time, 6.75e-9, prefix="xdut.xcore"))
     write_wrdata(tmp_path / "power.txt", columns)
-    (tmp_path / "timing.txt").write_text("3.66e-7 1.6e-7 1.2\n")
+    (tmp_path / "timing.txt").write_text("6.75e-9 1.8675e-7 1.6e-7 1.2\n")
     with pytest.raises(MeasureError, match="not awake"):
         run_post(tmp_path, monkeypatch, "power")
 
@@ -239,3 +324,24 @@ def test_pwl_points_are_periodic_and_rising():
     assert points[-1] == ("6*tsample", 0)
     times = [seconds(time) for time, _ in points]
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
+
+
+# supply
+
+def test_supply_settled(tmp_path, capsys):
+    (tmp_path / "settle.txt").write_text("1e-7 -2e-7 5e-8 4e-3\n")
+    bench_post.supply(tmp_path)
+    assert "0.0032 LSB" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("drifts", ["7e-6 1e-7 1e-7", "1e-7 1e-7 -7e-6"])
+def test_supply_not_settled_fails(tmp_path, drifts):
+    (tmp_path / "settle.txt").write_text(f"{drifts} 4e-3\n")
+    with pytest.raises(MeasureError, match="not settled"):
+        bench_post.supply(tmp_path)
+
+
+def test_supply_garbled_settle_file_fails(tmp_path):
+    (tmp_path / "settle.txt").write_text("1e-7 nope 1e-7 4e-3\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        bench_post.supply(tmp_path)

@@ -38,4 +38,4 @@ def test_missing_environment_fails():
 def test_amplitude_missing_waves_fails(tmp_path):
     (tmp_path / "nrz").mkdir()
     with pytest.raises(measure.MeasureError, match="missing"):
-        images_bench.amplitude(tmp_path, "nrz")
+        images_bench.amplitude(tmp_path, "nrz", 1.2)

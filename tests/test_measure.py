@@ -246,3 +246,70 @@ def test_average_power_swapped_sign_is_negative():
 def test_rail_errors():
     nodes = {"a": 0.01, "b": 1.19, "c": 0.6, "d": 0.2}
     assert measure.rail_errors(nodes, 1.2) == ["c", "d"]
+
+
+# edges and the sample schedule
+
+def square_wave(time, first_edge, period, vdd=1.2):
+    phase = np.mod(time - first_edge, period)
+    return np.where((phase < period / 2) & (time >= first_edge), vdd, 0.0)
+
+
+def test_crossings_rising_and_falling():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = np.array([0.0, 1.0, 1.0, 0.0, 0.0])
+    assert measure.crossings(time, value, 0.25) == pytest.approx([0.25])
+    assert measure.crossings(time, value, 0.25, rising=False) == pytest.approx([2.75])
+
+
+def test_sample_schedule_on_time():
+    period = 2.5e-9
+    time = np.arange(0, 40e-9, 5e-12)
+    ck = square_wave(time, 6.75e-9, period)
+    sync = np.where(time > 3.3e-9, 1.2, 0.0)
+    release, first, worst = measure.sample_schedule(time, ck, sync, 1.2, 6.75e-9, 11.75e-9, period, 8, 0.5e-9)
+    assert release == pytest.approx(3.3e-9, abs=10e-12)
+    assert first == pytest.approx(6.75e-9, abs=10e-12)
+    assert abs(worst) < 10e-12
+
+
+@pytest.mark.parametrize("late", [1.25e-9, -1.25e-9])
+def test_sample_schedule_one_clock_period_off_fails(late):
+    period = 2.5e-9
+    time = np.arange(0, 40e-9, 5e-12)
+    ck = square_wave(time, 6.75e-9 + late, period)
+    sync = np.where(time > 3.3e-9, 1.2, 0.0)
+    with pytest.raises(MeasureError, match="first sample edge"):
+        measure.sample_schedule(time, ck, sync, 1.2, 6.75e-9, 11.75e-9, period, 8, 0.5e-9)
+
+
+def test_sample_schedule_counts_missing_edges():
+    period = 2.5e-9
+    time = np.arange(0, 40e-9, 5e-12)
+    ck = np.where(time < 20e-9, square_wave(time, 6.75e-9, period), 0.0)
+    sync = np.where(time > 3.3e-9, 1.2, 0.0)
+    with pytest.raises(MeasureError, match="expected"):
+        measure.sample_schedule(time, ck, sync, 1.2, 6.75e-9, 11.75e-9, period, 8, 0.5e-9)
+
+
+def test_sample_schedule_without_release_fails():
+    period = 2.5e-9
+    time = np.arange(0, 40e-9, 5e-12)
+    with pytest.raises(MeasureError, match="never released"):
+        measure.sample_schedule(time, square_wave(time, 6.75e-9, period), np.zeros_like(time), 1.2,
+                                6.75e-9, 11.75e-9, period, 8, 0.5e-9)
+
+
+def test_unsettled_samples_finds_the_moving_one():
+    period = 2.5e-9
+    time = np.arange(0, 10 * period, period / 200)
+    value = np.floor(time / period) * 1e-4
+    # Sample 3 ramps by 1e-5 across its window, sample 6 drops by 3e-5.
+    in_sample = np.mod(time, period) / period
+    value = value + np.where(np.floor(time / period) == 3, 1e-5 * in_sample, 0.0)
+    value = value - np.where(np.floor(time / period) == 6, 3e-5 * in_sample, 0.0)
+    found = measure.unsettled_samples(time, value, 0.0, period, 9, 1e-6)
+    assert [index for index, _ in found] == [3, 6]
+    assert found[0][1] == pytest.approx(1e-5 * 0.25, rel=0.02)
+    assert found[1][1] == pytest.approx(-3e-5 * 0.25, rel=0.02)
+    assert measure.unsettled_samples(time, value, 0.0, period, 9, 5e-6) == [(6, pytest.approx(-7.5e-6, rel=0.02))]

@@ -25,9 +25,28 @@ def test_worst_of_a_window_and_a_miss():
     assert entry["value"] == "2.5" and not met
 
 
+def test_margin_percent_of_each_kind_of_limit():
+    assert results_table.margin_percent({"max": 500}, 150) == pytest.approx(70)
+    assert results_table.margin_percent({"min": 60}, 75) == pytest.approx(25)
+    assert results_table.margin_percent({"min": -2, "max": 2}, -1.5) == pytest.approx(25)
+    assert results_table.margin_percent({"min": -2, "max": 2}, 1.0) == pytest.approx(50)
+    assert results_table.margin_percent({"max": 5}, 6) == pytest.approx(-20)
+    assert results_table.margin_percent({"max": 0}, 0) is None
+
+
+def test_table_rows_with_margins(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nwake_time,tt,150,ns,extracted\nwake_time,ss_cold,200,ns,extracted\n")
+    rows = [{"name": "wake_time", "figure": "wake.wake_ns", "max": 500, "unit": "ns"},
+            {"name": "power", "figure": "power.power_mw", "max": 19, "unit": "mW"}]
+    text = results_table.table([values], "a test run", rows)
+    assert "| wake_time | wake.wake_ns | <= 500 ns | 200 ns | ss_cold (extracted) | 60% | 2 | met |" in text
+    assert "| power | power.power_mw | <= 19 mW | | | | 0 | not measured |" in text
+
+
 def test_missing_values_file_fails(tmp_path):
     with pytest.raises(MeasureError, match="missing"):
-        results_table.table(tmp_path / "absent.csv", "no run")
+        results_table.table([tmp_path / "absent.csv"], "no run")
 
 
 def test_cpu_table_sums_runs(tmp_path):
@@ -35,10 +54,20 @@ def test_cpu_table_sums_runs(tmp_path):
         folder = tmp_path / "linearity" / corner
         folder.mkdir(parents=True)
         (folder / "post.log").write_text(f"ifs_ma = 4\ncpu_s = {seconds}\n")
-    table = results_table.cpu_table(tmp_path)
-    assert "| linearity | 2 | ss_cold 2.0, tt 1.0 | 3.0 |" in table
+    table = results_table.cpu_table([tmp_path])
+    assert "| linearity | 2 | ss_cold 2.0, tt 1.0 | 3.0 | 2.0 |" in table
+    assert "| all | 2 | | 3.0 | 2.0 |" in table
+
+
+def test_cpu_table_splits_images_modes(tmp_path):
+    folder = tmp_path / "images" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("nrz_cpu_s = 600\nrc_cpu_s = 660\nrcr_cpu_s = 720\ncpu_s = 1990\n")
+    table = results_table.cpu_table([tmp_path])
+    assert "| images rc | 1 | tt 11.0 | 11.0 | 11.0 |" in table
+    assert "| all | 3 | | 33.0 | 12.0 |" in table
 
 
 def test_cpu_table_without_figures_fails(tmp_path):
     with pytest.raises(MeasureError, match="no bench printed cpu_s"):
-        results_table.cpu_table(tmp_path)
+        results_table.cpu_table([tmp_path])

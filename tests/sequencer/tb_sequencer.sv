@@ -6,7 +6,7 @@ module sequence_checker #(
     parameter string NAME           = "dut",
     parameter int    PREBIAS_CYCLES = 8,
     parameter int    BIAS_CYCLES    = 40,
-    parameter int    READY_CYCLES   = 120
+    parameter int    READY_CYCLES   = 64
 ) (
     input logic dclk,
     input logic rst_n,

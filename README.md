@@ -51,27 +51,47 @@ CPU time of the same run, one ngspice thread a run:
 | wake | 3 | ff_hot 59.1, ss_cold 85.3, tt 42.6 | 187.0 |
 <!-- results end -->
 
+The margin is the distance of the worst figure from its nearest limit, in percent of that limit. A row with a limit of zero has no margin in percent.
+
 ## Figures and how they are measured
 
-Every figure comes from ngspice with every analog block as transistors (schematic netlists with the kit's junction areas and estimated wire loads). The wake, power-down and power benches also simulate the sequencer as its synthesised standard cells. No block is drawn yet, so the INL and DNL rows are measured on the schematic array, not on the extracted one that the specification asks for.
+Every figure comes from ngspice with every analog block as transistors. The unit array is the drawn one: the macro benches simulate its extraction (Magic, capacitance only), and the other blocks are schematics with the kit's junction areas and estimated wire loads, including the route from the array edge to the switch cells. The wake, power-down and power benches also simulate the sequencer as its synthesised standard cells. Each row's `where` column says which netlist gave it.
 
 | bench | circuit | what it does | figures |
 |---|---|---|---|
-| wake | macro | releases pd at 10 ns with a static full-scale NRZ code and runs to 400 ns | wake_ns, ready_ns |
-| powerdown | macro | holds pd, clocks 4 cycles after reset, stops the clock and averages the supply current over 20 ns, failing if a storage node is off its rail | idd_ua |
-| power | macro | wakes, then plays 64 samples of the full-scale tone in RC mode and averages both rails | power_mw, supply_mw |
+| wake | macro | releases pd at 10 ns with a static full-scale NRZ code, stops the clock 200 ns later and runs to 1.11 us | wake_ns, ready_ns, ready_margin_ns |
+| powerdown | macro | holds pd, clocks 4 cycles after reset, stops the clock and averages each rail's current over 20 ns, failing if a storage node is off its rail | idd_ua, term_ua, total_ua |
+| power | macro | wakes, then plays 64 samples of the full-scale tone in RC mode from the first sample edge after ready and averages both rails | power_mw, supply_mw |
 | supply | core | static full-scale code at 1.08, 1.2 and 1.32 V | fs_change_pct |
 | stability | reference and bias | Middlebrook loop break at the sense resistor | phase_margin_deg |
+| fullscale | reference, bias and array | operating point of the full-scale current, with mismatch | ifs_ma, offset_mv |
 | linearity | core | 64-code ramp at 400 MS/s in NRZ mode | ifs_ma, inl_lsb, dnl_lsb |
 | images | core | 128-sample tone in NRZ, RC and RCR, three parallel runs | rc_image_error_db, rcr_image_error_db |
+| timing | mode generator and switch cells | steps data and the mode pins through every mode | edge_spread_ps, cell_skew_ps |
+| array | drawn array with the schematic reference and bias | operating point of the 17 outputs, each held by its switch pair | inl_lsb, dnl_lsb, ifs_ma |
 
-ifs_ma is half the change of the differential output current from code 0 to code 63. The wake time is measured on the outp current smoothed over one sample, from the pd release to the last time it leaves a band of 0.5 LSB around its final value (the mean of the last 100 ns). Every bench prints the CPU time of its ngspice runs as cpu_s.
+ifs_ma is half the change of the differential output current from code 0 to code 63. The wake time is measured on the outp current smoothed over one sample, from the pd release to the last time it leaves a band of 0.5 LSB around its final value. The final value is the mean of the last 100 ns, which start 1 us after the release, and the post script fails if that window still drifts. Every bench prints the CPU time of its ngspice runs as cpu_s, and the images bench prints each mode's apart.
 
-A 50 ns slice of the core cost 21 CPU-minutes at ss_cold in the first timing run, so every window is as short as its figure allows. The wake deck stops at 400 ns rather than the 1 us that was planned, so a wake time above about 290 ns cannot be measured and fails the run. The power deck averages 64 samples of the tone rather than 128.
+The transient benches check their own schedule. Each finds the release of the reset synchroniser and the ck edges in its waveforms, prints them as sync_release_ns and first_edge_ns, and fails when the first sample edge or any edge of its record lies more than 500 ps (a fifth of a sample) from where the bench put it. The linearity bench also fails when a code moves by more than 0.1 LSB between the two halves of its window, and the supply bench when the full-scale current does.
+
+### Bench windows
+
+Every window is as short as its figure allows, because a transient of the core with its 800 MHz clock costs about 4 CPU-minutes for every 100 ns at tt. The windows were chosen as follows.
+
+- linearity: four samples of lead after the first sample edge, then one sample a code. Each code is averaged over 40% to 90% of its sample, after its step has settled.
+- images: the same lead, then exactly one record of 128 samples, the shortest that holds 15 whole cycles of the tone.
+- wake: the clock runs until ready has risen, 200 ns after the release, because a static NRZ code needs no clock after that. The rest of the run, to 1.1 us after the release, steps at up to 500 ps and costs little.
+- power: the tone starts at the first sample edge after ready and is averaged over 64 samples, half the tone's record. Power in RC mode depends little on the codes.
+- supply: 20 ns at each supply, averaged over the last 8 ns.
+- powerdown: 4 clock cycles after reset, then 40 ns for the clock lines to settle and a 20 ns window.
+
+## Full-scale range
+
+The full-scale current is set by vref over the rppd sense resistor, so it follows the resistor's corner. Nominal full scale is FS_TT mA at tt, FS_SS mA at ss_cold and FS_FF mA at ff_hot (fullscale bench, RUN_FS). Over the 10 fixed-seed mismatch samples at tt it spreads from FS_MIN to FS_MAX mA, a sigma of FS_SIGMA% of the mean (fullscale bench, same run). The reference's own offset gives a sigma of OFFSET_SIGMA mV, and the rest of the spread comes from the bias replicas and the mirrors.
 
 ## Set-up
 
-The project needs `signoff`, the sign-off command installed on the design machines, with ngspice, Yosys, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on the design machines, with ngspice, Magic, Netgen, KLayout, Yosys, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 On a fresh machine, two commands do all the set-up. The first runs every bench of the whole macro at the typical corner, and the second passes the tests:
 
@@ -80,13 +100,17 @@ make typical
 make test
 ```
 
-`make test` runs the measurement scripts' tests with pytest and the sequencer's Icarus testbench. It needs Python 3.11 or newer with the packages in `requirements.txt`. `.ci/run` installs those, builds from source, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and then runs `make test`.
+Both install the Python packages of `requirements.txt` first. `make typical` builds the sequencer, draws and extracts the array, runs its seven benches side by side on the machine's cores and ends with a table of their figures and CPU times. It took TYPICAL_WALL minutes on this 8-core machine. `make test` runs the measurement scripts' tests with pytest and the sequencer's Icarus testbench, in about TEST_WALL seconds. `.ci/run` installs what it needs, builds from source, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and then runs `make test`.
 
 While designing, you can run one bench at one corner:
 
 ```
 make bench BENCH=linearity CORNER=ss_cold
 ```
+
+## CI time
+
+CI_TIME_TEXT
 
 ## Ports
 
@@ -104,16 +128,21 @@ make bench BENCH=linearity CORNER=ss_cold
 | ready | output | high once full-scale current is released |
 | outp, outn | output | current outputs, code c puts c LSB on outp and 63 - c LSB on outn |
 
-Two timing rules hold at the pins. After rst_n rises, the first sample edge is the first rising clk edge after the next falling one. mode must be stable from the sample edge until after the quarter-1 edge, because the quarter-1 decode reads the pins.
+Three timing rules hold at the pins.
+
+- rst_n should rise on a rising clk edge or up to 200 ps after it, which keeps it at least 400 ps from the falling edges where the reset synchroniser samples it. Only the release on the edge itself is simulated (every bench releases rst_n on the rising clk edge at 2.5 ns).
+- After rst_n rises, the first sample edge is the first rising clk edge after the next falling one. ck shows it about 0.5 ns later inside the macro (0.25 ns more at ss_cold).
+- mode must be stable from the sample edge until after the quarter-1 edge, because the quarter-1 decode reads the pins.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit for each leaf block, and the levels `mmdac6_core` and `mmdac6` |
+| `layout/` | the Magic script that draws the unit array |
 | `rtl/` | the sequencer in SystemVerilog |
 | `benches/` | ngspice decks and their fixtures |
 | `scripts/` | synthesis, measurement and report scripts |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement scripts and the sequencer testbench |
-| `doc/` | design notes and the design review |
+| `signoff/` | the sign-off configurations of the macro and the drawn array, the locked limits and the pending list |
+| `tests/` | tests of the measurement scripts, the sequencer testbench and the planted faults |
+| `doc/` | design notes, the design review and a picture of the drawn array |

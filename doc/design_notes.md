@@ -34,6 +34,16 @@ Each note records a design failure met on the way, with its cause and its fix. T
 
 **A 50 ns slice of the core costs 21 CPU-minutes at ss_cold.** The first job of the design was to time a 50 ns transient of `mmdac6_core` at ss_cold on one thread, with an 800 MHz clock, RC mode and a full-scale tone (hand run, first-cut blocks of every leaf, `reltol=1e-4`, 5 ps output step). It took 1,278 s for 10,773 time points, which is 426 CPU-minutes a microsecond, seven times the plan's worst estimate. Two causes were found. The output step of the `.tran` line also caps the internal step in ngspice, and `reltol=1e-4` halves the step again. With a 25 ps cap the same slice took 14 minutes, and a 5 ns slice at tt took 62 s of transient with `reltol=1e-4` and 29 s with the default `reltol=1e-3`, whose outputs agreed with the tighter run within 1 mV on average. The benches therefore run with the default tolerance and an explicit maximum step, and the switch cells, which hold three quarters of the core's devices, are the place to cut device count.
 
+**Reset released inside the synchroniser's window.** The fixture released rst_n 150 ps after a falling clk edge, while the internal clk lines still lagged the pin by about 150 ps. At tt the synchroniser let go at 2.26 ns and at ff_hot at 3.39 ns, so every sample edge at ff_hot came one clk period after the benches' schedule. The data pins then changed 116 ps after the sampling edge, and the linearity windows at ff_hot straddled the output steps (DNL of 0.30 LSB at step 0). rst_n now rises on a rising clk edge, half a clk period from either falling edge. Every transient post script finds the synchroniser's release and the ck edges in its own waveforms and fails when the first sample edge or any edge of its record lies more than 500 ps from where the bench put it. The linearity post also fails when a code moves by more than 0.1 LSB between the two halves of its window.
+
+**Ready lagged the current by 170 ns.** The sequencer raised ready 307 ns after the release of pd, while the output had settled 135 ns after it at every corner. ready now comes 64 dclk cycles after the synchroniser, 60 ns after bias_en, and the wake bench prints the margin between the settled current and ready.
+
+**Macro decks spent most of their time factoring.** With the synthesised sequencer the macro's matrix has about 6,150 equations, and the default sparse ordering filled in about 60,000 entries. KLU and trapezoidal steps are now set for every bench of the macro configuration. The 64-code ramp at tt fell from 10.9 to 6.6 CPU-minutes and the three image runs at ss_cold from 27.5 to 14 CPU-minutes each, with the same figures.
+
+**Wake tail paid for the clock.** A wake run to 1.1 us with the clock running would cost over an hour at ss_cold. The clock now stops 200 ns after the release of pd, once ready is up, because a static NRZ code needs no clock. The tail then costs about 1,800 time points at a 500 ps maximum step, and the final value is the mean of a window that starts 1 us after the release.
+
+**Extracted array four times the devices.** Magic extracts every finger as its own device, and the dummy ring as 216 devices with every terminal on vss, so the drawn array came out as 609 devices against 132 in the schematic. That lengthened the 64-code ramp by roughly a half. `scripts/reduce_extraction.py` drops the devices whose four terminals share one net, which is exact, and joins parallel fingers into one device with the sum of their junctions on each net, as the schematic draws them. Every capacitor of the extraction is kept. The macro benches simulate this netlist, and the array's own configuration simulates Magic's netlist as it is.
+
 ## Switch cell
 
 **Switch cell too costly to simulate.** The first switch cell used 82 transistors, with local buffers on ck, msp and msn, a split complementary pull-up network behind the Gilbert quad and a cross-coupled NAND gate driver. The 17 cells held three quarters of the core's devices, and a 64-code ramp cost 22 CPU-minutes at tt. The cell was redrawn with 34 transistors: a static transmission-gate flop, the Gilbert quad as a differential cascode voltage switch with weak cross-coupled PMOS loads, and one skewed inverter on each switch gate. Together with dropping the array's dummy ring from the simulated netlist, the same ramp costs 9.3 CPU-minutes (linearity bench, tt). In RCR both steer lines are pulled low against the weak loads, so both switches are on for the reset half, as intended.
