@@ -76,3 +76,81 @@ run gave.
      - A power bench on the whole macro after wake, in RC mode with a full-scale
        tone.
      - The power row at tt (``power.power_mw``). Power of 7.73 mW at tt (CI run).
+
+Review of the first cut
+=======================
+
+The first cut that landed was read as netlists and benches, and some of its
+figures were run again on a scratch copy. Every row was met on the schematic at
+the three corners. The findings below were repaired in the next pass, which
+also drew the unit array. Figures in the last column come from the CI run
+named in the README unless a cell names a hand run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run, with its figure
+   * - R8
+     - CI time. The CI run took about 96 minutes and 638 CPU-minutes, and its
+       longest run, the wake deck at ss_cold, took 85 CPU-minutes, which bounds
+       CI's wall time whatever the cores.
+     - serious
+     - KLU and trapezoidal steps for every bench. The wake deck stops its clock
+       200 ns after the release of pd, once ready is up, and runs on to 1.1 us
+       with a 500 ps maximum step. The sequencer's ready count is cut to 64
+       cycles (R13), which shortens the power deck's lead. The macro benches
+       simulate the extracted array with its shorted dummies dropped and its
+       fingers joined.
+     - R8_FIGURES
+   * - R9
+     - Switch-gate timing. Gate edges spread from -130 to +159 ps about the
+       quarter boundaries at tt against 20 ps, the RCR image error is -1.13 dB at
+       ss_cold, and the output overshoots after mode changes.
+     - serious
+     - Gate-driver NMOS 0.8 to 4 um, loads, quad and tails wider, so falls follow
+       rises sooner. A timing bench prints the spread, the cell skew and the
+       overshoot at each corner.
+     - R9_FIGURES
+   * - R10
+     - The fixture released rst_n 150 ps after a falling clk edge, inside the
+       reset synchroniser's window, so at ff_hot every sample edge came one clk
+       period late and the linearity windows straddled the output steps (DNL of
+       0.30 LSB at step 0).
+     - serious
+     - rst_n rises on a rising clk edge, half a clk period from either falling
+       edge, and the README states the rule. Every transient post script finds
+       the synchroniser's release and the ck edges, prints them, and fails when
+       an edge lies more than 500 ps from the bench's schedule. The linearity and
+       supply posts fail when a window has not settled.
+     - R10_FIGURES
+   * - R11
+     - Full-scale accuracy. Over the 10 seeds full scale spread from 3.91 to
+       4.18 mA (2.3% sigma), from the reference's offset.
+     - moderate
+     - Gm1 and the Miller capacitor raised about 2.5 times, larger loads and
+       input pair. The fullscale bench holds the sigma over the seeds to 1% of
+       the mean (row full_scale_spread).
+     - R11_FIGURES
+   * - R12
+     - Power-down leakage through the outputs. At ff_hot the termination rail
+       sent 3.55 uA into the off array beside 1.52 uA from vdd, 5.07 uA in all.
+     - moderate
+     - Both switches of every pair are off in power-down: msp and msn are held
+       low and the steer lines high while ref_en is low. The powerdown bench
+       prints the termination current and the sum, which a project row holds
+       to 5 uA (row powerdown_total).
+     - R12_FIGURES
+   * - R13
+     - ready rose 307 ns after the release of pd while the output had settled at
+       135 ns, so every macro bench paid for 170 ns of lag.
+     - moderate
+     - ready comes 64 dclk cycles after the synchroniser, 60 ns after bias_en,
+       which leaves about 30 ns over the settling measured at the worst corner.
+       The wake bench prints that margin, and a project row holds it above zero
+       (row ready_after_settling).
+     - R13_FIGURES

@@ -17,6 +17,8 @@ FINAL_WINDOW = 100e-9
 POWERDOWN_WINDOW = 20e-9
 EDGE_TOLERANCE = 0.2 * SAMPLE
 SETTLE_LIMIT_LSB = 0.1
+# Each code is read from 60% to 95% of its sample. At ss_cold the step rings until about 55%.
+CODE_WINDOW = {"skip": 0.6, "width": 0.35}
 TAIL_AFTER_RELEASE = 1e-6
 
 
@@ -75,9 +77,10 @@ def linearity(folder):
     positive, negative = output_currents(data, vterm)
     print(f"reading 64 codes from {first * 1e9:.3f} ns", flush=True)
     differential = positive - negative
-    levels = measure.sample_means(data["time"], differential, first, SAMPLE, 64)
+    levels = measure.sample_means(data["time"], differential, first, SAMPLE, 64, **CODE_WINDOW)
     inl, dnl, lsb, inl_code, dnl_code = measure.inl_dnl(levels)
-    unsettled = measure.unsettled_samples(data["time"], differential, first, SAMPLE, 64, SETTLE_LIMIT_LSB * lsb)
+    unsettled = measure.unsettled_samples(data["time"], differential, first, SAMPLE, 64, SETTLE_LIMIT_LSB * lsb,
+                                          **CODE_WINDOW)
     if unsettled:
         index, difference = unsettled[0]
         fail(f"{len(unsettled)} codes not settled in their windows, first code {index} moves by {difference / lsb:.3f} LSB")

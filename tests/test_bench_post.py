@@ -119,10 +119,10 @@ def test_linearity_record_edges_off_schedule_fail(tmp_path, monkeypatch):
 
 
 def test_linearity_window_on_a_transition_fails(tmp_path, monkeypatch):
-    # Outputs that change 1.5 ns into each sample put the edge inside the settled window.
+    # Outputs that change 1.9 ns into each sample put the edge inside the settled window.
     first = 20e-9
     write_linearity(tmp_path, np.arange(64) * 63.5e-6, first)
-    waves = ramp_waveform(np.arange(64) * 63.5e-6, first + 1.5e-9, clock_first=first - 4 * PERIOD)
+    waves = ramp_waveform(np.arange(64) * 63.5e-6, first + 1.9e-9, clock_first=first - 4 * PERIOD)
     write_wrdata(tmp_path / "linearity.txt", waves)
     with pytest.raises(MeasureError, match="not settled"):
         run_post(tmp_path, monkeypatch, "linearity")
@@ -136,6 +136,20 @@ def test_linearity_without_synchroniser_release_fails(tmp_path, monkeypatch):
     (tmp_path / "timing.txt").write_text(f"{first - 4 * PERIOD} {first}\n")
     with pytest.raises(MeasureError, match="never released"):
         run_post(tmp_path, monkeypatch, "linearity")
+
+
+def test_linearity_reads_codes_after_a_late_ring(tmp_path, monkeypatch, capsys):
+    # Each step rings by half an LSB until 55% of its sample, as at ss_cold, and is flat after.
+    first = 20e-9
+    levels = np.arange(64) * 63.5e-6
+    waves = ramp_waveform(levels, first)
+    phase = np.mod(waves["time"] - first, PERIOD) / PERIOD
+    ring = np.where((waves["time"] > first) & (phase < 0.55), 0.5 * 63.5e-6, 0.0)
+    waves["v(outp)"] = waves["v(outp)"] - 50 * ring
+    write_wrdata(tmp_path / "linearity.txt", waves)
+    (tmp_path / "timing.txt").write_text(f"{first - 4 * PERIOD} {first}\n")
+    run_post(tmp_path, monkeypatch, "linearity")
+    assert figures(capsys.readouterr().out)["inl_lsb"] == pytest.approx(0, abs=1e-3)
 
 
 def test_linearity_missing_timing(tmp_path, monkeypatch):

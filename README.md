@@ -78,7 +78,7 @@ The transient benches check their own schedule. Each finds the release of the re
 
 Every window is as short as its figure allows, because a transient of the core with its 800 MHz clock costs about 4 CPU-minutes for every 100 ns at tt. The windows were chosen as follows.
 
-- linearity: four samples of lead after the first sample edge, then one sample a code. Each code is averaged over 40% to 90% of its sample, after its step has settled.
+- linearity: four samples of lead after the first sample edge, then one sample a code. Each code is averaged over 60% to 95% of its sample, because at ss_cold its step still rings by 0.1 LSB at 50%.
 - images: the same lead, then exactly one record of 128 samples, the shortest that holds 15 whole cycles of the tone.
 - wake: the clock runs until ready has risen, 200 ns after the release, because a static NRZ code needs no clock after that. The rest of the run, to 1.1 us after the release, steps at up to 500 ps and costs little.
 - power: the tone starts at the first sample edge after ready and is averaged over 64 samples, half the tone's record. Power in RC mode depends little on the codes.

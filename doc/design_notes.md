@@ -16,9 +16,17 @@ Each note records a design failure met on the way, with its cause and its fix. T
 
 **Pass device at the saturation knee.** After degeneration the pass device sat at the knee at ss_cold. The vbpc diode was lengthened to 6 um and the upper resistor cut to 0.3 of the sense resistor.
 
+**Full-scale spread of 2.3% from the OTA offset.** Over the 10 fixed-seed samples the full scale spread from 3.91 to 4.18 mA. Load current mismatch divided by the low Gm1 (39 uS) gave most of the 6.9 mV offset sigma, and the two tail sources times the 39 kohm degeneration resistor about 3 mV. Gm1 and the Miller capacitor were both raised about 2.5 times (7.4 kohm of degeneration, 1.25 pF), which keeps the crossover and the input-limited slew, and the loads (16u/3u) and the input pair (20u/2u) were made larger. The offset sigma is now 1.8 mV and the full-scale sigma 0.87% of the mean (fullscale bench, 10 samples at tt, schematic array).
+
+**Systematic offset from high-overdrive loads.** Loads of 8u/6u and 6u/10u raised the mirror node to about 0.6 V, while stage1 stays at the second stage's Vgs. The unequal drain voltages of the input devices then gave +6 and +29 mV of systematic offset through channel-length modulation, and 12u/6u loads cost 6 degrees of phase margin at ff_hot through the mirror pole. The loads now stay near the old Vgs (16u/3u), and the inputs use L = 2 um.
+
+**Ablation runs change the draws.** Turning one device's mismatch off (mm_ok=0) changed what the same seeds gave elsewhere, so an ablation run cannot give one block's share of a seed's spread. Shares were taken instead by dividing each sample's full scale by (1 + offset/vref).
+
 ## Unit array
 
 **Cascode length.** A minimum-length cascode (8u/0.13u) was tried for its lower off current (18 nA a unit at ff_hot against 68 nA) and its lower overdrive. It needs vbc about 0.1 V higher than the bias block can give with its plain PMOS copy at ss_cold, which left the unit drains at 0.09 to 0.16 V, in triode, and raised the full-scale change over supply to about 3%. The array and the bias replicas use 8u/0.4u. The off current of the array flows from the termination rail through the outputs, not from the macro supply.
+
+**vbc capacitor too large for the generator.** The kit's Magic MIM generator draws at most 30 um a side, so it cannot draw the schematic's 38 x 38 um vbc decoupling plates. Each plate is now two parallel 26.8 x 26.8 um capacitors, in the netlist and in the layout, with the same 2.2 pF.
 
 **Weak vbn clamp.** A 4 um clamp held vbn at 79 mV with 350 uA pushed in at ss_cold. At 8 um with four fingers it holds 36 mV.
 
@@ -30,19 +38,21 @@ Each note records a design failure met on the way, with its cause and its fix. T
 
 **Unknown outputs after reset.** With rst_n set low in its declaration, the flops' asynchronous clear never saw an edge in Icarus, and the outputs stayed unknown until the first dclk edge. The testbench now asserts reset from an unknown level.
 
-## Simulation time
+**Ready lagged the current by 170 ns.** The sequencer raised ready 307 ns after the release of pd, while the output had settled 135 ns after it at every corner. ready now comes 64 dclk cycles after the synchroniser, 60 ns after bias_en, and the wake bench prints the margin between the settled current and ready.
 
-**A 50 ns slice of the core costs 21 CPU-minutes at ss_cold.** The first job of the design was to time a 50 ns transient of `mmdac6_core` at ss_cold on one thread, with an 800 MHz clock, RC mode and a full-scale tone (hand run, first-cut blocks of every leaf, `reltol=1e-4`, 5 ps output step). It took 1,278 s for 10,773 time points, which is 426 CPU-minutes a microsecond, seven times the plan's worst estimate. Two causes were found. The output step of the `.tran` line also caps the internal step in ngspice, and `reltol=1e-4` halves the step again. With a 25 ps cap the same slice took 14 minutes, and a 5 ns slice at tt took 62 s of transient with `reltol=1e-4` and 29 s with the default `reltol=1e-3`, whose outputs agreed with the tighter run within 1 mV on average. The benches therefore run with the default tolerance and an explicit maximum step, and the switch cells, which hold three quarters of the core's devices, are the place to cut device count.
+## Benches
 
 **Reset released inside the synchroniser's window.** The fixture released rst_n 150 ps after a falling clk edge, while the internal clk lines still lagged the pin by about 150 ps. At tt the synchroniser let go at 2.26 ns and at ff_hot at 3.39 ns, so every sample edge at ff_hot came one clk period after the benches' schedule. The data pins then changed 116 ps after the sampling edge, and the linearity windows at ff_hot straddled the output steps (DNL of 0.30 LSB at step 0). rst_n now rises on a rising clk edge, half a clk period from either falling edge. Every transient post script finds the synchroniser's release and the ck edges in its own waveforms and fails when the first sample edge or any edge of its record lies more than 500 ps from where the bench put it. The linearity post also fails when a code moves by more than 0.1 LSB between the two halves of its window.
 
-**Ready lagged the current by 170 ns.** The sequencer raised ready 307 ns after the release of pd, while the output had settled 135 ns after it at every corner. ready now comes 64 dclk cycles after the synchroniser, 60 ns after bias_en, and the wake bench prints the margin between the settled current and ready.
+## Simulation time
+
+**A 50 ns slice of the core costs 21 CPU-minutes at ss_cold.** The first job of the design was to time a 50 ns transient of `mmdac6_core` at ss_cold on one thread, with an 800 MHz clock, RC mode and a full-scale tone (hand run, first-cut blocks of every leaf, `reltol=1e-4`, 5 ps output step). It took 1,278 s for 10,773 time points, which is 426 CPU-minutes a microsecond, seven times the plan's worst estimate. Two causes were found. The output step of the `.tran` line also caps the internal step in ngspice, and `reltol=1e-4` halves the step again. With a 25 ps cap the same slice took 14 minutes, and a 5 ns slice at tt took 62 s of transient with `reltol=1e-4` and 29 s with the default `reltol=1e-3`, whose outputs agreed with the tighter run within 1 mV on average. The benches therefore run with the default tolerance and an explicit maximum step, and the switch cells, which hold three quarters of the core's devices, are the place to cut device count.
 
 **Macro decks spent most of their time factoring.** With the synthesised sequencer the macro's matrix has about 6,150 equations, and the default sparse ordering filled in about 60,000 entries. KLU and trapezoidal steps are now set for every bench of the macro configuration. The 64-code ramp at tt fell from 10.9 to 6.6 CPU-minutes and the three image runs at ss_cold from 27.5 to 14 CPU-minutes each, with the same figures.
 
 **Wake tail paid for the clock.** A wake run to 1.1 us with the clock running would cost over an hour at ss_cold. The clock now stops 200 ns after the release of pd, once ready is up, because a static NRZ code needs no clock. The tail then costs about 1,800 time points at a 500 ps maximum step, and the final value is the mean of a window that starts 1 us after the release.
 
-**Extracted array four times the devices.** Magic extracts every finger as its own device, and the dummy ring as 216 devices with every terminal on vss, so the drawn array came out as 609 devices against 132 in the schematic. That lengthened the 64-code ramp by roughly a half. `scripts/reduce_extraction.py` drops the devices whose four terminals share one net, which is exact, and joins parallel fingers into one device with the sum of their junctions on each net, as the schematic draws them. Every capacitor of the extraction is kept. The macro benches simulate this netlist, and the array's own configuration simulates Magic's netlist as it is.
+**Extracted array four times the devices.** Magic extracts every finger as its own device, and the dummy ring as 216 devices with every terminal on vss, so the drawn array came out as 609 devices against 132 in the schematic. `scripts/reduce_extraction.py` drops the devices whose four terminals share one net, which is exact, and joins parallel fingers into one device with the sum of their junctions on each net, as the schematic draws them. Every capacitor of the extraction is kept. A 64-code ramp at tt gave 4.024 mA of full scale and an INL of 0.006 LSB on both netlists. It took 678 CPU-seconds on Magic's netlist, with about twelve other simulations on the machine, and 371 CPU-seconds on the reduced one, with about three (linearity bench, hand runs). The macro benches simulate the reduced netlist, and the array's own configuration simulates Magic's netlist as it is.
 
 ## Switch cell
 
@@ -51,6 +61,10 @@ Each note records a design failure met on the way, with its cause and its fix. T
 **Glitch at a data edge.** When the mode pair and the flop output change at the same sample edge, a cell whose data changes shows its old data for about the flop's clock-to-output delay (about 150 ps in a single-cell hand run with the mode pair on ck's edge). The mode generator delays msp and msn behind ck by a chain that was matched to the first cell's clock-to-data path. The match has not been measured again with the 34-transistor cell. The images bench at tt puts both images within 0.21 dB of their ideal levels, so the remaining glitch does not move the rows.
 
 **The 34-transistor cell misses the 20 ps edge target.** In a hand run with the mode generator, its rising gate edges lead the falling ones by about 210 ps at tt and 300 ps at ss_cold, so the edges spread from -130 to +159 ps about the quarter boundaries at tt, and at ss_cold the RC and RCR quarters are not settled at mid-quarter. The cause is the 0.8 um NMOS that discharges about 60 fF of switch gate, together with a msp and msn delay chain matched to the first cell's slower flop. The image rows still hold at every corner (CI run), but the target is open. The first cell met it (within 20 ps at every corner, cells within 7 ps) at twice the CPU cost.
+
+**Rising gate edges lead falling ones.** A released steer line can rise only after the other line has fallen, through a 0.5 um load, and a 0.8 um NMOS then discharged about 60 fF of switch gate, so falls trailed rises by about 210 ps at tt. The gate-driver NMOS is now 4 um, the loads 1 um, the quad 2.4 um and the tails 3 um, which cut the spread about the boundaries from +-149 ps to +-85 ps at tt (timing bench). What remains has three parts. After a mode-pair swap the fall comes about 115 ps after the rise, because the released line must also charge the tail node through the quad. Falls out of RCR's both-on quarters need no such sequencing, so they come up to 140 ps earlier than swap falls. On a data edge the lead depends on whether q or qb moves first (61 against 92 ps). Split quad stacks with the mode devices on top gave 66 ps but slowed the swaps, cutting the load supply with msp and msn in the both-on quarters gave about 200 ps, complementary AOI22 pull-ups (40 transistors) gave 90 ps, and a four-stage msp/msn chain glitched where data and mode change together. The target of 20 ps is still open (pending list).
+
+**Termination leakage in power-down.** One switch of each pair stayed on in power-down, so the termination rail sent 3.55 uA at ff_hot through it into the off array, on top of 1.52 uA from vdd. msp and msn are now both held low while ref_en is low, and two 0.3 um PMOS in each cell pull both steer lines high, so both switches are off. The sum at ff_hot fell to 2.51 uA (1.66 uA from vdd, 0.84 uA from the termination, hand runs of the powerdown bench).
 
 ## Mode generator
 
