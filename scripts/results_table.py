@@ -111,7 +111,7 @@ def table(values_paths, run_name, spec_rows=None):
             status += ", stretch"
         margin = margin_percent(spec, float(entry["value"]))
         margin = "" if margin is None else f"{margin:.0f}%"
-        lines.append(f"| {spec['name']} | {spec['figure']} | {limit_text(spec)} | {entry['value']} {entry['unit']} "
+        lines.append(f"| {spec['name']} | {spec['figure']} | {limit_text(spec)} | {float(entry['value']):.6g} {entry['unit']} "
                      f"| {entry['where']} ({entry['netlist']}) | {margin} | {len(entries)} | {status} |")
     return "\n".join(lines)
 
