@@ -25,7 +25,7 @@ run gave.
      - Prebias diode-connects the pass device at wake. The input pair is
        degenerated for 15 V/us or more. vbc comes from 4 x Iref and is released
        with ref_en, vbn with bias_en. Cascodes are short.
-     - The wake row at every corner (``wake.wake_ns``). Wake time of 135 ns at tt, 135 ns at ss_cold, 138 ns at ff_hot, with the sequencer as transistors (CI run).
+     - The wake row at every corner (``wake.wake_ns``). Wake time of 136.4 ns at tt, 136.6 ns at ss_cold and 137.3 ns at ff_hot, with the sequencer as transistors and the extracted array (CI run of a02cac2).
    * - R2
      - Supply sensitivity. The pass device's drain sits at vref, so its Vds moves
        with vdd while the mirror copies' Vds does not, which gives about 3% of
@@ -33,7 +33,7 @@ run gave.
      - serious
      - A PMOS cascode on vbpc between the pass device and the resistor, so every
        device on vbp sees the same Vds.
-     - The supply row at every corner (``supply.fs_change_pct``). Full-scale change of 0.62 to 0.67% at tt, ss_cold and ff_hot.
+     - The supply row at every corner (``supply.fs_change_pct``). Full-scale change of 0.62, 0.65 and 0.68% at tt, ss_cold and ff_hot (CI run of a02cac2).
    * - R3
      - Reference loop phase margin. vbp carries every mirror of 6 x Iref, and a
        second stage of about 10 uA puts p2 near the unity-gain frequency, which
@@ -41,7 +41,7 @@ run gave.
      - serious
      - gm2 is at least 2.2 x unity-gain frequency x C(vbp), and the stability
        bench loads vbp with the whole bias block.
-     - The stability row at every corner (``stability.phase_margin_deg``). Phase margin of 74.4 degrees at tt, 85.6 at ss_cold and 68.3 at ff_hot.
+     - The stability row at every corner (``stability.phase_margin_deg``). Phase margin of 73.4 degrees at tt, 88.8 at ss_cold and 65.0 at ff_hot, after the redesign for R11 (CI run of a02cac2).
    * - R4
      - Undefined start state. The divider, mode register, retime flops and
        latches had no reset, so a power-down deck that stops the clock at once
@@ -51,7 +51,7 @@ run gave.
      - rst_n resets the divider and the mode register. The power-down bench clocks
        4 cycles with pd high before it stops the clock and fails if a storage node
        is off its rail.
-     - The power-down row (``powerdown.idd_ua``) and its rail check. Power-down current of 0.04 uA at tt, 0.01 uA at ss_cold and 1.52 uA at ff_hot, with every listed storage node at a rail.
+     - The power-down row (``powerdown.idd_ua``) and its rail check. Power-down current of 0.05 uA at tt, 0.01 uA at ss_cold and 1.65 uA at ff_hot, with all 149 listed storage nodes at a rail (CI run of a02cac2).
    * - R5
      - CPU. A transient of about 1,500 PSP devices over 1 us with an 800 MHz clock
        may pass the 30-minute limit of one run, and fault reruns may pass CI's
@@ -60,7 +60,7 @@ run gave.
      - A 50 ns slice of the core at ss_cold is timed first and every window is
        sized from it. The images bench runs its three modes as parallel
        processes. Faults aim at short benches.
-     - The CPU time printed by every bench (``cpu_s``), listed in the README. The first 50 ns slice of the core cost 21 CPU-minutes at ss_cold. After the switch cell was cut to 34 transistors the 64-code ramp costs 11 to 16 CPU-minutes, the wake deck about 43 to 59 and a whole CI run about 96 minutes (README). The wake deck stops at 400 ns instead of 1 us to fit. Still open.
+     - The CPU time printed by every bench (``cpu_s``), listed in the README. The first 50 ns slice of the core cost 21 CPU-minutes at ss_cold. After the switch cell was cut to 34 transistors the 64-code ramp costs 11 to 16 CPU-minutes, the wake deck about 43 to 59 and a whole CI run about 96 minutes (README). The wake deck stopped at 400 ns instead of 1 us to fit. Closed under R8 below.
    * - R6
      - Headroom at ss_cold. With body effect the switch Vgs is 0.72 to 0.75 V, so
        the common-source node falls to 0.33 to 0.36 V against 0.35 V needed, and a
@@ -68,7 +68,7 @@ run gave.
      - moderate
      - Switches sized for a Vgs of 0.70 V or less at ss_cold. Unit Vov of 0.13 V.
        vbc comes from a plain PMOS copy.
-     - The supply and linearity rows at ss_cold. At ss_cold the full-scale change is 0.64%, and the ramp gives an INL of 0.14 LSB and a DNL of 0.15 LSB (nominal devices).
+     - The supply and linearity rows at ss_cold. At ss_cold the full-scale change is 0.65%, and the ramp gives an INL of 0.005 LSB and a DNL of 0.005 LSB with nominal devices (CI run of a02cac2).
    * - R7
      - The power row is defined for the macro, but the images bench runs the core
        without the sequencer.
@@ -115,7 +115,7 @@ named in the README unless a cell names a hand run.
      - Gate-driver NMOS 0.8 to 4 um, loads, quad and tails wider, so falls follow
        rises sooner. A timing bench prints the spread, the cell skew and the
        overshoot at each corner.
-     - R9_FIGURES
+     - The timing bench (rows gate_timing and gate_skew). Spread of +-85 ps at tt, +-155 ps at ss_cold and +-62 ps at ff_hot against +-20 ps, cells within 2.8 ps of each other (CI run of a02cac2). The spread is still open, with five recorded attempts in the pending list. The RCR image error at ss_cold is now -0.72 dB, against -1.13 dB before.
    * - R10
      - The fixture released rst_n 150 ps after a falling clk edge, inside the
        reset synchroniser's window, so at ff_hot every sample edge came one clk
@@ -127,7 +127,7 @@ named in the README unless a cell names a hand run.
        the synchroniser's release and the ck edges, prints them, and fails when
        an edge lies more than 500 ps from the bench's schedule. The linearity and
        supply posts fail when a window has not settled.
-     - R10_FIGURES
+     - The linearity, images, power and wake posts. The synchroniser releases at 3.48 ns at tt, 3.63 ns at ss_cold and 3.39 ns at ff_hot, and the first sample edge follows at 4.27, 4.51 and 4.14 ns, every one within 250 ps of the schedule (CI run of a02cac2). The ramp at ff_hot now gives an INL of 0.0009 LSB and a DNL of 0.0009 LSB. Its first run read each code from 40% of its sample and failed at ss_cold, where four codes still rang by 0.10 LSB, so the window now starts at 60%.
    * - R11
      - Full-scale accuracy. Over the 10 seeds full scale spread from 3.91 to
        4.18 mA (2.3% sigma), from the reference's offset.
@@ -135,7 +135,7 @@ named in the README unless a cell names a hand run.
      - Gm1 and the Miller capacitor raised about 2.5 times, larger loads and
        input pair. The fullscale bench holds the sigma over the seeds to 1% of
        the mean (row full_scale_spread).
-     - R11_FIGURES
+     - The fullscale bench over 10 seeds at tt (row full_scale_spread). Full scale from 3.975 to 4.085 mA, sigma 0.84% of the mean, OTA offset sigma 1.8 mV (CI run of a02cac2). Phase margin 73.4, 88.8 and 65.0 degrees at tt, ss_cold and ff_hot.
    * - R12
      - Power-down leakage through the outputs. At ff_hot the termination rail
        sent 3.55 uA into the off array beside 1.52 uA from vdd, 5.07 uA in all.
@@ -144,7 +144,7 @@ named in the README unless a cell names a hand run.
        low and the steer lines high while ref_en is low. The powerdown bench
        prints the termination current and the sum, which a project row holds
        to 5 uA (row powerdown_total).
-     - R12_FIGURES
+     - The powerdown bench at ff_hot (rows powerdown_current and powerdown_total). 1.65 uA from vdd and 0.84 uA from the termination rail, 2.49 uA in all (CI run of a02cac2).
    * - R13
      - ready rose 307 ns after the release of pd while the output had settled at
        135 ns, so every macro bench paid for 170 ns of lag.
@@ -153,4 +153,4 @@ named in the README unless a cell names a hand run.
        which leaves about 30 ns over the settling measured at the worst corner.
        The wake bench prints that margin, and a project row holds it above zero
        (row ready_after_settling).
-     - R13_FIGURES
+     - The wake bench (rows wake_time and ready_after_settling). Wake 136.4, 136.6 and 137.3 ns and ready 168.4, 168.9 and 168.1 ns after the release at tt, ss_cold and ff_hot, a margin of 31 to 32 ns (CI run of a02cac2).

@@ -67,7 +67,7 @@ The margin is the distance of the worst figure from its nearest limit, in percen
 
 ## Figures and how they are measured
 
-Every figure comes from ngspice with every analog block as transistors. The unit array is the drawn one: the macro benches simulate its extraction (Magic, capacitance only), and the other blocks are schematics with the kit's junction areas and estimated wire loads, including the route from the array edge to the switch cells. The wake, power-down and power benches also simulate the sequencer as its synthesised standard cells. Each row's `where` column says which netlist gave it.
+Every figure comes from ngspice with every analog block as transistors. The unit array is the drawn one. Every macro and core bench simulates its extraction (Magic, capacitance only) with the shorted dummies dropped and the fingers joined (`scripts/reduce_extraction.py`), and the array's own configuration simulates Magic's netlist as it is. The other blocks are schematics with the kit's junction areas and estimated wire loads, including the route from the array edge to the switch cells. The wake, power-down and power benches also simulate the sequencer as its synthesised standard cells. signoff labels a row `schematic` when any block of its bench is simulated from its schematic, so the macro rows carry that label although their array is extracted, and `layout` only for the array's own row.
 
 | bench | circuit | what it does | figures |
 |---|---|---|---|
@@ -99,7 +99,7 @@ Every window is as short as its figure allows, because a transient of the core w
 
 ## Full-scale range
 
-The full-scale current is set by vref over the rppd sense resistor, so it follows the resistor's corner. Nominal full scale is FS_TT mA at tt, FS_SS mA at ss_cold and FS_FF mA at ff_hot (fullscale bench, RUN_FS). Over the 10 fixed-seed mismatch samples at tt it spreads from FS_MIN to FS_MAX mA, a sigma of FS_SIGMA% of the mean (fullscale bench, same run). The reference's own offset gives a sigma of OFFSET_SIGMA mV, and the rest of the spread comes from the bias replicas and the mirrors.
+The full-scale current is set by vref over the rppd sense resistor, so it follows the resistor's corner. Nominal full scale is 4.024 mA at tt, 3.661 mA at ss_cold (-9.0%) and 4.486 mA at ff_hot (+11.5%) (linearity bench, CI run of a02cac2). Over the 10 fixed-seed mismatch samples at tt it spreads from 3.975 to 4.085 mA, a sigma of 0.84% of the mean (fullscale bench, same run), so one sample in ten lies above the 4.08 mA that the full_scale row allows the nominal device. The reference's own offset has a sigma of 1.8 mV over the same samples, which is 0.6% of vref, and the rest of the spread comes from the bias replicas and the mirrors.
 
 ## Set-up
 
