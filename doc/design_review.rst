@@ -75,7 +75,7 @@ run gave.
      - moderate
      - A power bench on the whole macro after wake, in RC mode with a full-scale
        tone.
-     - The power row at tt (``power.power_mw``). Power of 7.73 mW at tt (CI run).
+     - The power row at tt (``power.power_mw``). Power of 8.17 mW at tt, 3.34 mW of it from the macro supply (CI run of cf052c2).
 
 Review of the first cut
 =======================
@@ -106,7 +106,7 @@ named in the README unless a cell names a hand run.
        cycles (R13), which shortens the power deck's lead. The macro benches
        simulate the extracted array with its shorted dummies dropped and its
        fingers joined.
-     - R8_FIGURES
+     - The CPU table of the CI run of cf052c2 (README). 40.6 minutes of wall time and 368 CPU-minutes, the longest run 22.1 CPU-minutes (power at tt), wake runs of 11.6 to 15.2 and images runs of 18.7 to 21.8 CPU-minutes. The wake figures are unchanged (136.4 ns at tt against 135 ns before), now from a window 1 us after the release. The specification's aim of 30 minutes is still 10.6 minutes away.
    * - R9
      - Switch-gate timing. Gate edges spread from -130 to +159 ps about the
        quarter boundaries at tt against 20 ps, the RCR image error is -1.13 dB at

@@ -48,7 +48,7 @@ Each note records a design failure met on the way, with its cause and its fix. T
 
 **A 50 ns slice of the core costs 21 CPU-minutes at ss_cold.** The first job of the design was to time a 50 ns transient of `mmdac6_core` at ss_cold on one thread, with an 800 MHz clock, RC mode and a full-scale tone (hand run, first-cut blocks of every leaf, `reltol=1e-4`, 5 ps output step). It took 1,278 s for 10,773 time points, which is 426 CPU-minutes a microsecond, seven times the plan's worst estimate. Two causes were found. The output step of the `.tran` line also caps the internal step in ngspice, and `reltol=1e-4` halves the step again. With a 25 ps cap the same slice took 14 minutes, and a 5 ns slice at tt took 62 s of transient with `reltol=1e-4` and 29 s with the default `reltol=1e-3`, whose outputs agreed with the tighter run within 1 mV on average. The benches therefore run with the default tolerance and an explicit maximum step, and the switch cells, which hold three quarters of the core's devices, are the place to cut device count.
 
-**Macro decks spent most of their time factoring.** With the synthesised sequencer the macro's matrix has about 6,150 equations, and the default sparse ordering filled in about 60,000 entries. KLU and trapezoidal steps are now set for every bench of the macro configuration. The 64-code ramp at tt fell from 10.9 to 6.6 CPU-minutes and the three image runs at ss_cold from 27.5 to 14 CPU-minutes each, with the same figures.
+**Macro decks spent most of their time factoring.** With the synthesised sequencer the macro's matrix has about 6,150 equations, and the default sparse ordering filled in about 60,000 entries. KLU and trapezoidal steps are now set for every bench of the macro configuration. The 64-code ramp at tt fell from 10.9 to 6.6 CPU-minutes and the three image runs at ss_cold from 27.5 to 14 CPU-minutes each, with the same figures (hand runs on the schematic array and the 34-transistor switch cell).
 
 **Wake tail paid for the clock.** A wake run to 1.1 us with the clock running would cost over an hour at ss_cold. The clock now stops 200 ns after the release of pd, once ready is up, because a static NRZ code needs no clock. The tail then costs about 1,800 time points at a 500 ps maximum step, and the final value is the mean of a window that starts 1 us after the release.
 
