@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 import measure
+from images_bench import spiceinit
 from measure import fail, report
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -74,14 +75,10 @@ def output_levels(levels):
 
 
 def crossings(time, value, level):
-    """Interpolated times and directions where value crosses level."""
-    above = value > level
-    changes = np.nonzero(above[1:] != above[:-1])[0]
-    result = []
-    for index in changes:
-        fraction = (level - value[index]) / (value[index + 1] - value[index])
-        result.append((time[index] + fraction * (time[index + 1] - time[index]), 1 if above[index + 1] else -1))
-    return result
+    """Interpolated times and directions (+1 rising, -1 falling) where value crosses level, in time order."""
+    rising = [(when, 1) for when in measure.crossings(time, value, level)]
+    falling = [(when, -1) for when in measure.crossings(time, value, level, rising=False)]
+    return sorted(rising + falling)
 
 
 def pwl(levels, vdd_name="vdd"):
@@ -176,15 +173,6 @@ def simulate(folder, header, netlist):
     if code != 0 or re.search(r"^\s*Error|Simulation interrupted", text, re.MULTILINE):
         fail(f"ngspice failed ({code}), see {folder / 'timing.log'}")
     print("ngspice finished", flush=True)
-
-
-def spiceinit():
-    osdi = sorted(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
-    if not osdi:
-        fail("no OSDI models under $PDK_ROOT")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {path}" for path in osdi]
-    return "\n".join(lines) + "\n"
 
 
 def boundaries(time, clock, vdd):
