@@ -44,6 +44,8 @@ Each note records a design failure met on the way, with its cause and its fix. T
 
 **Reset released inside the synchroniser's window.** The fixture released rst_n 150 ps after a falling clk edge, while the internal clk lines still lagged the pin by about 150 ps. At tt the synchroniser let go at 2.26 ns and at ff_hot at 3.39 ns, so every sample edge at ff_hot came one clk period after the benches' schedule. The data pins then changed 116 ps after the sampling edge, and the linearity windows at ff_hot straddled the output steps (DNL of 0.30 LSB at step 0). rst_n now rises on a rising clk edge, half a clk period from either falling edge. Every transient post script finds the synchroniser's release and the ck edges in its own waveforms and fails when the first sample edge or any edge of its record lies more than 500 ps from where the bench put it. The linearity post also fails when a code moves by more than 0.1 LSB between the two halves of its window.
 
+**Ramp codes read while still ringing at ss_cold.** With the new settled-window check, the first CI run with the drawn array failed the ramp at ss_cold: four codes moved by up to 0.103 LSB between the halves of their window, which then ran from 40% to 90% of the sample. At ss_cold the ck edge comes about 250 ps late and the output step rings until about 55% of the sample. Each code is now read from 60% to 95%, where every corner is flat to within 0.06 LSB, and the check stays at 0.1 LSB.
+
 ## Simulation time
 
 **A 50 ns slice of the core costs 21 CPU-minutes at ss_cold.** The first job of the design was to time a 50 ns transient of `mmdac6_core` at ss_cold on one thread, with an 800 MHz clock, RC mode and a full-scale tone (hand run, first-cut blocks of every leaf, `reltol=1e-4`, 5 ps output step). It took 1,278 s for 10,773 time points, which is 426 CPU-minutes a microsecond, seven times the plan's worst estimate. Two causes were found. The output step of the `.tran` line also caps the internal step in ngspice, and `reltol=1e-4` halves the step again. With a 25 ps cap the same slice took 14 minutes, and a 5 ns slice at tt took 62 s of transient with `reltol=1e-4` and 29 s with the default `reltol=1e-3`, whose outputs agreed with the tighter run within 1 mV on average. The benches therefore run with the default tolerance and an explicit maximum step, and the switch cells, which hold three quarters of the core's devices, are the place to cut device count.
@@ -51,6 +53,8 @@ Each note records a design failure met on the way, with its cause and its fix. T
 **Macro decks spent most of their time factoring.** With the synthesised sequencer the macro's matrix has about 6,150 equations, and the default sparse ordering filled in about 60,000 entries. KLU and trapezoidal steps are now set for every bench of the macro configuration. The 64-code ramp at tt fell from 10.9 to 6.6 CPU-minutes and the three image runs at ss_cold from 27.5 to 14 CPU-minutes each, with the same figures (hand runs on the schematic array and the 34-transistor switch cell).
 
 **Wake tail paid for the clock.** A wake run to 1.1 us with the clock running would cost over an hour at ss_cold. The clock now stops 200 ns after the release of pd, once ready is up, because a static NRZ code needs no clock. The tail then costs about 1,800 time points at a 500 ps maximum step, and the final value is the mean of a window that starts 1 us after the release.
+
+**Power run over 25 CPU-minutes.** The power deck, which wakes the macro and then averaged 64 samples of the tone, took 25.6 CPU-minutes in the CI run of a02cac2, because it starts last and runs beside the nine images runs. It now averages 32 samples. In that run the first 32 samples gave 8.168 mW against 8.173 mW for all 64, because in RC mode every cell switches twice a sample whatever its data, and the next CI run took 22.1 CPU-minutes.
 
 **Extracted array four times the devices.** Magic extracts every finger as its own device, and the dummy ring as 216 devices with every terminal on vss, so the drawn array came out as 609 devices against 132 in the schematic. `scripts/reduce_extraction.py` drops the devices whose four terminals share one net, which is exact, and joins parallel fingers into one device with the sum of their junctions on each net, as the schematic draws them. Every capacitor of the extraction is kept. A 64-code ramp at tt gave 4.024 mA of full scale and an INL of 0.006 LSB on both netlists. It took 678 CPU-seconds on Magic's netlist, with about twelve other simulations on the machine, and 371 CPU-seconds on the reduced one, with about three (linearity bench, hand runs). The macro benches simulate the reduced netlist, and the array's own configuration simulates Magic's netlist as it is.
 
