@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 SETUP := build/setup.stamp
 SEQUENCER_NETLIST := build/sequencer/mmdac6_sequencer.spice
 REDUCED_ARRAY := build/layout/unit_array_reduced.spice
-TYPICAL_BENCHES := images power wake linearity powerdown supply stability
+TYPICAL_BENCHES := images power wake linearity powerdown supply stability model noise
 TYPICAL_LOGS := $(TYPICAL_BENCHES:%=build/typical/%.log)
 
 .PHONY: all setup sequencer bench typical check test results clean
@@ -16,6 +16,8 @@ TYPICAL_LOGS := $(TYPICAL_BENCHES:%=build/typical/%.log)
 all: sequencer layout $(REDUCED_ARRAY)
 
 include mk/layout.mk
+include mk/flow.mk
+include mk/plots.mk
 
 # extract the drawn array and join its fingers for the macro's transient benches
 $(REDUCED_ARRAY): $(LAYOUT_GDS) scripts/reduce_extraction.py signoff/unit_array.toml
@@ -73,6 +75,8 @@ test: $(SETUP)
 # regenerate the README's table of results from the last sign-off run, named by RUN
 results: $(SETUP)
 	$(PYTHON) scripts/results_table.py readme README.md "$(RUN)" \
+		build/signoff/mmdac6/spec/values.csv build/signoff/unit_array/spec/values.csv
+	$(PYTHON) scripts/results_table.py datasheet doc/datasheet.md "$(RUN)" \
 		build/signoff/mmdac6/spec/values.csv build/signoff/unit_array/spec/values.csv
 
 clean:

@@ -92,6 +92,7 @@ def linearity(folder):
 
 
 def wake(folder):
+    """Wake and ready times of the macro's wake deck, printed and returned in seconds."""
     vterm = float(os.environ["SIGNOFF_VTERM"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     ck, sync = "v(xdut.xcore.ck)", "v(xdut.xcore.xmodes.sync_q)"
@@ -114,6 +115,7 @@ def wake(folder):
     report("wake_ns", settle * 1e9)
     report("ready_ns", (ready[0] - release) * 1e9)
     report("ready_margin_ns", (ready[0] - release - settle) * 1e9)
+    return settle, ready[0] - release
 
 
 def supply(folder):

@@ -93,11 +93,11 @@ def pwl(levels, vdd_name="vdd"):
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck(header, netlist):
-    data = [bit for _, bit in SCHEDULE]
-    mode0 = [PINS[mode][0] for mode, _ in SCHEDULE]
-    mode1 = [PINS[mode][1] for mode, _ in SCHEDULE]
-    stop = FIRST_SAMPLE + (LAST_BOUNDARY + 5) * QUARTER
+def deck(header, netlist, schedule=SCHEDULE):
+    data = [bit for _, bit in schedule]
+    mode0 = [PINS[mode][0] for mode, _ in schedule]
+    mode1 = [PINS[mode][1] for mode, _ in schedule]
+    stop = FIRST_SAMPLE + (4 * (len(schedule) - 1) + 5) * QUARTER
     pins = "\n".join(f"rdata_{pin} data_src {pin} 100" for pin in DATA_PINS)
     gates = " ".join(f"v(xdut.xcell_{cell}.{gate})" for cell in CELLS for gate in GATES)
     return f"""mmdac6 switch-gate timing
@@ -150,18 +150,18 @@ cdclk dclk_pin 0 50f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(xdut.ck) v(outp) v(outn) {gates}
+save v(clk) v(xdut.ck) v(dclk) v(outp) v(outn) {gates}
 run
-wrdata timing.txt v(clk) v(xdut.ck) v(outp) v(outn) {gates}
+wrdata timing.txt v(clk) v(xdut.ck) v(dclk) v(outp) v(outn) {gates}
 rusage everything
 .endc
 .end
 """
 
 
-def simulate(folder, header, netlist):
+def simulate(folder, header, netlist, schedule=SCHEDULE):
     (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "timing.sp").write_text(deck(header, netlist))
+    (folder / "timing.sp").write_text(deck(header, netlist, schedule))
     print(f"starting ngspice in {folder}", flush=True)
     with open(folder / "timing.log", "w") as log:
         try:
@@ -175,7 +175,7 @@ def simulate(folder, header, netlist):
     print("ngspice finished", flush=True)
 
 
-def boundaries(time, clock, vdd):
+def boundaries(time, clock, vdd, last=LAST_BOUNDARY):
     """Times of the quarter boundaries, the clk pin's mid-level crossings, indexed from the first sample edge."""
     edges = crossings(time, clock, vdd / 2)
     if len(edges) < 4:
@@ -186,18 +186,18 @@ def boundaries(time, clock, vdd):
     if abs(times[first] - FIRST_SAMPLE) > QUARTER / 2 or directions[first] != 1:
         fail(f"no rising clk edge near the first sample edge at {FIRST_SAMPLE * 1e9:.3f} ns")
     result = times[first:]
-    if len(result) <= LAST_BOUNDARY:
-        fail(f"{len(result)} clk edges after the first sample edge, {LAST_BOUNDARY + 1} needed")
-    spacing = np.diff(result[:LAST_BOUNDARY + 1])
+    if len(result) <= last:
+        fail(f"{len(result)} clk edges after the first sample edge, {last + 1} needed")
+    spacing = np.diff(result[:last + 1])
     if np.any(np.abs(spacing - QUARTER) > 0.1 * QUARTER):
         fail("clk edges are not a quarter apart")
-    return result[:LAST_BOUNDARY + 1]
+    return result[:last + 1]
 
 
 def check_ck(time, ck, bounds, vdd):
     """ck must rise after each sample edge and fall after each mid-sample edge, within two quarters."""
     edges = [edge for edge in crossings(time, ck, vdd / 2) if bounds[2] <= edge[0] <= bounds[-1] + 2 * QUARTER]
-    wanted = [(boundary, 1 if boundary % 4 == 0 else -1) for boundary in range(2, LAST_BOUNDARY + 1, 2)]
+    wanted = [(boundary, 1 if boundary % 4 == 0 else -1) for boundary in range(2, len(bounds), 2)]
     if len(edges) != len(wanted):
         fail(f"ck has {len(edges)} edges in the record, {len(wanted)} expected")
     for (when, direction), (boundary, sense) in zip(edges, wanted):
@@ -210,9 +210,10 @@ def check_ck(time, ck, bounds, vdd):
 
 def gate_offsets(time, waves, bounds, vdd, levels):
     """Offset of every expected gate edge of every cell from its quarter boundary, keyed by (cell, boundary, gate)."""
-    wanted = expected_edges(levels, FIRST_BOUNDARY, LAST_BOUNDARY)
+    last = len(bounds) - 1
+    wanted = expected_edges(levels, FIRST_BOUNDARY, last)
     start = bounds[FIRST_BOUNDARY]
-    stop = bounds[LAST_BOUNDARY] + LATENCY
+    stop = bounds[last] + LATENCY
     offsets = {}
     for cell in waves:
         for gate in GATES:

@@ -1,5 +1,7 @@
 """Tests of the README's table of results."""
 
+from pathlib import Path
+
 import pytest
 
 import results_table
@@ -71,3 +73,29 @@ def test_cpu_table_splits_images_modes(tmp_path):
 def test_cpu_table_without_figures_fails(tmp_path):
     with pytest.raises(MeasureError, match="no bench printed cpu_s"):
         results_table.cpu_table([tmp_path])
+
+
+def test_source_follows_the_bench():
+    assert results_table.source({"figure": "wake.model_error_pct"}) == "model against transistors"
+    assert results_table.source({"figure": "wake.wake_ns"}) == "transistors, extracted array"
+    assert results_table.source({"figure": "model_sfdr.sfdr_dbc"}).startswith("model")
+    assert results_table.source({"figure": "array.inl_lsb"}) == "extracted array"
+
+
+def test_datasheet_without_markers_fails(tmp_path):
+    (tmp_path / "datasheet.md").write_text("# datasheet\n")
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\nwake_time,tt,136.4,ns,schematic\n")
+    with pytest.raises(MeasureError):
+        results_table.write_datasheet(tmp_path / "datasheet.md", "a run", [tmp_path / "values.csv"])
+
+
+def test_datasheet_table_between_markers(tmp_path, monkeypatch):
+    monkeypatch.chdir(Path(__file__).resolve().parents[1])
+    sheet = tmp_path / "datasheet.md"
+    sheet.write_text("before\n<!-- figures begin -->\nstale table\n<!-- figures end -->\nafter\n")
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\nwake_time,tt,136.4,ns,schematic\n"
+                                         "wake_time,ff_hot,137.25,ns,schematic\n")
+    results_table.write_datasheet(sheet, "a run", [tmp_path / "values.csv"])
+    text = sheet.read_text()
+    assert "stale table" not in text and text.startswith("before") and text.endswith("after\n")
+    assert "| wake_time |" in text and "137.2 ns | ff_hot | 73% |" in text

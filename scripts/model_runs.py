@@ -1,0 +1,445 @@
+"""Block runs that set the real-number model's parameters, and the model's own runs."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+import measure
+import timing_bench
+from images_bench import spiceinit
+from measure import fail
+
+ROOT = Path(__file__).resolve().parents[1]
+SAMPLE = 2.5e-9
+LOAD = 50.0
+LSB_COUNT = 63
+CELLS = timing_bench.CELLS
+OUTPUTS = [f"i_{cell}" for cell in CELLS]
+# the array's own port order
+ARRAY_PORTS = [f"i_t{index}" for index in range(15)] + ["i_b0", "i_b1"]
+TIME_LIMIT = 30 * 60
+MODEL_STEP = 0.02e-9
+
+# Bias run: the enables step as the sequencer steps them, with bias_en late enough to keep the reference
+# and vbn apart, and the outputs of all 17 cells joined into one load.
+BIAS_RELEASE = 10e-9
+BIAS_ENABLE = 150e-9
+BIAS_STOP = 260e-9
+EDGE = 100e-12
+
+# Cells run: the timing bench's deck with a short schedule that gives every cell rising and falling
+# gate edges on both clk edges.
+CELLS_SCHEDULE = [("nrz", 0), ("nrz", 1), ("nrz", 0), ("rc", 1), ("rcr", 1), ("nrz", 0)]
+
+# Array run: the outputs held by their switches at two termination levels
+TERMINATION_STEP = 0.2
+
+
+def sequencer_count(name):
+    """A count parameter of the sequencer RTL."""
+    text = (ROOT / "rtl/mmdac6_sequencer.sv").read_text()
+    found = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
+    if not found:
+        fail(f"{name} not found in the sequencer RTL")
+    return int(found.group(1))
+
+
+def bias_deck(header, netlist):
+    prebias = sequencer_count("PREBIAS_CYCLES") * SAMPLE
+    outputs = " ".join(["common"] * len(OUTPUTS))
+    return f"""mmdac6 model block run, reference and bias lines
+.include {header}
+.include {netlist}
+vsupply vdd 0 {{vdd}}
+vtermination vterm 0 {{vterm}}
+vreference vref_src 0 0.3
+rreference vref_src vref 1k
+
+* enables through the sequencer's drive impedance, prebias for its count of samples
+vref_en ref_en_src 0 pwl(0 0 {BIAS_RELEASE:g} 0 {BIAS_RELEASE + EDGE:g} {{vdd}})
+rref_en ref_en_src ref_en 1k
+vprebias prebias_src 0 pwl(0 0 {BIAS_RELEASE:g} 0 {BIAS_RELEASE + EDGE:g} {{vdd}} {BIAS_RELEASE + prebias:g} {{vdd}} {BIAS_RELEASE + prebias + EDGE:g} 0)
+rprebias prebias_src prebias 1k
+vbias_en bias_en_src 0 pwl(0 0 {BIAS_ENABLE:g} 0 {BIAS_ENABLE + EDGE:g} {{vdd}})
+rbias_en bias_en_src bias_en 1k
+
+* reference, bias and array as in the core
+xreference vdd 0 vref ref_en prebias vbp vbpc reference
+xbias vdd 0 vbp vbpc ref_en bias_en vbn vbc bias
+cvbp vbp 0 25f
+cvbpc vbpc 0 25f
+xarray vdd 0 vbn vbc ref_en bias_en {outputs} unit_array
+xswitch out vdd common 0 sg13_lv_nmos w=240u l=0.13u ng=48
+rload out vterm 50
+
+.tran 10p {BIAS_STOP:g} 0 100p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata bias.txt v(xreference.sense) v(vbn) v(vbc) v(out)
+rusage everything
+.endc
+.end
+"""
+
+
+def array_deck(header, netlist):
+    switches = []
+    for output in OUTPUTS:
+        cell = output[2:]
+        weight = 4 if cell.startswith("t") else int(cell[1:]) + 1
+        switches += [f"xon_{cell} on_{cell} vdd {output} 0 sg13_lv_nmos w=5u l=0.13u ng=2 m={weight}",
+                     f"xoff_{cell} outn 0 {output} 0 sg13_lv_nmos w=5u l=0.13u ng=2 m={weight}",
+                     f"vsense_{cell} outp on_{cell} 0"]
+    currents = " ".join(f"i(vsense_{cell})" for cell in CELLS)
+    return f"""mmdac6 model block run, array output currents
+.include {header}
+.include {netlist}
+vsupply vdd 0 {{vdd}}
+vtermination vterm 0 {{vterm}}
+vreference vref_src 0 0.3
+rreference vref_src vref 1k
+
+* enables at their ready levels through the sequencer's drive impedance
+vref_en ref_en_src 0 {{vdd}}
+rref_en ref_en_src ref_en 1k
+vbias_en bias_en_src 0 {{vdd}}
+rbias_en bias_en_src bias_en 1k
+vprebias prebias_src 0 0
+rprebias prebias_src prebias 1k
+
+* reference, bias and array as in the core
+xreference vdd 0 vref ref_en prebias vbp vbpc reference
+xbias vdd 0 vbp vbpc ref_en bias_en vbn vbc bias
+xarray vdd 0 vbn vbc ref_en bias_en {" ".join(ARRAY_PORTS)} unit_array
+
+* every output steered to outp by its switch pair at the full-scale code
+{chr(10).join(switches)}
+rload_p outp vterm 50
+rload_n outn vterm 50
+
+* two termination levels for the output conductance
+.dc vtermination {{vterm - {TERMINATION_STEP}}} {{vterm}} {TERMINATION_STEP}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata array.txt v(outp) v(xreference.sense) v(vbn) v(vbc) {currents}
+rusage everything
+.endc
+.end
+"""
+
+
+def start(folder, name, text):
+    """Write a deck into its own folder and start ngspice on it."""
+    work = folder / name
+    work.mkdir(parents=True, exist_ok=True)
+    (work / ".spiceinit").write_text(spiceinit())
+    (work / f"{name}.sp").write_text(text)
+    log = open(work / f"{name}.log", "w")
+    print(f"starting the {name} run in {work}", flush=True)
+    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT), log
+
+
+def finish(folder, name, started, log_name=None):
+    process, log = started
+    try:
+        code = process.wait(timeout=TIME_LIMIT)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        code = "time-out"
+    log.close()
+    path = folder / name / (log_name or f"{name}.log")
+    text = path.read_text()
+    if code != 0 or re.search(r"^\s*Error|Simulation interrupted", text, re.MULTILINE):
+        fail(f"the {name} run failed ({code}), see {path}")
+    print(f"the {name} run finished", flush=True)
+
+
+def start_block_runs(folder, header, netlist):
+    """Start the three block runs side by side."""
+    cells_text = timing_bench.deck(header, netlist, CELLS_SCHEDULE).replace("timing.txt", "cells.txt")
+    return {
+        "bias": start(folder, "bias", bias_deck(header, netlist)),
+        "array": start(folder, "array", array_deck(header, netlist)),
+        "cells": start(folder, "cells", cells_text),
+    }
+
+
+def finish_block_runs(folder, started):
+    for name, run in started.items():
+        finish(folder, name, run)
+
+
+def array_parameters(folder):
+    """Settled levels and each cell's current and output conductance from the array run."""
+    names = ["v(outp)", "v(xreference.sense)", "v(vbn)", "v(vbc)"] + [f"i(vsense_{cell})" for cell in CELLS]
+    data = measure.read_wrdata(folder / "array" / "array.txt", names)
+    if len(data["v(outp)"]) != 2:
+        fail(f"the array run has {len(data['v(outp)'])} points, 2 expected")
+    low, high = 0, 1
+    output_step = data["v(outp)"][high] - data["v(outp)"][low]
+    if not output_step > 0.5 * TERMINATION_STEP:
+        fail(f"outp moved by {output_step:.3g} V for a {TERMINATION_STEP} V step of the termination")
+    currents = np.array([data[f"i(vsense_{cell})"][high] for cell in CELLS])
+    conductances = np.array([(data[f"i(vsense_{cell})"][high] - data[f"i(vsense_{cell})"][low]) / output_step
+                             for cell in CELLS])
+    if np.any(currents <= 0):
+        fail("a cell's output current is not positive")
+    full_scale = float(np.sum(currents))
+    source = "array run, operating point at the full-scale code"
+    parameters = {
+        "reference_current": (full_scale / LSB_COUNT, f"{source}, full scale over {LSB_COUNT}"),
+        "output_voltage": (float(data["v(outp)"][high]), f"{source}, outp"),
+        "vbn_final": (float(data["v(vbn)"][high]), f"{source}, vbn"),
+        "vbc_final": (float(data["v(vbc)"][high]), f"{source}, vbc"),
+    }
+    for index, cell in enumerate(CELLS):
+        parameters[f"cell_current[{index}]"] = (float(currents[index]), f"{source}, cell {cell}")
+        parameters[f"cell_conductance[{index}]"] = (float(conductances[index]),
+                                                    f"array run, cell {cell} change over a {TERMINATION_STEP} V step")
+    return parameters, float(data["v(xreference.sense)"][high])
+
+
+def slope(time, value, low, high):
+    """Least-squares slope of value while it rises from low to high for the first time."""
+    above = np.nonzero(value >= high)[0]
+    if len(above) == 0:
+        fail(f"never reaches {high:.4g}")
+    stop = above[0]
+    below = np.nonzero(value[:stop] <= low)[0]
+    begin = below[-1] if len(below) else 0
+    if stop - begin < 3:
+        fail(f"too few points between {low:.4g} and {high:.4g}")
+    return np.polyfit(time[begin:stop + 1], value[begin:stop + 1], 1)[0]
+
+
+def loop_error(start_level, target, loop_tau, node_tau, slew, handover):
+    """Rms distance of the model's reference loop after prebias from a record on the model's time grid.
+
+    The loop is integrated as the model integrates it, for arrays of parameters at once.
+    """
+    iref = np.full(np.broadcast(loop_tau, node_tau, slew, handover).shape, start_level, dtype=float)
+    node = handover * np.ones_like(iref)
+    error = np.zeros_like(iref)
+    step_ns = MODEL_STEP * 1e9
+    for wanted in target:
+        node = node + slew * step_ns * np.tanh((1.0 - iref) / (slew * loop_tau))
+        iref = iref + (node - iref) * step_ns / node_tau
+        error += (iref - wanted) ** 2
+    return np.sqrt(error / len(target))
+
+
+def fit_loop(time, level, release):
+    """Loop and internal-node time constants, slew and hand-over level that best fit the record after prebias."""
+    grid = release + MODEL_STEP * np.arange(1, int(round((BIAS_ENABLE - release) / MODEL_STEP)) + 1)
+    target = np.interp(grid, time, level)
+    start_level = float(np.interp(release, time, level))
+    loop_tau = np.geomspace(0.5, 20000.0, 24)[:, None, None, None]
+    node_tau = np.geomspace(0.1, 30.0, 9)[None, :, None, None]
+    slew = np.geomspace(1e-4, 1.0, 9)[None, None, :, None]
+    handover = np.linspace(0.0, 2.5, 11)[None, None, None, :]
+    errors = loop_error(start_level, target, loop_tau, node_tau, slew, handover)
+    best = np.unravel_index(np.argmin(errors), errors.shape)
+    return (float(loop_tau.flat[best[0]]), float(node_tau.flat[best[1]]), float(slew.flat[best[2]]),
+            float(handover.flat[best[3]]), float(errors[best]))
+
+
+def bias_parameters(folder, reference_current, sense_final, vbn_final, vbc_final):
+    """Prebias, loop and bias-line figures of the bias run."""
+    data = measure.read_wrdata(folder / "bias" / "bias.txt", ["v(xreference.sense)", "v(vbn)", "v(vbc)"])
+    time = data["time"]
+    if time[-1] < BIAS_STOP * 0.99:
+        fail(f"the bias run stops at {time[-1]:.4g} s")
+    level = data["v(xreference.sense)"] / sense_final
+    release = BIAS_RELEASE + EDGE / 2
+    prebias_end = release + sequencer_count("PREBIAS_CYCLES") * SAMPLE
+    source = "bias run"
+
+    # prebias: the level over its last third and the time to 63% of it
+    during = (time > prebias_end - (prebias_end - release) / 3) & (time < prebias_end)
+    prebias_level = float(np.mean(level[during]))
+    reached = np.nonzero((time > release) & (level >= (1 - np.exp(-1)) * prebias_level))[0]
+    if len(reached) == 0 or time[reached[0]] > prebias_end:
+        fail("the reference does not reach its prebias level during prebias")
+    prebias_tau = max(time[reached[0]] - release, MODEL_STEP)
+
+    # loop: fit the record from the end of prebias to bias_en
+    loop_tau, node_tau, slew, handover, error = fit_loop(time, level, prebias_end)
+    print(f"loop fit: tau {loop_tau:.3g} ns, node tau {node_tau:.3g} ns, slew {slew:.3g} per ns, "
+          f"hand-over {handover:.3g}, rms error {error:.3g} of Iref", flush=True)
+    if error > 0.05:
+        fail(f"the loop fit misses the bias run by {error:.3g} of Iref rms")
+
+    # vbc: charged by four times Iref from ref_en, read below a third of its final level
+    vbc = data["v(vbc)"]
+    rate = slope(time, vbc, 0.05 * vbc_final, 0.3 * vbc_final)
+    mean_level = float(np.mean(level[(vbc > 0.05 * vbc_final) & (vbc < 0.3 * vbc_final) & (time > release)]))
+    vbc_capacitance = 4 * reference_current * mean_level / rate
+
+    # vbn: charged by four times Iref from bias_en, read below 0.1 V where the replicas are off
+    vbn = data["v(vbn)"]
+    after = time >= BIAS_ENABLE
+    rate = slope(time[after], vbn[after], 0.03, 0.1)
+    vbn_capacitance = 4 * reference_current * float(np.mean(level[after][:50])) / rate
+
+    # threshold: the square-law level that makes the model's vbn follow the record
+    threshold = fit_threshold(time[after], vbn[after], level[after], vbn_final, vbn_capacitance, reference_current)
+
+    return {
+        "prebias_level": (prebias_level, f"{source}, reference current over the last third of prebias"),
+        "prebias_tau_ns": (prebias_tau * 1e9, f"{source}, time to 63% of the prebias level"),
+        "loop_tau_ns": (loop_tau, f"{source}, fit from prebias to bias_en"),
+        "node_tau_ns": (node_tau, f"{source}, fit from prebias to bias_en"),
+        "slew_per_ns": (slew, f"{source}, fit from prebias to bias_en"),
+        "handover_level": (handover, f"{source}, fit from prebias to bias_en"),
+        "vbc_capacitance": (vbc_capacitance, f"{source}, four times Iref over the vbc slope"),
+        "vbn_capacitance": (vbn_capacitance, f"{source}, four times Iref over the vbn slope"),
+        "unit_threshold": (threshold, f"{source}, fit of the vbn charge after bias_en"),
+    }
+
+
+def fit_threshold(time, vbn, level, vbn_final, capacitance, reference_current):
+    """Threshold of the square-law replicas that best fits the vbn record."""
+    thresholds = np.linspace(0.0, vbn_final - 0.02, 400)
+    steps = int(round((time[-1] - time[0]) / MODEL_STEP))
+    grid = time[0] + MODEL_STEP * np.arange(steps)
+    drive = np.interp(grid, time, level)
+    target = np.interp(grid, time, vbn)
+    value = np.zeros_like(thresholds)
+    errors = np.zeros_like(thresholds)
+    for index in range(steps):
+        overdrive = np.clip((value - thresholds) / (vbn_final - thresholds), 0, None)
+        value = value + 4 * reference_current * (drive[index] - overdrive ** 2) * MODEL_STEP / capacitance
+        errors += (value - target[index]) ** 2
+    best = int(np.argmin(errors))
+    print(f"threshold fit: {thresholds[best]:.4f} V, rms error {np.sqrt(errors[best] / steps) * 1e3:.2f} mV",
+          flush=True)
+    return float(thresholds[best])
+
+
+def cells_parameters(folder, vdd):
+    """Each cell's rising and falling gate delay after the clk pin, and the dclk pin's delay."""
+    names = ["v(clk)", "v(xdut.ck)", "v(dclk)"]
+    names += [f"v(xdut.xcell_{cell}.{gate})" for cell in CELLS for gate in timing_bench.GATES]
+    data = measure.read_wrdata(folder / "cells" / "cells.txt", names)
+    time = data["time"]
+    last = 4 * (len(CELLS_SCHEDULE) - 1)
+    bounds = timing_bench.boundaries(time, data["v(clk)"], vdd, last)
+    timing_bench.check_ck(time, data["v(xdut.ck)"], bounds, vdd)
+    waves = {cell: {gate: data[f"v(xdut.xcell_{cell}.{gate})"] for gate in timing_bench.GATES} for cell in CELLS}
+    offsets = timing_bench.gate_offsets(time, waves, bounds, vdd, timing_bench.gate_levels(CELLS_SCHEDULE))
+    parameters = {}
+    source = "cells run, mean gate crossing after the clk pin"
+    for index, cell in enumerate(CELLS):
+        rising = [offset for (name, _, _), (offset, step) in offsets.items() if name == cell and step > 0]
+        falling = [offset for (name, _, _), (offset, step) in offsets.items() if name == cell and step < 0]
+        if not rising or not falling:
+            fail(f"cell {cell} has no rising or no falling gate edge")
+        parameters[f"cell_rise_ns[{index}]"] = (float(np.mean(rising)) * 1e9, f"{source}, {len(rising)} edges")
+        parameters[f"cell_fall_ns[{index}]"] = (float(np.mean(falling)) * 1e9, f"{source}, {len(falling)} edges")
+
+    # dclk rises at the mid-sample clk edge and falls at the sample edge
+    delays = []
+    for when, direction in timing_bench.crossings(time, data["v(dclk)"], vdd / 2):
+        nearest = bounds[bounds <= when]
+        if len(nearest) and (len(nearest) - 1) % 2 == 0 and when - nearest[-1] < 2 * timing_bench.QUARTER:
+            delays.append(when - nearest[-1])
+    if not delays:
+        fail("no dclk edge follows a clk edge")
+    parameters["dclk_delay_ns"] = (float(np.mean(delays)) * 1e9, f"cells run, dclk pin after the clk pin, "
+                                                                   f"{len(delays)} edges")
+    return parameters
+
+
+def block_parameters(folder, vdd, vterm):
+    """Every model parameter from the finished block runs."""
+    parameters = {"vterm": (vterm, "the corner's termination rail")}
+    array, sense_final = array_parameters(folder)
+    parameters.update(array)
+    parameters.update(bias_parameters(folder, array["reference_current"][0], sense_final,
+                                      array["vbn_final"][0], array["vbc_final"][0]))
+    parameters.update(cells_parameters(folder, vdd))
+    return parameters
+
+
+def write_parameters(path, parameters, corner):
+    lines = [f"// mmdac6 model parameters at {corner}, written by scripts/model_runs.py from the block runs"]
+    for name, (value, source) in parameters.items():
+        if not np.isfinite(value):
+            fail(f"parameter {name} is not finite")
+        lines.append(f"{name} = {value:.9g};  // {source}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def compile_model(folder, testbench, output):
+    """Compile the model, the sequencer RTL and a testbench with the folder's parameters."""
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", str(folder), "-o", str(output),
+               str(ROOT / "rtl/mmdac6_sequencer.sv"), str(ROOT / "model/mmdac6_model.sv"), str(ROOT / testbench)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or result.stderr.strip():
+        fail(f"iverilog: {result.stderr.strip() or result.returncode}")
+
+
+def run_model_wake(folder, pd_release, clock_stop, stop):
+    """Run the model's wake testbench and return its record."""
+    compile_model(folder, "model/wake_tb.sv", folder / "model_wake.vvp")
+    record = folder / "model_wake.txt"
+    command = ["vvp", "-n", str(folder / "model_wake.vvp"), f"+pd_release={pd_release * 1e9:.6f}",
+               f"+clock_stop={clock_stop * 1e9:.6f}", f"+stop={stop * 1e9:.6f}", f"+record={record}"]
+    print(f"running the model to {stop * 1e9:.0f} ns", flush=True)
+    result = subprocess.run(command, capture_output=True, text=True, timeout=TIME_LIMIT)
+    (folder / "model_wake.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "recorded" not in result.stdout:
+        fail(f"the model run failed, see {folder / 'model_wake.log'}")
+    return read_model_record(record)
+
+
+def read_model_record(path):
+    path = Path(path)
+    if not path.is_file():
+        fail(f"{path}: missing")
+    lines = path.read_text().split("\n")
+    if lines[0].split() != ["time", "outp_current", "ready"]:
+        fail(f"{path}: unexpected header {lines[0]!r}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        words = line.split()
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            fail(f"{path}:{number}: not a number in {line!r}")
+        if len(words) != 3:
+            fail(f"{path}:{number}: three columns expected")
+    if len(rows) < 10:
+        fail(f"{path}: {len(rows)} rows")
+    table = np.array(rows)
+    return {"time": table[:, 0], "outp": table[:, 1], "ready": table[:, 2]}
+
+
+def model_wake(record, release, final_window, smoothing):
+    """Wake and ready times of the model, measured as on the transistors."""
+    final = measure.time_average(record["time"], record["outp"], record["time"][-1] - final_window,
+                                 record["time"][-1])
+    band = 0.5 * final / LSB_COUNT
+    settle, _ = measure.settle_time(record["time"], record["outp"], release, band, final_window, smoothing)
+    rising = np.nonzero(record["ready"] > 0.5)[0]
+    if len(rising) == 0:
+        fail("the model's ready never rose")
+    return settle, record["time"][rising[0]] - release, final
+
+
+def environment():
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VTERM",
+                 "SIGNOFF_CORNER"):
+        if not os.environ.get(name):
+            fail(f"{name} is not set")
+    return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+            float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VTERM"]), os.environ["SIGNOFF_CORNER"])

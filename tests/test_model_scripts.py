@@ -1,0 +1,158 @@
+"""Tests of the model's block-run and record scripts."""
+
+import numpy as np
+import pytest
+
+import measure
+import model_runs
+import model_sfdr
+import wake_bench
+
+
+def tone(cycles, samples=4096, spur_bin=None, spur_level=0.0):
+    index = np.arange(samples)
+    value = np.sin(2 * np.pi * cycles * index / samples)
+    if spur_bin is not None:
+        value += spur_level * np.sin(2 * np.pi * spur_bin * index / samples)
+    return value
+
+
+def test_sfdr_of_a_known_spur():
+    sfdr, spur = model_sfdr.spectrum_sfdr(tone(127, spur_bin=300, spur_level=0.01), 127)
+    weights = np.sinc(300 / 4096) / np.sinc(127 / 4096)
+    assert spur == 300
+    assert sfdr == pytest.approx(40 - 20 * np.log10(weights), abs=0.01)
+
+
+def test_sfdr_catches_a_doubled_spur():
+    sfdr, _ = model_sfdr.spectrum_sfdr(tone(127, spur_bin=300, spur_level=0.02), 127)
+    assert sfdr == pytest.approx(34, abs=0.1)
+
+
+@pytest.mark.parametrize("low, high", [(40, 1000), (1000, 40)])
+def test_sfdr_takes_the_largest_spur_in_either_order(low, high):
+    signal = tone(127, spur_bin=low, spur_level=0.003) + 0.01 * np.sin(2 * np.pi * high * np.arange(4096) / 4096)
+    _, spur = model_sfdr.spectrum_sfdr(signal, 127)
+    assert spur == high
+
+
+def test_sfdr_of_a_spur_above_the_tone_is_negative():
+    sfdr, spur = model_sfdr.spectrum_sfdr(tone(127, spur_bin=500, spur_level=2.0), 127)
+    assert spur == 500 and sfdr < 0
+
+
+def test_stream_has_ramp_then_tones():
+    codes, slices = model_sfdr.stream()
+    assert list(codes[:8]) == [0, 0, 0, 0, 1, 1, 1, 1]
+    for cycles, (start, stop) in slices.items():
+        assert stop - start == model_sfdr.RECORD
+        assert np.array_equal(codes[start:stop], model_sfdr.tone_codes(cycles))
+        assert np.array_equal(codes[start - model_sfdr.LEAD:start], model_sfdr.tone_codes(cycles)[-model_sfdr.LEAD:])
+
+
+def write_stream(path, codes, currents):
+    path.write_text("code current\n" + "".join(f"{code} {current:.9e}\n" for code, current in zip(codes, currents)))
+
+
+def test_read_stream_returns_currents(tmp_path):
+    write_stream(tmp_path / "stream.txt", [0, 1, 2], [1e-3, 2e-3, 3e-3])
+    assert np.allclose(model_sfdr.read_stream(tmp_path / "stream.txt", np.array([0, 1, 2])), [1e-3, 2e-3, 3e-3])
+
+
+def test_read_stream_fails_on_a_shifted_code(tmp_path):
+    write_stream(tmp_path / "stream.txt", [0, 0, 1], [1e-3, 2e-3, 3e-3])
+    with pytest.raises(measure.MeasureError, match="sample 1 took code 0"):
+        model_sfdr.read_stream(tmp_path / "stream.txt", np.array([0, 1, 2]))
+
+
+@pytest.mark.parametrize("text", ["", "code current\n0 x\n1 2e-3\n2 3e-3\n", "code\n0 1\n1 2\n2 3\n",
+                                  "code current\n0 1e-3\n"])
+def test_read_stream_fails_on_garbled_input(tmp_path, text):
+    (tmp_path / "stream.txt").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        model_sfdr.read_stream(tmp_path / "stream.txt", np.array([0, 1, 2]))
+
+
+def test_read_stream_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError, match="missing"):
+        model_sfdr.read_stream(tmp_path / "stream.txt", np.array([0]))
+
+
+def test_ramp_levels_leave_out_the_samples_beside_a_change():
+    currents = np.repeat(np.arange(64, dtype=float), model_sfdr.RAMP_HOLD)
+    currents[::model_sfdr.RAMP_HOLD] += 0.5
+    currents[model_sfdr.RAMP_HOLD - 1::model_sfdr.RAMP_HOLD] -= 0.25
+    assert np.allclose(model_sfdr.ramp_levels(currents), np.arange(64))
+
+
+def test_window_delay_is_the_mean_gate_delay():
+    parameters = {f"cell_rise_ns[{index}]": (0.8, "") for index in range(17)}
+    parameters.update({f"cell_fall_ns[{index}]": (1.0, "") for index in range(17)})
+    assert model_sfdr.window_delay(parameters) == pytest.approx(0.9)
+    del parameters["cell_fall_ns[3]"]
+    with pytest.raises(measure.MeasureError):
+        model_sfdr.window_delay(parameters)
+
+
+def write_record(path, time, outp, ready):
+    rows = "".join(f"{t:.6e} {i:.9e} {r}\n" for t, i, r in zip(time, outp, ready))
+    path.write_text("time outp_current ready\n" + rows)
+
+
+def test_model_wake_of_a_step(tmp_path):
+    time = np.arange(0, 2e-6, 50e-12)
+    outp = np.where(time > 60e-9, 4e-3, 0.0)
+    ready = (time > 90e-9).astype(int)
+    write_record(tmp_path / "record.txt", time, outp, ready)
+    record = model_runs.read_model_record(tmp_path / "record.txt")
+    settle, rise, final = model_runs.model_wake(record, 10e-9, 100e-9, 2.5e-9)
+    assert final == pytest.approx(4e-3)
+    assert 50e-9 <= settle <= 52.5e-9
+    assert rise == pytest.approx(80e-9, abs=0.1e-9)
+
+
+def test_model_record_fails_on_an_unknown_ready(tmp_path):
+    (tmp_path / "record.txt").write_text("time outp_current ready\n" + "0 0 x\n" * 20)
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        model_runs.read_model_record(tmp_path / "record.txt")
+
+
+def test_model_record_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError, match="missing"):
+        model_runs.read_model_record(tmp_path / "record.txt")
+
+
+def test_slope_of_a_ramp():
+    time = np.linspace(0, 10e-9, 101)
+    assert model_runs.slope(time, 2e7 * time, 0.02, 0.15) == pytest.approx(2e7)
+
+
+def test_loop_fit_recovers_its_own_response(monkeypatch):
+    loop_tau, node_tau = np.geomspace(0.5, 20000.0, 24)[5], np.geomspace(0.1, 30.0, 9)[4]
+    slew, handover = 0.01, 0.75
+    release, stop = 30e-9, 100e-9
+    monkeypatch.setattr(model_runs, "BIAS_ENABLE", stop)
+    step = model_runs.MODEL_STEP * 1e9
+    grid = release + model_runs.MODEL_STEP * np.arange(1, int(round((stop - release) / model_runs.MODEL_STEP)) + 1)
+    iref, node, response = 1.2, handover, []
+    for _ in grid:
+        node = node + slew * step * np.tanh((1 - iref) / (slew * loop_tau))
+        iref = iref + (node - iref) * step / node_tau
+        response.append(iref)
+    time = np.concatenate([[0.0, release], grid])
+    level = np.concatenate([[0.0, 1.2], response])
+    fitted = model_runs.fit_loop(time, level, release)
+    assert fitted[:4] == pytest.approx((loop_tau, node_tau, slew, handover))
+    assert fitted[4] < 1e-6
+
+
+def test_wake_schedule_comes_from_the_deck():
+    release, clock_run = wake_bench.schedule()
+    assert release == pytest.approx(10e-9)
+    assert clock_run == pytest.approx(200e-9)
+
+
+def test_sequencer_counts_come_from_the_rtl():
+    assert model_runs.sequencer_count("PREBIAS_CYCLES") == 8
+    with pytest.raises(measure.MeasureError):
+        model_runs.sequencer_count("NO_SUCH_COUNT")

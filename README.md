@@ -71,7 +71,12 @@ Every figure comes from ngspice with every analog block as transistors. The unit
 
 | bench | circuit | what it does | figures |
 |---|---|---|---|
-| wake | macro | releases pd at 10 ns with a static full-scale NRZ code, stops the clock 200 ns later and runs to 1.11 us | wake_ns, ready_ns, ready_margin_ns |
+| wake | macro, then the block runs and the model | releases pd at 10 ns with a static full-scale NRZ code, stops the clock 200 ns later and runs to 1.11 us; the model repeats the release from its own block runs | wake_ns, ready_ns, ready_margin_ns, model_wake_ns, model_error_pct |
+| model | block runs and the model | the model's wake alone, the bench on which a circuit fault that slows the wake is judged | model_wake_ns, model_ready_ns |
+| model_sfdr | block runs and the model, with mismatch | a 64-code ramp and four full-scale tones across the first Nyquist zone through the model, each seed's unit currents from its own array run | sfdr_dbc, ideal_sfdr_dbc, inl_lsb, dnl_lsb |
+| sequencer | model, Icarus | self-checking testbench of the sequencer RTL inside the model | failures, unknown_outputs |
+| flow | sequencer | the stock OpenROAD flow, routed and timed at the slow and fast corners with a 5% derate | route_violations, setup_slack_ns, hold_slack_ns |
+| noise | reference, bias and array | `.noise` at a static full-scale code, an estimate (ngspice has no periodic noise analysis) | noise_10mhz_pa, noise_100mhz_pa, nsd_worst_dbfs |
 | powerdown | macro | holds pd, clocks 4 cycles after reset, stops the clock and averages each rail's current over 20 ns, failing if a storage node is off its rail | idd_ua, term_ua, total_ua |
 | power | macro | wakes, then plays 32 samples of the full-scale tone in RC mode from the first sample edge after ready and averages both rails | power_mw, supply_mw |
 | supply | core | static full-scale code at 1.08, 1.2 and 1.32 V | fs_change_pct |
@@ -96,6 +101,31 @@ Every window is as short as its figure allows, because a transient of the core w
 - power: the tone starts at the first sample edge after ready and is averaged over 32 samples, a quarter of the tone's record. In RC mode every cell switches twice a sample whatever its data, so the power hardly depends on the codes. In the CI run of a02cac2, which averaged 64 samples, the first 32 gave 8.168 mW against 8.173 mW for all 64, and that run took 25.6 CPU-minutes, over the 25 allowed a run.
 - supply: 20 ns at each supply, averaged over the last 8 ns.
 - powerdown: 4 clock cycles after reset, then 40 ns for the clock lines to settle and a 20 ns window.
+
+## The real-number model
+
+`model/mmdac6_model.sv` is a real-number SystemVerilog model of the macro that contains the sequencer RTL itself. Its divider is reset as the circuit's is, on the first falling clk edge after rst_n rises, and it gives dclk, ready and the two output currents. The reference is a prebias step to a level found in the block run, followed by a slewing loop whose integrator is the OTA's internal node and whose pass stage follows that node with a time constant of its own. The bias lines vbc and vbn are capacitors charged by four times the reference current, less what their diode and replica units take. Each of the 17 cells is a square-law source in vbn with its own current and output conductance, steered by the mode table with its own rising and falling gate delays.
+
+Every parameter comes from three short ngspice runs at the same corner, which the wake, model and model_sfdr benches start beside their own work (`scripts/model_runs.py`).
+
+| block run | circuit | parameters |
+|---|---|---|
+| bias | reference, bias and the extracted array, prebias held for the sequencer's count, bias_en 140 ns after the release so that the reference settles first | prebias level and time constant, loop and node time constants, slew, hand-over level of the internal node, vbc and vbn capacitances, replica threshold |
+| array | reference, bias and the extracted array at its operating point, each output held by its switch pair, at two termination levels | reference current, vbn and vbc levels, each cell's current and output conductance |
+| cells | the timing bench's deck with a six-sample schedule through the three modes | each cell's rising and falling gate delay, the dclk delay |
+
+The loop parameters are fitted by integrating the model's own equations over a grid of values and keeping the set closest to the record (the bench fails if the fit misses by more than 5% of the reference current rms). The parameter file names the run that made each value. The model leaves out glitches (its gates switch instantly at their mean delays), clock jitter and noise, and vbc only as far as the units need it.
+
+The NRZ SFDR of the stretch row is taken from the model's per-sample output, each sample's window opened at the cells' mean gate delay, with each bin weighted by the NRZ hold's sinc. An ideal 6-bit code stream gives 48.3 to 53.3 dBc over the four tones, so the quantisation of the code sets a floor near 48 dBc that the bench prints as ideal_sfdr_dbc beside the model's figure.
+
+## Planted faults
+
+| fault | slip | caught by |
+|---|---|---|
+| `tests/faults/small_miller_capacitor.patch` | the reference's Miller capacitor with a side of 2.9 um for 29 um | the stability row at every corner |
+| `tests/faults/large_miller_capacitor.patch` | the same capacitor with sides of 290 um, a hundred times too large, which slows the reference loop | the model_wake row at every corner, through the bias block run |
+| `tests/faults/open_cascode_drains.patch` | the right-half cells of the array draw their cascode drain bar towards the wrong edge, so 32 cascode drains are left open | LVS in the array's configuration |
+| `tests/faults/single_flop_synchroniser.patch` | the sequencer takes awake from the first synchroniser flop instead of the second, so every wake starts one dclk edge early | the logic_bench row |
 
 ## Full-scale range
 
@@ -153,8 +183,10 @@ Three timing rules hold at the pins.
 | `cells/` | one SPICE subcircuit for each leaf block, and the levels `mmdac6_core` and `mmdac6` |
 | `layout/` | the Magic script that draws the unit array |
 | `rtl/` | the sequencer in SystemVerilog |
+| `model/` | the real-number model and its wake and code-stream testbenches |
+| `flow/` | the sequencer's OpenROAD configuration, constraints and timing script |
 | `benches/` | ngspice decks and their fixtures |
 | `scripts/` | synthesis, measurement and report scripts |
 | `signoff/` | the sign-off configurations of the macro and the drawn array, the locked limits and the pending list |
 | `tests/` | tests of the measurement scripts, the sequencer testbench and the planted faults |
-| `doc/` | design notes, the design review and a picture of the drawn array |
+| `doc/` | the datasheet and its plots, design notes, the design review and a picture of the drawn array |

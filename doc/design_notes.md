@@ -83,3 +83,17 @@ Each note records a design failure met on the way, with its cause and its fix. T
 **Operating point failed at ss_cold.** A node between two off NMOS in an AOI21 with both inputs of one term grounded had no DC path. The unused term is tied to the rails.
 
 **Cell latches metastable after the operating point.** The switch cells' latches have no reset, and at ss_cold both gates were high at the first sample. ck now follows clk while reset is held, so any clock cycle in reset sets every cell latch to a rail.
+
+## Model
+
+**Binary weights swapped in the model.** The array block run joined the array's outputs in the cells' order (..., b1, b0), but the array's ports end i_b0, i_b1, so the 2-LSB cell got the 1-LSB current. The model's ramp showed an INL of 1 LSB at code 2 with every device nominal. The deck now lists the outputs in the array's own port order.
+
+**Gates held a stale level.** The model steered each gate by comparing the wanted level with the gate's present value, and at tt a gate settles 0.83 to 0.91 ns after its clk edge, longer than a quarter. A change still pending from one edge then hid the next one, and RCR showed both switches off in quarter 1 (284 failures of the sequencer bench with the tt parameters). Each gate now keeps the last level scheduled and compares with that.
+
+**The reference dipped after prebias at ss_cold.** When prebias ends, the reference current falls to half its final value within 4 ns at ss_cold before the loop restores it, because the OTA's internal node is not at its balance level. A loop that started its internal node at balance missed the record by 10% rms, so the hand-over level of the internal node is now a fitted parameter, and the fit misses by 2% at ss_cold and 1% at tt.
+
+**SFDR lost 9 dB at 180 MHz.** Each sample's window opened at the sample edge, while the gates switch about 0.87 ns later, so every window held a third of the previous code and the record was filtered by a first-order average that takes 9 dB from a 180 MHz tone but nothing from a low spur. The window now opens at the cells' mean gate delay, and the nominal SFDR at 180 MHz went from 39.0 to 48.0 dBc, against 48.3 dBc for the ideal 6-bit codes.
+
+**Ramp levels moved at a code change.** A gate that rises 40 ps before its window opens lends a little charge to the previous sample, so the last sample of code 63, before the jump to the first tone, read 0.27 LSB low. The ramp now reads each code from the samples that are not beside a change.
+
+**Icarus traps.** `cell` is a keyword of the configuration syntax, so a loop variable of that name gave nothing but syntax errors. `$isunknown` of a concatenation returned 1 for a fully known value in Icarus 13, which made every output NaN, so the model tests `^{gate_p, gate_n} === 1'bx` instead.

@@ -1,0 +1,164 @@
+# mmdac6 datasheet
+
+mmdac6 is a 6-bit, 400 MS/s current-steering DAC hard macro on IHP SG13G2, made for the transmitter of a TV-band radio. It sinks 4 mA full scale differentially from two 50 ohm loads that you terminate off the macro to a rail called vterm here. Each of its 17 switch cells multiplies its data bit by a mode pair in a Gilbert-type latch, so one NMOS switch pair gives NRZ, return-to-complement (RC) or return-to-complement-with-reset (RCR) output. RC and RCR put usable images up to 800 MHz. Between bursts you can power the macro down, and its sequencer brings full-scale current back in a bounded time and tells you so on the ready pin.
+
+The macro uses sg13_lv MOS, rppd resistors and cap_cmim capacitors only, on one supply.
+
+```
+ vref ──► reference ──vbp,vbpc──► bias ──vbn,vbc──► unit_array ──i_t[14:0],i_b[1:0]──► switch_cell x17 ──► outp,outn ──► 50 ohm to vterm
+            ▲ ref_en,prebias        ▲ ref_en,bias_en   ▲ ref_en,bias_en (clamps)            ▲ d_t,d_b  ▲ ck,msp,msn
+ rst_n,pd ──► sequencer ───────────────────────────────────────────────────► ready          │
+                 ▲ dclk                                                                      │
+ clk 800 MHz, mode[1:0], rst_n ──► mode_generator ──────────────────────────────────────────┘ ──► dclk (pin)
+```
+
+The reference forces vref across an rppd sense resistor, and the bias block copies that current into the unit array's gate lines. The array holds 63 unit sources of one LSB each, grouped as 15 thermometer units of 4 LSB, one of 2 LSB and one of 1 LSB. The mode generator divides the 800 MHz clk into the 400 MHz sample clock and the mode pair, and the sequencer, the only logic, steps the reference and bias out of power-down.
+
+## Pins
+
+The pins are those of the `mmdac6` subcircuit in `cells/mmdac6.spice`.
+
+| pin | direction | function |
+|---|---|---|
+| vdd | supply | macro supply, analog and logic |
+| vss | supply | ground |
+| vref | input | 0.30 V reference voltage, into an OTA gate |
+| clk | input | 800 MHz CMOS clock, 50% duty, both edges used |
+| rst_n | input | reset, active low, clears the sequencer, the divider and the mode register and holds the macro powered down |
+| pd | input | power-down request, active high, asynchronous |
+| mode0, mode1 | input | output mode (mode1, mode0): 00 NRZ, 01 RC, 10 RCR, 11 taken as NRZ |
+| d_t0 to d_t14 | input | thermometer data, 4 LSB each |
+| d_b1 | input | binary data, 2 LSB |
+| d_b0 | input | binary data, 1 LSB |
+| outp | output | current output, sinks c LSB for code c |
+| outn | output | current output, sinks 63 - c LSB for code c |
+| dclk | output | 400 MHz data clock, launch data and mode on its rising edge |
+| ready | output | high once full-scale current is released after a wake |
+
+For code c you set d_t0 up to d_t(k-1) high, with k the integer part of c/4, and put the two low bits of c on d_b1 and d_b0. The 4 MSBs must be decoded to thermometer code off the macro.
+
+## Operating conditions
+
+| parameter | value |
+|---|---|
+| supply vdd | 1.08 to 1.32 V |
+| temperature | -40 to 85 C |
+| vref | 0.30 V |
+| clk | 800 MHz, 50% duty |
+| sample rate | 400 MS/s |
+| output load | 50 ohm to vterm and 0.5 pF on each of outp and outn |
+| vterm | 1.2 V nominal |
+
+Every figure below was simulated at the three corners of the table that follows. vterm moves with the corner, which takes the termination rail's own tolerance into the headroom.
+
+| corner | process | vdd | temperature | vterm |
+|---|---|---|---|---|
+| tt | typical | 1.2 V | 27 C | 1.2 V |
+| ss_cold | slow, worst-case passives | 1.08 V | -40 C | 1.14 V |
+| ff_hot | fast, best-case passives | 1.32 V | 85 C | 1.26 V |
+
+## Timing
+
+A sample starts at the rising edge of the internal sample clock ck, the sample edge. Each sample has four quarters of 625 ps, one for each clk edge. dclk rises half a sample (1.25 ns) before the sample edge, so if you launch data and mode on the rising edge of dclk, you have 1.25 ns of setup and of hold, less your own launch delay.
+
+| mode | quarter 0 | quarter 1 | quarter 2 | quarter 3 |
+|---|---|---|---|---|
+| NRZ | data | data | data | data |
+| RC | data | data | complement | complement |
+| RCR | data | complement | both switches on | both switches on |
+
+Every mode starts a sample with data, so a mode change takes effect at a sample edge without a glitch. The mode register loads at the sample edge, but the decode of the quarter-1 edge reads the mode pins directly. mode0 and mode1 must therefore be stable from the sample edge until after the quarter-1 edge, 625 ps later, which a launch on the rising edge of dclk gives you.
+
+### Reset
+
+rst_n clears the divider, the mode register and the sequencer at once. Its release goes through a synchroniser that samples it on the falling clk edges. You should let rst_n rise on a rising clk edge or up to 200 ps after it, which keeps it at least 400 ps from the falling edges. Only the release on the rising edge itself has been simulated. The first sample edge after reset is the first rising clk edge after the falling edge that releases the synchroniser, and ck shows it about 0.5 ns later inside the macro (0.25 ns more at ss_cold). While reset is held, dclk stays high and ck follows clk, so that a few clk cycles in reset set every data latch of the switch cells to a rail.
+
+### Power-down and wake
+
+pd high clears the sequencer's outputs without a clock. The reference and bias shut down, every gate line is clamped, both switches of every cell turn off, and ready falls. You can then stop clk.
+
+To wake the macro, you start clk with rst_n high and then release pd. The sequencer runs on dclk. A two-flop synchroniser takes the release of pd, and the sequencer then counts dclk cycles as follows.
+
+| step | dclk cycles after the synchroniser | time at 400 MHz |
+|---|---|---|
+| prebias, the reference's pass device diode-connected | 0 to 8 | 0 to 20 ns |
+| reference loop closed | 8 | 20 ns |
+| bias_en, unit sources released | 40 | 100 ns |
+| ready rises | 64 | 160 ns |
+
+clk must run from before the release of pd until ready has risen, because every step is counted on dclk. After ready you can send samples. The wake times are measured figures, in the section on wake and ready below.
+
+## Figures
+
+The table lists every figure that the sign-off holds to a limit, with its worst corner and margin. The source says whether the figure comes from the model, from transistors with schematic blocks, or from the extracted array.
+
+<!-- figures begin -->
+<!-- figures end -->
+
+Every figure comes from ngspice with every analog block as transistors. The unit array is the drawn one, simulated from its extraction. The other analog blocks are schematics with the kit's junction areas and estimated wire loads, and the wake, power-down and power benches simulate the sequencer as its synthesised standard cells.
+
+## Full-scale range
+
+Full scale is vref over the rppd sense resistor, times the array's mirror ratio, so it follows the resistor's corner. The nominal full scale is 4.024 mA at tt, 3.661 mA at ss_cold (-9.0%) and 4.486 mA at ff_hot (+11.5%) (linearity bench, CI run of cf052c2). Over 10 fixed-seed mismatch samples at tt it spreads from 3.975 to 4.085 mA, a sigma of 0.84% of the mean (fullscale bench, CI run of cf052c2). One sample in ten lies above 4.08 mA. If your system needs full scale closer than this, you must trim vref.
+
+Full scale is proportional to vref, 13.4 mA/V at tt. Noise on vref reaches the output with a gain of 12.2 mA/V at 10 MHz at tt (noise bench, run of e2760db outside CI), so 1 nV/sqrt(Hz) on vref gives about 12 pA/sqrt(Hz) at the output.
+
+## Linearity
+
+![INL and DNL over the mismatch samples](linearity.png)
+
+The worst INL over the 10 samples is 0.082 LSB and the worst DNL is 0.057 LSB, against limits of 0.5 and 0.3 LSB (linearity bench, 64-code NRZ ramp at 400 MS/s, tt, CI run of cf052c2). The drawn array's own configuration gives a worst INL of 0.086 LSB over its 10 samples from the operating point of its 17 outputs (array bench, CI run of cf052c2).
+
+## Images
+
+![Spectra of NRZ, RC and RCR](spectra.png)
+
+With a 46.875 MHz full-scale tone, the RC image at fs - f0 and the RCR image at 2fs - f0 lie within 0.03 dB of their ideal levels at tt, and the worst error over the corners is -0.72 dB for the RCR image at ss_cold, against a limit of 2 dB (images bench, CI run of cf052c2). The ideal levels, relative to the NRZ fundamental, are sinc(f/2fs)·sin(πf/2fs)/sinc(f0/fs) for RC (-2.94 dB) and 0.5·sinc(f/4fs)·sin(πf/4fs)/sinc(f0/fs) for RCR (-9.30 dB), with f the image frequency. The spectra have the resolution of the 128-sample record, 3.125 MHz. NRZ SFDR over the first Nyquist zone has not been measured.
+
+## Wake and ready
+
+![Wake from power-down at each corner](wake.png)
+
+| corner | output within 0.5 LSB | ready | ready after settling |
+|---|---|---|---|
+| tt | 136.4 ns | 168.4 ns | 32.0 ns |
+| ss_cold | 136.6 ns | 168.9 ns | 32.3 ns |
+| ff_hot | 137.3 ns | 168.1 ns | 30.9 ns |
+
+Times are from the release of pd, with a static full-scale NRZ code (wake bench, CI run of cf052c2). The output current is smoothed over one sample, and its final value is the mean over 100 ns that start 1 us after the release. The limit is 500 ns at every corner. ready rises at least 30.9 ns after the output has settled, so you can start sending samples on ready without further delay.
+
+## Power
+
+| mode | macro supply | termination rail | total | corner |
+|---|---|---|---|---|
+| RC, full-scale tone | 3.34 mW | 4.83 mW | 8.17 mW | tt |
+| NRZ | not measured | | | |
+| RCR | not measured | | | |
+
+Only RC mode is measured, by the power bench, which wakes the macro and averages both rails over 32 samples of a full-scale tone (CI run of cf052c2). The limit is 19 mW at tt. RC and RCR switch every cell in every sample whatever its data, while NRZ switches a cell only when its data changes, and the mode generator and its clock lines run in every mode. The termination rail carries the full-scale current in every mode, so its share is the same in NRZ and RCR.
+
+## Power-down current
+
+| corner | macro supply | termination rail | total |
+|---|---|---|---|
+| tt | 0.046 uA | 0.015 uA | 0.062 uA |
+| ss_cold | 0.012 uA | 0.0001 uA | 0.012 uA |
+| ff_hot | 1.650 uA | 0.843 uA | 2.494 uA |
+
+The current is taken with pd high, the clock stopped after 4 cycles and the sequencer powered, averaged over 20 ns (powerdown bench, CI run of cf052c2). The termination rail's share is leakage from vterm through the off switches and the off array into vss, about a third of the total at ff_hot. The limit of 5 uA holds for the macro supply alone and for the sum with the termination rail, and ff_hot is the worst corner of both.
+
+## Output noise floor
+
+ngspice has no periodic noise analysis, and its devices make no noise in a transient. The noise floor below is therefore an estimate from a small-signal `.noise` analysis at a static full-scale code, with every group steered to outp through its switch device into 50 ohm to vterm. It leaves out the noise of the clock and data paths, the jitter of the sample edge and any noise that the switching folds into the band. The 50 ohm loads and the vref source are noiseless in this analysis, so the figures are the macro's own current noise.
+
+| corner | at 10 MHz | at 100 MHz | highest, 1 to 200 MHz | mean, 1 to 200 MHz |
+|---|---|---|---|---|
+| tt | 475 pA/sqrt(Hz) | 120 pA/sqrt(Hz) | -134.4 dBFS/Hz | -141.7 dBFS/Hz |
+| ss_cold | 363 pA/sqrt(Hz) | 188 pA/sqrt(Hz) | -135.8 dBFS/Hz | -140.5 dBFS/Hz |
+| ff_hot | 570 pA/sqrt(Hz) | 115 pA/sqrt(Hz) | -133.1 dBFS/Hz | -140.3 dBFS/Hz |
+
+Full scale here is a sine with a differential peak of 4 mA, so 0 dBFS is (4 mA)²/2 (noise bench, runs of e2760db outside CI). The reference's OTA gives most of the noise, because its input noise reaches the output times the full-scale mirror ratio of 63. The noise falls above a few tens of MHz, where the reference loop and the bias lines filter it. The floor lies more than 12 dB below the quantisation noise of an ideal 6-bit converter at 400 MS/s (about -121 dBFS/Hz).
+
+## Sign-off CPU time
+
+The CI run of cf052c2 took 40.6 minutes of wall time on an 8-core machine, with 368 CPU-minutes of simulation as the benches printed them, one ngspice thread a run. Its longest run, the power deck, took 22.1 CPU-minutes. The noise bench takes about 3 CPU-seconds a corner. The README lists the CPU time of every bench.
