@@ -11,13 +11,15 @@ REDUCED_ARRAY := build/layout/unit_array_reduced.spice
 TYPICAL_BENCHES := images power wake linearity powerdown supply stability model noise
 TYPICAL_LOGS := $(TYPICAL_BENCHES:%=build/typical/%.log)
 
-.PHONY: all setup sequencer bench typical check test results clean
+.PHONY: all setup sequencer bench model-parameters typical check test results clean
 
 all: sequencer layout $(REDUCED_ARRAY)
 
 include mk/layout.mk
 include mk/flow.mk
 include mk/plots.mk
+include mk/crossings.mk
+include mk/records.mk
 
 # extract the drawn array and join its fingers for the macro's transient benches
 $(REDUCED_ARRAY): $(LAYOUT_GDS) scripts/reduce_extraction.py signoff/unit_array.toml
@@ -41,6 +43,12 @@ $(SEQUENCER_NETLIST): rtl/mmdac6_sequencer.sv scripts/synth_sequencer.sh
 # run one bench at one corner
 bench: all $(SETUP)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# write the real-number model's parameters at one corner from its block runs
+model-parameters: all $(SETUP)
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model/$(CORNER)
+	cp build/model/$(CORNER)/spec/model/$(CORNER)/mmdac6_model_parameters.svh build/model/$(CORNER)/
+	@echo "model parameters at $(CORNER): build/model/$(CORNER)/mmdac6_model_parameters.svh"
 
 # run every bench of the macro at the typical corner, side by side, and print their figures
 # A row that is not met makes signoff sim exit non-zero; its verdict stays in the bench's log.

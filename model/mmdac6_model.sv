@@ -201,16 +201,17 @@ module mmdac6_model #(
         #(STEP_NS);
 
         // reference: prebias step, then a slewing loop through the OTA's internal node
+        // The two lags are stepped exactly, so that a time constant below the step cannot ring.
         if (!ref_en) begin
             iref     = 0.0;
             ota_node = 0.0;
         end else if (prebias) begin
-            iref     = iref + (prebias_level * reference_current - iref) * STEP_NS / prebias_tau_ns;
+            iref     = iref + (prebias_level * reference_current - iref) * (1.0 - $exp(-STEP_NS / prebias_tau_ns));
             ota_node = handover_level * reference_current;
         end else begin
             ota_node = ota_node + slew_per_ns * reference_current * STEP_NS *
                        $tanh((reference_current - iref) / (slew_per_ns * reference_current * loop_tau_ns));
-            iref     = iref + (ota_node - iref) * STEP_NS / node_tau_ns;
+            iref     = iref + (ota_node - iref) * (1.0 - $exp(-STEP_NS / node_tau_ns));
         end
 
         // vbc: four times iref into its line until the diode takes it

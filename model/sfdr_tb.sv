@@ -24,7 +24,8 @@ module sfdr_tb;
     int codes [MAX_CODES];
     int count = 0;
 
-    mmdac6_model dut (
+    // The bias lines have settled long before the first code, so a coarser analog step serves.
+    mmdac6_model #(.STEP_NS(0.05)) dut (
         .clk(clk), .rst_n(rst_n), .pd(pd), .mode0(mode0), .mode1(mode1),
         .d_t(d_t), .d_b(d_b),
         .dclk(dclk), .ready(ready),

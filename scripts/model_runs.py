@@ -30,9 +30,9 @@ BIAS_ENABLE = 150e-9
 BIAS_STOP = 260e-9
 EDGE = 100e-12
 
-# Cells run: the timing bench's deck with a short schedule that gives every cell rising and falling
-# gate edges on both clk edges.
-CELLS_SCHEDULE = [("nrz", 0), ("nrz", 1), ("nrz", 0), ("rc", 1), ("rcr", 1), ("nrz", 0)]
+# Cells run: the timing bench's deck with the shortest schedule that gives every gate a rising and a falling
+# edge, on both clk edges.
+CELLS_SCHEDULE = [("nrz", 0), ("nrz", 1), ("rcr", 1), ("nrz", 0)]
 
 # Array run: the outputs held by their switches at two termination levels
 TERMINATION_STEP = 0.2
@@ -228,9 +228,10 @@ def loop_error(start_level, target, loop_tau, node_tau, slew, handover):
     node = handover * np.ones_like(iref)
     error = np.zeros_like(iref)
     step_ns = MODEL_STEP * 1e9
+    follow = 1 - np.exp(-step_ns / node_tau)
     for wanted in target:
         node = node + slew * step_ns * np.tanh((1.0 - iref) / (slew * loop_tau))
-        iref = iref + (node - iref) * step_ns / node_tau
+        iref = iref + (node - iref) * follow
         error += (iref - wanted) ** 2
     return np.sqrt(error / len(target))
 

@@ -75,6 +75,24 @@ def read_stream(path, codes):
     return currents
 
 
+def error_sfdr(values, codes, cycles):
+    """SFDR of the output against its errors alone: the record less its best straight line in the codes.
+
+    The code's own quantisation is then left out, so that errors below the 6-bit floor still show.
+    """
+    values = np.asarray(values, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    gain, offset = np.polyfit(codes, values, 1)
+    error = values - (gain * codes + offset)
+    weights = np.abs(np.sinc(np.arange(len(values) // 2 + 1) / len(values)))
+    fundamental = np.abs(np.fft.rfft(values - np.mean(values)))[cycles] * weights[cycles]
+    spurs = np.abs(np.fft.rfft(error - np.mean(error))) * weights
+    spurs[[0, cycles]] = 0
+    if not fundamental > 0:
+        fail("no fundamental")
+    return 20 * np.log10(fundamental / max(spurs.max(), 1e-15 * fundamental))
+
+
 def ramp_levels(currents):
     """Mean of each held ramp code without its first and last sample.
 
@@ -115,17 +133,19 @@ def evaluate(currents, codes, slices):
     inl, dnl, lsb, inl_code, dnl_code = measure.inl_dnl(levels)
     print(f"model ramp: full scale {(levels[-1] - levels[0]) / 2 * 1e3:.4f} mA, worst INL at code {inl_code}, "
           f"worst DNL at step {dnl_code}", flush=True)
-    worst, ideal = None, None
+    worst, ideal, errors = None, None, None
     for cycles, (start, stop) in slices.items():
         sfdr, spur = spectrum_sfdr(currents[start:stop], cycles)
         floor, _ = spectrum_sfdr(codes[start:stop], cycles)
+        error = error_sfdr(currents[start:stop], codes[start:stop], cycles)
         tone = cycles * SAMPLE_RATE / RECORD
         print(f"tone {tone / 1e6:.2f} MHz: SFDR {sfdr:.2f} dBc, worst spur at {spur * SAMPLE_RATE / RECORD / 1e6:.2f} "
-              f"MHz, ideal 6-bit codes {floor:.2f} dBc", flush=True)
+              f"MHz, ideal 6-bit codes {floor:.2f} dBc, errors alone {error:.2f} dBc", flush=True)
         if worst is None or sfdr < worst[0]:
             worst = (sfdr, tone)
         ideal = floor if ideal is None else min(ideal, floor)
-    return inl, dnl, worst, ideal
+        errors = error if errors is None else min(errors, error)
+    return inl, dnl, worst, ideal, errors
 
 
 def main():
@@ -135,10 +155,11 @@ def main():
     model_runs.write_parameters(folder / "mmdac6_model_parameters.svh", parameters, corner)
     codes, slices = stream()
     currents = run_stream(folder, codes, window_delay(parameters))
-    inl, dnl, (sfdr, tone), ideal = evaluate(currents, codes, slices)
+    inl, dnl, (sfdr, tone), ideal, errors = evaluate(currents, codes, slices)
     report("sfdr_dbc", sfdr)
     report("worst_tone_mhz", tone / 1e6)
     report("ideal_sfdr_dbc", ideal)
+    report("error_sfdr_dbc", errors)
     report("inl_lsb", inl)
     report("dnl_lsb", dnl)
     wake_bench.cpu_report()

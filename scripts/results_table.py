@@ -162,17 +162,21 @@ def cpu_table(run_folders):
     return "\n".join(lines)
 
 
+def replace_between(path, begin, end, text):
+    """Put text between the two markers of a document, in place of what stood there."""
+    path = Path(path)
+    content = path.read_text()
+    if begin not in content or end not in content:
+        fail(f"{path}: no markers {begin} and {end}")
+    head, rest = content.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    path.write_text(head + begin + "\n" + text + "\n" + end + tail)
+
+
 def write_readme(readme, run_name, values_paths):
-    readme = Path(readme)
-    text = readme.read_text()
-    if BEGIN not in text or END not in text:
-        fail(f"{readme}: no results markers")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
     cpu = cpu_table([Path(path).parent for path in values_paths])
-    text = (table(values_paths, run_name) + "\n\nCPU time of the same run, one ngspice thread a run, "
-            "as each bench printed it:\n\n" + cpu)
-    readme.write_text(head + BEGIN + "\n" + text + "\n" + END + tail)
+    replace_between(readme, BEGIN, END, table(values_paths, run_name) + "\n\nCPU time of the same run, one ngspice "
+                    "thread a run, as each bench printed it:\n\n" + cpu)
     print(f"wrote the table of results into {readme}", flush=True)
 
 
@@ -210,13 +214,7 @@ def figures_table(values_paths, run_name):
 
 
 def write_datasheet(datasheet, run_name, values_paths):
-    datasheet = Path(datasheet)
-    text = datasheet.read_text()
-    if FIGURES_BEGIN not in text or FIGURES_END not in text:
-        fail(f"{datasheet}: no figures markers")
-    head, rest = text.split(FIGURES_BEGIN, 1)
-    _, tail = rest.split(FIGURES_END, 1)
-    datasheet.write_text(head + FIGURES_BEGIN + "\n" + figures_table(values_paths, run_name) + "\n" + FIGURES_END + tail)
+    replace_between(datasheet, FIGURES_BEGIN, FIGURES_END, figures_table(values_paths, run_name))
     print(f"wrote the table of figures into {datasheet}", flush=True)
 
 

@@ -13,7 +13,7 @@ from measure import fail, report
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches/wake.sp"
-MODEL_TAIL = 20e-6
+MODEL_TAIL = 10e-6
 PD_EDGE = 50e-12
 
 

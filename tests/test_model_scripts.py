@@ -41,6 +41,18 @@ def test_sfdr_of_a_spur_above_the_tone_is_negative():
     assert spur == 500 and sfdr < 0
 
 
+def test_error_sfdr_leaves_out_a_straight_line_and_finds_a_spur():
+    codes = model_sfdr.tone_codes(127).astype(float)
+    values = 2e-3 + 6e-5 * codes
+    index = np.arange(4096)
+    spur = 1e-6 * np.sin(2 * np.pi * 300 * index / 4096)
+    clean = 20 * np.log10(np.abs(np.fft.rfft(values - values.mean()))[127] * np.sinc(127 / 4096)
+                          / (np.abs(np.fft.rfft(spur))[300] * np.sinc(300 / 4096)))
+    assert model_sfdr.error_sfdr(values + spur, codes, 127) == pytest.approx(clean, abs=0.05)
+    assert model_sfdr.error_sfdr(values + 2 * spur, codes, 127) == pytest.approx(clean - 6.02, abs=0.05)
+    assert model_sfdr.error_sfdr(values, codes, 127) > 150
+
+
 def test_stream_has_ramp_then_tones():
     codes, slices = model_sfdr.stream()
     assert list(codes[:8]) == [0, 0, 0, 0, 1, 1, 1, 1]
@@ -137,7 +149,7 @@ def test_loop_fit_recovers_its_own_response(monkeypatch):
     iref, node, response = 1.2, handover, []
     for _ in grid:
         node = node + slew * step * np.tanh((1 - iref) / (slew * loop_tau))
-        iref = iref + (node - iref) * step / node_tau
+        iref = iref + (node - iref) * (1 - np.exp(-step / node_tau))
         response.append(iref)
     time = np.concatenate([[0.0, release], grid])
     level = np.concatenate([[0.0, 1.2], response])

@@ -15,11 +15,8 @@ module tb_model;
     localparam int READY_CYCLES   = 64;
 
     // Steps of the sequence, as the checker numbers them
-    localparam int OFF       = 0;
-    localparam int PREBIAS   = 1;
-    localparam int REFERENCE = 2;
-    localparam int BIAS      = 3;
-    localparam int READY     = 4;
+    localparam int OFF   = 0;
+    localparam int READY = 4;
 
     // Mode pins in an order that holds every pair of successive codes, first code in the low bits
     localparam logic [31:0] MODE_ORDER = 32'b11_11_10_10_11_01_10_01_01_11_00_10_00_01_00_00;
@@ -63,17 +60,6 @@ module tb_model;
         .dclk(dclk), .rst_n(rst_n), .pd(pd), .checking(checking),
         .ref_en(dut.ref_en), .prebias(dut.prebias), .bias_en(dut.bias_en), .ready(ready)
     );
-
-    function automatic string step_name(int value);
-        case (value)
-            OFF:       return "off";
-            PREBIAS:   return "prebias";
-            REFERENCE: return "reference";
-            BIAS:      return "bias";
-            READY:     return "ready";
-            default:   return "invalid";
-        endcase
-    endfunction
 
     function automatic logic finite(real value);
         return value == value && value < 1e30 && value > -1e30;
@@ -296,8 +282,8 @@ module tb_model;
     endtask
 
     task automatic expect_step(int step, string what);
-        pass_if(states.step == step, $sformatf("%s: step %s, %s expected", what, step_name(states.step),
-                                               step_name(step)));
+        pass_if(states.step == step, $sformatf("%s: step %s, %s expected", what, states.step_name(states.step),
+                                               states.step_name(step)));
     endtask
 
     // Wait for a step of the wake, then for a part of a sample that moves with each call
@@ -310,7 +296,7 @@ module tb_model;
             @(posedge dclk);
             limit--;
         end
-        expect_step(step, $sformatf("%s, reaching %s", what, step_name(step)));
+        expect_step(step, $sformatf("%s, reaching %s", what, states.step_name(step)));
         if (step == OFF) @(posedge dclk);
         @(posedge dclk);
         #(0.3 + 0.45 * (offsets % 5));
@@ -354,7 +340,7 @@ module tb_model;
         restart_wake(kind_name(kind));
         count = 0;
         for (int step = OFF; step <= READY; step++) begin
-            what = $sformatf("%s in %s", kind_name(kind), step_name(step));
+            what = $sformatf("%s in %s", kind_name(kind), states.step_name(step));
             reach(step, what);
             case (kind)
                 SHORT_PD: begin

@@ -159,6 +159,22 @@ ngspice has no periodic noise analysis, and its devices make no noise in a trans
 
 Full scale here is a sine with a differential peak of 4 mA, so 0 dBFS is (4 mA)²/2 (noise bench, runs of e2760db outside CI). The reference's OTA gives most of the noise, because its input noise reaches the output times the full-scale mirror ratio of 63. The noise falls above a few tens of MHz, where the reference loop and the bias lines filter it. The floor lies more than 12 dB below the quantisation noise of an ideal 6-bit converter at 400 MS/s (about -121 dBFS/Hz).
 
+## Real-number model
+
+You can simulate the macro in a system testbench with `model/mmdac6_model.sv`, which contains the sequencer RTL `rtl/mmdac6_sequencer.sv` itself. The model has the macro's logic pins, and its outputs outp_current and outn_current are reals in amperes, the current that each output pin sinks from its load. It needs SystemVerilog real ports (Icarus Verilog 13 serves) and a parameter file `mmdac6_model_parameters.svh` on its include path. `make model-parameters CORNER=tt` writes that file for one corner from three short transistor runs of the reference, bias, extracted array and switch cells, and each line of it names the run that made it.
+
+The model wakes as the circuit does, from the same sequencer, and its wake time agrees with the transistors within the figures of the model_agreement row above. Its cells switch at their mean rise and fall delays with no glitch, and it has no clock jitter and no noise, so its spectra show static and timing errors only.
+
+| figure | value | source |
+|---|---|---|
+@MODEL_TABLE@
+
+## Sequencer
+
+The sequencer is synthesised to the kit's standard cells, and the wake, power and power-down benches simulate that netlist as transistors. The same netlist goes through the kit's stock OpenROAD flow. A self-checking testbench runs the RTL inside the real-number model through every step and every order of pd, rst_n, clock stops and mode changes that you can give it.
+
+@SEQUENCER_TABLE@
+
 ## Sign-off CPU time
 
 The CI run of cf052c2 took 40.6 minutes of wall time on an 8-core machine, with 368 CPU-minutes of simulation as the benches printed them, one ngspice thread a run. Its longest run, the power deck, took 22.1 CPU-minutes. The noise bench takes about 3 CPU-seconds a corner. The README lists the CPU time of every bench.

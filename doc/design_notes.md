@@ -66,7 +66,7 @@ Each note records a design failure met on the way, with its cause and its fix. T
 
 **The 34-transistor cell misses the 20 ps edge target.** In a hand run with the mode generator, its rising gate edges lead the falling ones by about 210 ps at tt and 300 ps at ss_cold, so the edges spread from -130 to +159 ps about the quarter boundaries at tt, and at ss_cold the RC and RCR quarters are not settled at mid-quarter. The cause is the 0.8 um NMOS that discharges about 60 fF of switch gate, together with a msp and msn delay chain matched to the first cell's slower flop. The image rows still hold at every corner (CI run), but the target is open. The first cell met it (within 20 ps at every corner, cells within 7 ps) at twice the CPU cost.
 
-**Rising gate edges lead falling ones.** A released steer line can rise only after the other line has fallen, through a 0.5 um load, and a 0.8 um NMOS then discharged about 60 fF of switch gate, so falls trailed rises by about 210 ps at tt. The gate-driver NMOS is now 4 um, the loads 1 um, the quad 2.4 um and the tails 3 um, which cut the spread about the boundaries from +-149 ps to +-85 ps at tt (timing bench). What remains has three parts. After a mode-pair swap the fall comes about 115 ps after the rise, because the released line must also charge the tail node through the quad. Falls out of RCR's both-on quarters need no such sequencing, so they come up to 140 ps earlier than swap falls. On a data edge the lead depends on whether q or qb moves first (61 against 92 ps). Split quad stacks with the mode devices on top gave 66 ps but slowed the swaps, cutting the load supply with msp and msn in the both-on quarters gave about 200 ps, complementary AOI22 pull-ups (40 transistors) gave 90 ps, and a four-stage msp/msn chain glitched where data and mode change together. A fifth attempt made q and qb change together in a differential slave latch and built each steer line as a static AOI22 with its own PMOS pull-up, with PMOS that hold an idle tail high and a shorter msp/msn chain (46 transistors). It reached +-18.7 ps at tt, but +-51.5 ps at ss_cold, and at ff_hot the gates crossed at only 55% of vdd. Its rise lead comes from a PMOS pull-up racing the NMOS quad, a ratio that does not track the corners, and the mode-pair edges then depend on a delay chain matched to the cell's clock-to-data path within a few picoseconds. It was not kept. The target of 20 ps is still open (pending list).
+**Rising gate edges lead falling ones.** A released steer line can rise only after the other line has fallen, through a 0.5 um load, and a 0.8 um NMOS then discharged about 60 fF of switch gate, so falls trailed rises by about 210 ps at tt. The gate-driver NMOS is now 4 um, the loads 1 um, the quad 2.4 um and the tails 3 um, which cut the spread about the boundaries from +-149 ps to +-85 ps at tt (timing bench). What remains has three parts. After a mode-pair swap the fall comes about 115 ps after the rise, because the released line must also charge the tail node through the quad. Falls out of RCR's both-on quarters need no such sequencing, so they come up to 140 ps earlier than swap falls. On a data edge the lead depends on whether q or qb moves first (61 against 92 ps). Split quad stacks with the mode devices on top gave 66 ps but slowed the swaps, cutting the load supply with msp and msn in the both-on quarters gave about 200 ps, complementary AOI22 pull-ups (40 transistors) gave 90 ps, and a four-stage msp/msn chain glitched where data and mode change together. A fifth attempt made q and qb change together in a differential slave latch and built each steer line as a static AOI22 with its own PMOS pull-up, with PMOS that hold an idle tail high and a shorter msp/msn chain (46 transistors). It reached +-18.7 ps at tt, but +-51.5 ps at ss_cold, and at ff_hot the gates crossed at only 55% of vdd. Its rise lead comes from a PMOS pull-up racing the NMOS quad, a ratio that does not track the corners, and the mode-pair edges then depend on a delay chain matched to the cell's clock-to-data path within a few picoseconds. It was not kept. A sixth attempt delayed every gate fall by a fixed gate delay after its rise (58 transistors) and gave +-52.5 ps at tt and +-94.2 ps at ss_cold, because the two-stage msp/msn chain brought the mode pair 45 to 80 ps ahead of the data. A seventh built each side as a transmission-gate multiplexer fed by local copies of msp and msn (62 transistors) and came closest, +-22.8 ps at tt, +-31.5 ps at ss_cold and +-19.9 ps at ff_hot, with the gates crossing at 68 to 71% of vdd. RCR exits that come with a data change still fell 15 to 20 ps late at ss_cold, and a smaller rise lead lowered the crossing toward 45%, so meeting 20 ps with a high crossing needs gate edges about twice as fast as the 31 ps of this cell. Neither was kept, and the target of 20 ps is still open (pending list). The same work found that clk_c rises earlier against the clk pin than clk_t, which makes msp fall 10 to 20 ps earlier at quarter-1 boundaries than at quarter-2 ones; slowing the xclk_c_pre NMOS from 0.8 to 0.6 um removes it, and 0.55 um made the ss_cold operating point fail.
 
 **Termination leakage in power-down.** One switch of each pair stayed on in power-down, so the termination rail sent 3.55 uA at ff_hot through it into the off array, on top of 1.52 uA from vdd. msp and msn are now both held low while ref_en is low, and two 0.3 um PMOS in each cell pull both steer lines high, so both switches are off. The sum at ff_hot fell to 2.51 uA (1.66 uA from vdd, 0.84 uA from the termination, hand runs of the powerdown bench).
 
