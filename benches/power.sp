@@ -5,7 +5,7 @@ mmdac6 power in RC mode with a full-scale tone
 .include benches/tone_data.spice
 
 * wake, then the tone from the first sample edge after ready, which rises near 180 ns
-.param tpd=10n tsample=2.5n clock_pulses=0 record_samples=32
+.param tpd=10n tsample=2.5n clock_pulses=0 record_samples=24
 .param tfirst={tedge0 + 72*tsample}
 .param tlaunch={tfirst - 0.5*tsample}
 .csparam tfirst={tfirst}

@@ -8,7 +8,7 @@ from measure import report
 
 def main():
     folder, header, netlist, vdd, vterm, corner = model_runs.environment()
-    model_runs.finish_block_runs(folder, model_runs.start_block_runs(folder, header, netlist))
+    model_runs.run_block_runs(folder, header, netlist)
     settle, ready = wake_bench.run_model(folder, vdd, vterm, corner)
     report("model_wake_ns", settle * 1e9)
     report("model_ready_ns", ready * 1e9)

@@ -161,19 +161,16 @@ def finish(folder, name, started, log_name=None):
     print(f"the {name} run finished", flush=True)
 
 
-def start_block_runs(folder, header, netlist):
-    """Start the three block runs side by side."""
+def run_block_runs(folder, header, netlist):
+    """Run the three block runs one after another.
+
+    They run in turn, not side by side, because signoff already fills every core with bench runs, and more
+    processes than cores slow every run on the machine.
+    """
     cells_text = timing_bench.deck(header, netlist, CELLS_SCHEDULE).replace("timing.txt", "cells.txt")
-    return {
-        "bias": start(folder, "bias", bias_deck(header, netlist)),
-        "array": start(folder, "array", array_deck(header, netlist)),
-        "cells": start(folder, "cells", cells_text),
-    }
-
-
-def finish_block_runs(folder, started):
-    for name, run in started.items():
-        finish(folder, name, run)
+    decks = {"bias": bias_deck(header, netlist), "array": array_deck(header, netlist), "cells": cells_text}
+    for name, text in decks.items():
+        finish(folder, name, start(folder, name, text))
 
 
 def array_parameters(folder):

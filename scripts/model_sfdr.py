@@ -150,7 +150,7 @@ def evaluate(currents, codes, slices):
 
 def main():
     folder, header, netlist, vdd, vterm, corner = model_runs.environment()
-    model_runs.finish_block_runs(folder, model_runs.start_block_runs(folder, header, netlist))
+    model_runs.run_block_runs(folder, header, netlist)
     parameters = model_runs.block_parameters(folder, vdd, vterm)
     model_runs.write_parameters(folder / "mmdac6_model_parameters.svh", parameters, corner)
     codes, slices = stream()

@@ -63,12 +63,10 @@ def cpu_report():
 
 def main():
     folder, header, netlist, vdd, vterm, corner = model_runs.environment()
-    transistors = start_transistors(folder, header, netlist)
-    blocks = model_runs.start_block_runs(folder, header, netlist)
-    model_runs.finish_block_runs(folder, blocks)
-    model_settle, model_ready = run_model(folder, vdd, vterm, corner)
-    model_runs.finish(folder, "transistors", transistors, log_name="run.log")
+    model_runs.finish(folder, "transistors", start_transistors(folder, header, netlist), log_name="run.log")
     settle, _ = bench_post.wake(folder / "transistors")
+    model_runs.run_block_runs(folder, header, netlist)
+    model_settle, model_ready = run_model(folder, vdd, vterm, corner)
     report("model_wake_ns", model_settle * 1e9)
     report("model_ready_ns", model_ready * 1e9)
     report("model_error_pct", abs(model_settle - settle) / settle * 100)

@@ -56,6 +56,8 @@ Each note records a design failure met on the way, with its cause and its fix. T
 
 **Power run over 25 CPU-minutes.** The power deck, which wakes the macro and then averaged 64 samples of the tone, took 25.6 CPU-minutes in the CI run of a02cac2, because it starts last and runs beside the nine images runs. It now averages 32 samples. In that run the first 32 samples gave 8.168 mW against 8.173 mW for all 64, because in RC mode every cell switches twice a sample whatever its data, and the next CI run took 22.1 CPU-minutes.
 
+**Runs over 25 CPU-minutes again.** In the CI run of 151cd87 the power run took 28.9 CPU-minutes and six of the nine images runs 26 to 28, against 22.1 and at most 21.8 in the run before the model. Each model, wake and model_sfdr run started its three block runs side by side, so with signoff's eight bench runs in flight the machine held up to about twenty ngspice processes on eight cores, and every run's CPU time grew with the crowding (a model_sfdr sample took 2.2 CPU-minutes there against 1.4 on a quiet machine). The block runs now run one after another and the wake bench runs its transistor deck before them, so that each bench run holds one process except the images bench with its three. The power run averages 24 samples, which gave 8.163 mW against 8.168 mW for 32 in that run.
+
 **Extracted array four times the devices.** Magic extracts every finger as its own device, and the dummy ring as 216 devices with every terminal on vss, so the drawn array came out as 609 devices against 132 in the schematic. `scripts/reduce_extraction.py` drops the devices whose four terminals share one net, which is exact, and joins parallel fingers into one device with the sum of their junctions on each net, as the schematic draws them. Every capacitor of the extraction is kept. A 64-code ramp at tt gave 4.024 mA of full scale and an INL of 0.006 LSB on both netlists. It took 678 CPU-seconds on Magic's netlist, with about twelve other simulations on the machine, and 371 CPU-seconds on the reduced one, with about three (linearity bench, hand runs). The macro benches simulate the reduced netlist, and the array's own configuration simulates Magic's netlist as it is.
 
 ## Switch cell
