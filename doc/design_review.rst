@@ -25,7 +25,7 @@ run gave.
      - Prebias diode-connects the pass device at wake. The input pair is
        degenerated for 15 V/us or more. vbc comes from 4 x Iref and is released
        with ref_en, vbn with bias_en. Cascodes are short.
-     - The wake row at every corner (``wake.wake_ns``). Wake time of 136.4 ns at tt, 136.6 ns at ss_cold and 137.3 ns at ff_hot, with the sequencer as transistors and the extracted array (CI run of a02cac2).
+     - The wake row at every corner (``wake.wake_ns``). Wake time of 136.4 ns at tt, 136.6 ns at ss_cold and 137.3 ns at ff_hot, with the sequencer as transistors and the extracted array (CI run of 973ca97). The real-number model, whose reference loop includes the OTA's internal node and its level when prebias ends, gives 130.2, 131.0 and 127.4 ns from its block runs, within 7.2% of the transistors (row model_agreement, same run).
    * - R2
      - Supply sensitivity. The pass device's drain sits at vref, so its Vds moves
        with vdd while the mirror copies' Vds does not, which gives about 3% of
@@ -51,7 +51,7 @@ run gave.
      - rst_n resets the divider and the mode register. The power-down bench clocks
        4 cycles with pd high before it stops the clock and fails if a storage node
        is off its rail.
-     - The power-down row (``powerdown.idd_ua``) and its rail check. Power-down current of 0.05 uA at tt, 0.01 uA at ss_cold and 1.65 uA at ff_hot, with all 149 listed storage nodes at a rail (CI run of a02cac2).
+     - The power-down row (``powerdown.idd_ua``) and its rail check. Power-down current of 0.05 uA at tt, 0.01 uA at ss_cold and 1.65 uA at ff_hot, with all 149 listed storage nodes at a rail (CI run of a02cac2). The sequencer bench around the model counts every output that is unknown after reset and found none in 41,775 checks (row logic_reset, CI run of 973ca97).
    * - R5
      - CPU. A transient of about 1,500 PSP devices over 1 us with an 800 MHz clock
        may pass the 30-minute limit of one run, and fault reruns may pass CI's
@@ -106,7 +106,7 @@ named in the README unless a cell names a hand run.
        cycles (R13), which shortens the power deck's lead. The macro benches
        simulate the extracted array with its shorted dummies dropped and its
        fingers joined.
-     - The CPU table of the CI run of cf052c2 (README). 40.6 minutes of wall time and 368 CPU-minutes, the longest run 22.1 CPU-minutes (power at tt), wake runs of 11.6 to 15.2 and images runs of 18.7 to 21.8 CPU-minutes. The wake figures are unchanged (136.4 ns at tt against 135 ns before), now from a window 1 us after the release. The specification's aim of 30 minutes is still 10.6 minutes away.
+     - The CPU table of the CI run of cf052c2 (README of that run). 40.6 minutes of wall time and 368 CPU-minutes, the longest run 22.1 CPU-minutes (power at tt), wake runs of 11.6 to 15.2 and images runs of 18.7 to 21.8 CPU-minutes. The wake figures are unchanged (136.4 ns at tt against 135 ns before), now from a window 1 us after the release. With the model, the flow and the last two faults, the CI run of 973ca97 took 56.6 minutes and 516 CPU-minutes, and in its crowding the power run (29.2) and seven images runs (25.0 to 29.4 CPU-minutes) pass 25, which stands open in the pending list (ci_run_cpu).
    * - R9
      - Switch-gate timing. Gate edges spread from -130 to +159 ps about the
        quarter boundaries at tt against 20 ps, the RCR image error is -1.13 dB at
@@ -115,7 +115,7 @@ named in the README unless a cell names a hand run.
      - Gate-driver NMOS 0.8 to 4 um, loads, quad and tails wider, so falls follow
        rises sooner. A timing bench prints the spread, the cell skew and the
        overshoot at each corner.
-     - The timing bench (rows gate_timing and gate_skew). Spread of +-85 ps at tt, +-155 ps at ss_cold and +-62 ps at ff_hot against +-20 ps, cells within 2.8 ps of each other (CI run of a02cac2). The spread is still open, with five recorded attempts in the pending list. The RCR image error at ss_cold is now -0.72 dB, against -1.13 dB before.
+     - The timing bench (rows gate_timing and gate_skew). Spread of +-85 ps at tt, +-155 ps at ss_cold and +-62 ps at ff_hot against +-20 ps, cells within 2.8 ps of each other (CI run of a02cac2). The spread is still open, with seven recorded attempts in the pending list, the closest +-22.8 ps at tt, +-31.5 ps at ss_cold and +-19.9 ps at ff_hot. The RCR image error at ss_cold is now -0.72 dB, against -1.13 dB before.
    * - R10
      - The fixture released rst_n 150 ps after a falling clk edge, inside the
        reset synchroniser's window, so at ff_hot every sample edge came one clk
