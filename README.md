@@ -121,7 +121,7 @@ Every parameter comes from three short ngspice runs at the same corner, which th
 | array | reference, bias and the extracted array at its operating point, each output held by its switch pair, at two termination levels | reference current, vbn and vbc levels, each cell's current and output conductance |
 | cells | the timing bench's deck with a four-sample schedule (NRZ 0, NRZ 1, RCR 1, NRZ 0), which gives every gate a rising and a falling edge on both clk edges | each cell's rising and falling gate delay, the dclk delay |
 
-The loop parameters are fitted by integrating the model's own equations over a grid of values and keeping the set closest to the record (the bench fails if the fit misses by more than 5% of the reference current rms). The parameter file names the run that made each value. The model leaves out glitches (its gates switch instantly at their mean delays), clock jitter and noise, and vbc only as far as the units need it.
+The loop parameters are fitted by integrating the model's own equations over a grid of values and keeping the set closest to the record (the bench fails if the fit misses by more than 5% of the reference current rms). The parameter file names the run that made each value. The model leaves out glitches (its gates switch instantly at their mean delays), clock jitter and noise. vbc is charged as a line of its own but does not limit the units, because in the bias runs it settles within about 50 ns of ref_en, long before bias_en.
 
 Records too long for transistors run on the model as make targets, and their results are committed. `make records RUN="..."` writes `doc/model_records.md`: INL and DNL over 1,000 fixed-seed mismatch samples, each seed's cell currents from its own array run, and the images and SFDR of 13 tones across the first Nyquist zone in all three modes. On a clean clone of 151cd87, whose model and block runs give the same parameters as the final commit's, every one of the 1,000 seeds met both limits (worst INL 0.19 LSB, worst DNL 0.11 LSB), the NRZ SFDR stayed within 0.3 dB of what the 6-bit codes allow, and near 47 MHz the model's RC and RCR images came out 0.39 and 0.99 dB below their ideal levels, where the transistors at tt give +0.03 and -0.04 dB (CI run of 973ca97). The model's images are low because it splits a cell's current evenly for the whole time that both of its gates are on. `make crossings RUN="..."` runs the shortest bench of each block once at four crossings of the specification's ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, and slow transistors against fast passives and the reverse), from `signoff/crossings/mmdac6_crossings.toml`, which adds those corners to the macro's configuration, and writes `doc/crossings.md`. On a clean clone of 973ca97 every row that those benches hold was met at the four crossings except gate_timing (73.5 to 103.9 ps, in the pending list), with the least margins in phase (62.8 degrees at ff_hot_low) and supply sensitivity (0.70% with slow transistors against fast passives).
 
