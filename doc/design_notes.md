@@ -98,4 +98,8 @@ Each note records a design failure met on the way, with its cause and its fix. T
 
 **Ramp levels moved at a code change.** A gate that rises 40 ps before its window opens lends a little charge to the previous sample, so the last sample of code 63, before the jump to the first tone, read 0.27 LSB low. The ramp now reads each code from the samples that are not beside a change.
 
+**The model fault gave no figure at ff_hot.** With the Miller capacitor a hundred times too large, the reference current at ff_hot jumps to 2.16 times its final value when prebias ends and then slews down slowly, and the loop fit, whose hand-over level stopped at 1.5 and slew at 0.001 per ns, missed the record by 62% rms, so the model bench failed instead of printing a wake time. The hand-over grid now reaches 2.5 and the slew grid 0.0001 per ns, and the faulted model wakes in 767 to 4048 ns at the three corners while the good circuit's figures are unchanged.
+
+**Runs timed out in a crowded CI run.** A CI run of 78bd645 made while three helper jobs also simulated on the machine stopped the wake run at ff_hot, the three images runs and the power run at signoff's 30 minutes of wall time. The wake, images and power benches now have 45 minutes, and the CI runs after it were made with nothing else simulating (except `make records` at the lowest priority beside the run of 973ca97).
+
 **Icarus traps.** `cell` is a keyword of the configuration syntax, so a loop variable of that name gave nothing but syntax errors. `$isunknown` of a concatenation returned 1 for a fully known value in Icarus 13, which made every output NaN, so the model tests `^{gate_p, gate_n} === 1'bx` instead.
