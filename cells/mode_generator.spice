@@ -85,7 +85,7 @@ xfalling_p q clk_t falling_q vdd sg13_lv_pmos w=1.4u l=0.15u ; mux leg, sized fo
 * buffer clk into aligned true and complement lines
 * Both lines pass three stages, one of them a pass gate on the true side, so their edges line up without trimming.
 xclk_in clk clk_in_b vdd vss mode_generator_inverter wn=1u wp=3.2u ; PMOS widened for equal rise and fall delay
-xclk_c_pre clk_in_b clk_c_pre vdd vss mode_generator_inverter wn=0.8u wp=1.9u ; matches the pass gate on the true side
+xclk_c_pre clk_in_b clk_c_pre vdd vss mode_generator_inverter wn=0.7u wp=1.9u ; matches the pass gate on the true side, NMOS cut to 0.7u so clk_c rises within 3.2 ps of clk_t falling
 xclk_t_pass_n clk_t_pre vdd clk_in_b vss sg13_lv_nmos w=0.8u l=0.13u ; always on, stands in for the inverter on the other side
 xclk_t_pass_p clk_t_pre vss clk_in_b vdd sg13_lv_pmos w=1.3u l=0.15u ; always on, stands in for the inverter on the other side
 xclk_t_out clk_t_pre clk_t vdd vss mode_generator_inverter wn=2u wp=4.6u ; drives about 40 fF of latch clock gates

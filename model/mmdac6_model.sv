@@ -33,6 +33,9 @@ module mmdac6_model #(
     real cell_rise_ns     [CELLS];
     real cell_fall_ns     [CELLS];
 
+    // Share of the way to its target that each lag moves in one step, fixed once the parameters are read
+    real prebias_share, node_share;
+
     initial begin
         `include "mmdac6_model_parameters.svh"
 
@@ -44,6 +47,8 @@ module mmdac6_model #(
         for (int index = 0; index < CELLS; index++)
             if (!(cell_current[index] > 0.0 && cell_rise_ns[index] > 0.0 && cell_fall_ns[index] > 0.0))
                 $fatal(1, "mmdac6_model: cell %0d has no current or no delay", index);
+        prebias_share = 1.0 - $exp(-STEP_NS / prebias_tau_ns);
+        node_share    = 1.0 - $exp(-STEP_NS / node_tau_ns);
     end
 
     // Sequencer, the RTL itself
@@ -206,12 +211,12 @@ module mmdac6_model #(
             iref     = 0.0;
             ota_node = 0.0;
         end else if (prebias) begin
-            iref     = iref + (prebias_level * reference_current - iref) * (1.0 - $exp(-STEP_NS / prebias_tau_ns));
+            iref     = iref + (prebias_level * reference_current - iref) * prebias_share;
             ota_node = handover_level * reference_current;
         end else begin
             ota_node = ota_node + slew_per_ns * reference_current * STEP_NS *
                        $tanh((reference_current - iref) / (slew_per_ns * reference_current * loop_tau_ns));
-            iref     = iref + (ota_node - iref) * (1.0 - $exp(-STEP_NS / node_tau_ns));
+            iref     = iref + (ota_node - iref) * node_share;
         end
 
         // vbc: four times iref into its line until the diode takes it

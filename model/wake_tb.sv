@@ -44,14 +44,7 @@ module wake_tb;
         end
     end
 
-    // Assert reset and power-down after time zero, so the clears see an edge, then release them
-    initial begin
-        #0.001;
-        rst_n = 1'b0;
-        pd = 1'b1;
-        #(reset_release - 0.001) rst_n = 1'b1;
-        #(pd_release - reset_release) pd = 1'b0;
-    end
+    `include "release.svh"
 
     // Record the outputs
     initial begin

@@ -1,6 +1,5 @@
 """Static linearity of the unit array from its 17 output currents."""
 
-import sys
 from pathlib import Path
 
 import numpy as np

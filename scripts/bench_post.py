@@ -103,10 +103,8 @@ def wake(folder):
              f"less than {TAIL_AFTER_RELEASE * 1e9:.0f} ns")
     schedule(data, vdd, edge, edge, 0, ck, sync)
     positive = (vterm - data["v(outp)"]) / LOAD
-    final = measure.time_average(data["time"], positive, data["time"][-1] - FINAL_WINDOW, data["time"][-1])
-    band = 0.5 * final / LSB_COUNT
+    settle, final, band = measure.wake_settle(data["time"], positive, release, FINAL_WINDOW, SAMPLE, LSB_COUNT)
     print(f"final full scale {final * 1e3:.4f} mA, band {band * 1e6:.2f} uA", flush=True)
-    settle, _ = measure.settle_time(data["time"], positive, release, band, FINAL_WINDOW, SAMPLE)
     ready = measure.crossings(data["time"], data["v(ready)"], vdd / 2)
     if len(ready) == 0:
         fail("ready never rose")
@@ -164,26 +162,12 @@ def powerdown(folder):
     report("total_ua", (currents["i(vsupply)"] + currents["i(vtermination)"]) * 1e6)
 
 
-def power(folder):
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    ck, sync = "v(xdut.xcore.ck)", "v(xdut.xcore.xmodes.sync_q)"
-    edge, first, record, vterm = read_numbers(folder / "timing.txt", 4)
-    data = measure.read_wrdata(folder / "power.txt", ["i(vsupply)", "i(vtermination)", "v(ready)", ck, sync])
-    schedule(data, vdd, edge, first, round(record / SAMPLE), ck, sync)
-    if np.interp(first, data["time"], data["v(ready)"]) < vdd / 2:
-        fail(f"ready is low at {first * 1e9:.1f} ns, the macro is not awake")
-    supplies = [(vdd, data["i(vsupply)"]), (vterm, data["i(vtermination)"])]
-    print(f"averaging power over {record * 1e9:.1f} ns from {first * 1e9:.1f} ns", flush=True)
-    report("power_mw", measure.average_power(data["time"], supplies, first, first + record) * 1e3)
-    report("supply_mw", measure.average_power(data["time"], supplies[:1], first, first + record) * 1e3)
-
-
 def main():
     if len(sys.argv) != 2:
         fail("usage: bench_post.py BENCH")
     bench = sys.argv[1]
     folder = run_dir()
-    handlers = {"linearity": linearity, "wake": wake, "powerdown": powerdown, "power": power,
+    handlers = {"linearity": linearity, "wake": wake, "powerdown": powerdown,
                 "supply": supply, "cpu": lambda folder: None}
     if bench not in handlers:
         fail(f"unknown bench {bench}")

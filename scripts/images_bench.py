@@ -1,16 +1,25 @@
-"""Images of the RC and RCR modes against the NRZ fundamental, core as transistors."""
+"""Images of the RC and RCR modes against the NRZ fundamental, core as transistors.
+
+Each mode's 128-sample tone record runs as two ngspice processes of 64 samples, each behind a lead
+that plays the four samples before it, and the two halves are joined before the record's harmonic
+is taken. The first half runs one sample past its end, and that sample must agree with the second
+half's first one, so each half runs a quarter sample further to hold that sample whole.
+"""
 
 import os
-import re
 import resource
-import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
+import tone_sources
 import measure
-from bench_post import cpu_seconds
+import spice_run
+from bench_post import LOAD, cpu_seconds
 from measure import fail, report
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = spice_run.ROOT
 SAMPLE = 2.5e-9
 RECORD_SAMPLES = 128
 CYCLES = 15
@@ -18,34 +27,49 @@ SAMPLE_RATE = 1 / SAMPLE
 TONE = CYCLES * SAMPLE_RATE / RECORD_SAMPLES
 MODES = {"nrz": (0, 0), "rc": (1, 0), "rcr": (0, 1)}
 HARMONICS = {"nrz": CYCLES, "rc": RECORD_SAMPLES - CYCLES, "rcr": 2 * RECORD_SAMPLES - CYCLES}
-LEAD_SAMPLES = 4
+# Two halves, so that no ngspice process holds more than half the record.
+HALVES = ("first", "second")
+HALF_SAMPLES = RECORD_SAMPLES // len(HALVES)
+# Eight samples of lead: after four, the first three samples still differ by up to 0.09 LSB from a run
+# that has been playing for long, in the part of each sample where the gates switch.
+LEAD_SAMPLES = 8
 EDGE_TOLERANCE = 0.2 * SAMPLE
-TIME_LIMIT = 30 * 60
+# The joined halves must agree at the seam sample within a tenth of an LSB.
+SEAM_TOLERANCE_LSB = 0.1
 
 
-def spiceinit():
-    """OSDI models of the kit, loaded as the sign-off tool does."""
-    osdi = sorted(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
-    if not osdi:
-        fail("no OSDI models under $PDK_ROOT")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {path}" for path in osdi]
-    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
-    return "\n".join(lines) + "\n"
+def tone_data(start, writer):
+    """Data sources of the tone from the given sample on, as a record that repeats.
+
+    The deck launches the first of them on the first sample edge, so that a lead of LEAD_SAMPLES
+    plays the samples that precede its record."""
+    codes = np.roll(measure.tone_codes(RECORD_SAMPLES, CYCLES), -start)
+    text = [f"* mmdac6 tone data from sample {start % RECORD_SAMPLES}, written by {writer}"]
+    text += [tone_sources.source_line(name, levels) for name, levels in tone_sources.bit_streams(codes).items()]
+    return "\n".join(text) + "\n"
 
 
-def deck(mode, header, netlist):
+def half_start(half):
+    """Tone sample that the half's lead starts on."""
+    return HALVES.index(half) * HALF_SAMPLES - LEAD_SAMPLES
+
+
+def core_deck(title, mode, header, netlist, samples, record, extra=""):
+    """The core as transistors behind a lead of LEAD_SAMPLES, then samples of the tone in one mode.
+
+    The enables are high from the start, so the reference and bias lines start settled. record is
+    the wrdata line, into record.txt, and extra any elements the bench adds."""
     mode0, mode1 = MODES[mode]
-    return f"""mmdac6 images, {mode} mode
+    return f"""mmdac6 {title}, {mode} mode
 .include {header}
 .include {netlist}
 .include {ROOT}/cells/mmdac6_core.spice
 .include {ROOT}/benches/core_fixture.spice
-.include {ROOT}/benches/tone_data.spice
+.include tone_data.spice
 
 .param tsample=2.5n clock_pulses=0
 .param tfirst={{tedge0 + {LEAD_SAMPLES}*tsample}}
-.param tlaunch={{tfirst - 0.5*tsample}}
+.param tlaunch={{tedge0 - 0.5*tsample}}
 .csparam tfirst={{tfirst}}
 
 vmode0 mode0_src 0 {{{mode0}*vdd}}
@@ -53,50 +77,53 @@ vmode1 mode1_src 0 {{{mode1}*vdd}}
 vref_en ref_en_src 0 {{vdd}}
 vbias_en bias_en_src 0 {{vdd}}
 vprebias prebias_src 0 0
-
-.tran 10p {{tfirst + {RECORD_SAMPLES + 1}*tsample}} 0 50p
+{extra}
+.tran 10p {{tfirst + {samples}*tsample}} 0 50p
 .control
 set wr_singlescale
 set wr_vecnames
 run
 echo "$&tedge0 $&tfirst" > timing.txt
-wrdata waves.txt v(outp) v(outn) v(xdut.ck) v(xdut.xmodes.sync_q)
+wrdata record.txt {record}
 rusage everything
 .endc
 .end
 """
 
 
+def deck(mode, header, netlist):
+    """Half of the record, and a quarter sample past the seam sample."""
+    return core_deck("images, half of the record", mode, header, netlist, HALF_SAMPLES + 1.25,
+                     "v(outp) v(outn) v(xdut.ck) v(xdut.xmodes.sync_q)")
+
+
+def run_half(job):
+    """One half as one ngspice process; returns what went wrong, or None."""
+    work, text = job
+    try:
+        spice_run.run(work, "run.sp", text)
+    except measure.MeasureError as error:
+        return f"{work.parent.name} {work.name} half: {error}"
+    return None
+
+
 def simulate(folder, header, netlist):
-    """Run the three modes as parallel ngspice processes, one thread each."""
-    processes = {}
-    for mode in MODES:
-        work = folder / mode
-        work.mkdir(parents=True, exist_ok=True)
-        (work / ".spiceinit").write_text(spiceinit())
-        (work / "run.sp").write_text(deck(mode, header, netlist))
-        log = open(work / "run.log", "w")
-        print(f"starting {mode} in {work}", flush=True)
-        processes[mode] = (subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=work, stdout=log,
-                                            stderr=subprocess.STDOUT), log)
-    failed = []
-    for mode, (process, log) in processes.items():
-        try:
-            code = process.wait(timeout=TIME_LIMIT)
-        except subprocess.TimeoutExpired:
-            process.kill()
-            code = "time-out"
-        log.close()
-        text = (folder / mode / "run.log").read_text()
-        if code != 0 or re.search(r"^\s*Error|Simulation interrupted", text, re.MULTILINE):
-            failed.append(f"{mode} ({code})")
-        print(f"{mode} finished with {code}", flush=True)
+    """Run the six halves, three ngspice processes of one thread at a time: first halves first."""
+    jobs = []
+    for half in HALVES:
+        for mode in MODES:
+            work = folder / mode / half
+            work.mkdir(parents=True, exist_ok=True)
+            (work / "tone_data.spice").write_text(tone_data(half_start(half), "scripts/images_bench.py"))
+            jobs.append((work, deck(mode, header, netlist)))
+    with ThreadPoolExecutor(max_workers=len(MODES)) as pool:
+        failed = [problem for problem in pool.map(run_half, jobs) if problem]
     if failed:
-        fail("ngspice failed: " + ", ".join(failed))
+        fail("; ".join(failed))
 
 
-def timing(folder, mode):
-    path = folder / mode / "timing.txt"
+def timing(work):
+    path = work / "timing.txt"
     if not path.is_file():
         fail(f"{path}: missing")
     try:
@@ -106,21 +133,62 @@ def timing(folder, mode):
     return edge, first
 
 
-def amplitude(folder, mode, vdd):
+def half_record(work, vdd):
+    """Differential output current of one half from its first sample edge, with its schedule checked."""
     ck, sync = "v(xdut.ck)", "v(xdut.xmodes.sync_q)"
-    data = measure.read_wrdata(folder / mode / "waves.txt", ["v(outp)", "v(outn)", ck, sync])
-    edge, first = timing(folder, mode)
+    data = measure.read_wrdata(work / "record.txt", ["v(outp)", "v(outn)", ck, sync])
+    edge, first = timing(work)
     release, first_edge, worst = measure.sample_schedule(data["time"], data[ck], data[sync], vdd, edge, first,
-                                                         SAMPLE, RECORD_SAMPLES, EDGE_TOLERANCE)
-    print(f"{mode}: reset released at {release * 1e9:.3f} ns, first sample edge at {first_edge * 1e9:.3f} ns, "
-          f"record edges within {abs(worst) * 1e12:.0f} ps", flush=True)
-    if mode == "nrz":
-        report("sync_release_ns", release * 1e9)
-        report("first_edge_ns", first_edge * 1e9)
-    differential = (data["v(outn)"] - data["v(outp)"]) / 50.0
-    level = measure.bin_amplitude(data["time"], differential, first, RECORD_SAMPLES * SAMPLE, HARMONICS[mode])
+                                                         SAMPLE, HALF_SAMPLES + 1, EDGE_TOLERANCE)
+    print(f"{work.parent.name} {work.name} half: reset released at {release * 1e9:.3f} ns, first sample edge at "
+          f"{first_edge * 1e9:.3f} ns, record edges within {abs(worst) * 1e12:.0f} ps", flush=True)
+    differential = (data["v(outn)"] - data["v(outp)"]) / LOAD
+    keep = data["time"] > first
+    time = np.concatenate(([0.0], data["time"][keep] - first))
+    value = np.concatenate(([np.interp(first, data["time"], differential)], differential[keep]))
+    return time, value, release, first_edge
+
+
+def stitched_record(folder, mode, vdd):
+    """The whole record of a mode, its halves joined, time from the first sample edge.
+
+    Returns the time, the differential current and the seam difference in amperes."""
+    span = HALF_SAMPLES * SAMPLE
+    first_time, first_value, _, _ = half_record(folder / mode / HALVES[0], vdd)
+    second_time, second_value, _, _ = half_record(folder / mode / HALVES[1], vdd)
+    # whole samples, so that a picosecond between the runs' gate edges moves the mean by little
+    overlap, = measure.sample_means(first_time, first_value, span, SAMPLE, 1, skip=0.0, width=1.0)
+    joined, = measure.sample_means(second_time, second_value, 0.0, SAMPLE, 1, skip=0.0, width=1.0)
+    before = first_time < span
+    after = second_time <= span + SAMPLE
+    time = np.concatenate((first_time[before], second_time[after] + span))
+    value = np.concatenate((first_value[before], second_value[after]))
+    return time, value, overlap - joined
+
+
+def lsb_current(time, value):
+    """LSB of the differential NRZ current, from the settled sample means against the tone's codes."""
+    codes = measure.tone_codes(RECORD_SAMPLES, CYCLES)
+    means = measure.sample_means(time, value, 0.0, SAMPLE, RECORD_SAMPLES)
+    slope = np.polyfit(codes, means, 1)[0]
+    if not abs(slope) > 0:
+        fail("the NRZ record does not follow its codes")
+    return abs(slope)
+
+
+def amplitude(folder, mode, vdd, lsb=None):
+    """Amplitude of the mode's harmonic over the joined record; also returns the seam in LSB."""
+    time, value, seam = stitched_record(folder, mode, vdd)
+    if lsb is None:
+        lsb = lsb_current(time, value)
+    seam_lsb = seam / lsb
+    print(f"{mode}: halves differ by {seam_lsb:+.4f} LSB at the seam", flush=True)
+    if abs(seam_lsb) > SEAM_TOLERANCE_LSB:
+        fail(f"{mode}: the halves differ by {seam_lsb:.3f} LSB at sample {HALF_SAMPLES}, "
+             f"more than {SEAM_TOLERANCE_LSB}: the second half's lead has not settled")
+    level = measure.bin_amplitude(time, value, 0.0, RECORD_SAMPLES * SAMPLE, HARMONICS[mode])
     print(f"{mode}: bin {HARMONICS[mode]} amplitude {level * 1e3:.4f} mA", flush=True)
-    return level
+    return level, lsb, seam_lsb
 
 
 def main():
@@ -130,13 +198,20 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     simulate(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    fundamental = amplitude(folder, "nrz", vdd)
+    fundamental, lsb, seam = amplitude(folder, "nrz", vdd)
+    _, _, first_release, first_edge = half_record(folder / "nrz" / HALVES[0], vdd)
+    report("sync_release_ns", first_release * 1e9)
+    report("first_edge_ns", first_edge * 1e9)
+    seams = [seam]
     for mode in ("rc", "rcr"):
-        image = amplitude(folder, mode, vdd)
+        image, _, seam = amplitude(folder, mode, vdd, lsb)
+        seams.append(seam)
         report(f"{mode}_image_error_db", measure.image_error_db(fundamental, image, mode, TONE, SAMPLE_RATE))
     report("fundamental_ma", fundamental * 1e3)
+    report("seam_lsb", max(seams, key=abs))
     for mode in MODES:
-        report(f"{mode}_cpu_s", cpu_seconds(folder / mode / "run.log"))
+        for half in HALVES:
+            report(f"{mode}_{half}_cpu_s", cpu_seconds(folder / mode / half / "run.log"))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     report("cpu_s", usage.ru_utime + usage.ru_stime)
 

@@ -216,6 +216,17 @@ def settle_time(time, value, release, band, final_window, smoothing):
     return last - release, final
 
 
+def wake_settle(time, current, release, final_window, smoothing, lsb_count):
+    """Wake time of an output current: from release until it stays within half an LSB of its final value.
+
+    The final value is the mean of the last final_window, the LSB that value over lsb_count.
+    Returns the wake time, the final value and the band."""
+    final = time_average(time, current, time[-1] - final_window, time[-1])
+    band = 0.5 * final / lsb_count
+    settle, _ = settle_time(time, current, release, band, final_window, smoothing)
+    return settle, final, band
+
+
 def average_power(time, sources, start, stop):
     """Mean power delivered by supplies, each given as (volts, current into its positive node)."""
     total = 0.0

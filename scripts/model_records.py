@@ -13,6 +13,7 @@ import numpy as np
 import measure
 import model_runs
 import model_sfdr
+import spice_run
 from measure import fail
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -25,7 +26,7 @@ SFDR_LIMIT = 42.0
 IMAGE_LIMIT = 2.0
 SAMPLE_RATE = model_sfdr.SAMPLE_RATE
 RECORD = model_sfdr.RECORD
-QUARTERS = 4
+QUARTERS = model_runs.QUARTERS
 MODES = ["nrz", "rc", "rcr"]
 # Odd cycle counts near the middles of twelve equal slices of the first Nyquist zone, and 481, the odd count
 # nearest the specification's 46.875 MHz tone
@@ -144,7 +145,7 @@ def mismatch_record(nominal_folder, sample_header, work):
         # finish the oldest run and put its cells through the model
         seed, folder, started = running.popleft()
         try:
-            model_runs.finish(folder, "array", started)
+            spice_run.finish(started)
             array, _ = model_runs.array_parameters(folder)
             inl, dnl, inl_code, dnl_code, full_scale = run_seed_model(folder, seed_parameters(nominal, array), delay)
         except measure.MeasureError as error:
@@ -173,32 +174,6 @@ def tone_stream(tones=TONES):
         slices[cycles] = (len(codes), len(codes) + RECORD)
         codes += list(tone)
     return np.array(codes), slices
-
-
-def read_quarters(path, codes):
-    """Quarter means of the model's record, one row a sample, checked against the codes sent."""
-    path = Path(path)
-    if not path.is_file():
-        fail(f"{path}: missing")
-    lines = path.read_text().split("\n")
-    if lines[0].split() != ["code"] + [f"quarter{index}" for index in range(QUARTERS)]:
-        fail(f"{path}: unexpected header {lines[0]!r}")
-    rows = [line.split() for line in lines[1:] if line.strip()]
-    if len(rows) != len(codes):
-        fail(f"{path}: {len(rows)} samples, {len(codes)} sent")
-    if any(len(row) != QUARTERS + 1 for row in rows):
-        fail(f"{path}: a row without {QUARTERS + 1} columns")
-    try:
-        taken = np.array([int(row[0]) for row in rows])
-        quarters = np.array([[float(word) for word in row[1:]] for row in rows])
-    except ValueError:
-        fail(f"{path}: unreadable sample")
-    if not np.all(np.isfinite(quarters)):
-        fail(f"{path}: a quarter is not finite")
-    if np.any(taken != codes):
-        first = int(np.nonzero(taken != codes)[0][0])
-        fail(f"{path}: sample {first} took code {taken[first]}, {codes[first]} was sent")
-    return quarters
 
 
 def check_quarters(mode, quarters, lsb):
@@ -244,7 +219,7 @@ def tone_record(nominal_folder, work):
     work.mkdir(parents=True, exist_ok=True)
     codes, slices = tone_stream()
     np.savetxt(work / "codes.txt", codes, fmt="%d")
-    model_runs.compile_model(nominal_folder, "model/records_tb.sv", work / "records.vvp")
+    model_runs.compile_model(nominal_folder, "model/stream_tb.sv", work / "records.vvp")
     runs = {}
     for mode in MODES:
         command = ["vvp", "-n", str(work / "records.vvp"), f"+codes={work / 'codes.txt'}",
@@ -259,7 +234,7 @@ def tone_record(nominal_folder, work):
         log.close()
         if code != 0 or "samples recorded" not in (work / f"{mode}.log").read_text():
             fail(f"the {mode} model run failed, see {work / f'{mode}.log'}")
-        records[mode] = read_quarters(work / f"{mode}.txt", codes)
+        records[mode] = model_runs.read_quarters(work / f"{mode}.txt", codes)
         check_quarters(mode, records[mode], lsb)
     return tone_figures(records, codes, slices)
 

@@ -9,7 +9,7 @@ import numpy as np
 
 import measure
 import timing_bench
-from images_bench import spiceinit
+import spice_run
 from measure import fail
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -20,8 +20,9 @@ CELLS = timing_bench.CELLS
 OUTPUTS = [f"i_{cell}" for cell in CELLS]
 # the array's own port order
 ARRAY_PORTS = [f"i_t{index}" for index in range(15)] + ["i_b0", "i_b1"]
-TIME_LIMIT = 30 * 60
+TIME_LIMIT = spice_run.TIME_LIMIT
 MODEL_STEP = 0.02e-9
+QUARTERS = 4
 
 # Bias run: the enables step as the sequencer steps them, with bias_en late enough to keep the reference
 # and vbn apart, and the outputs of all 17 cells joined into one load.
@@ -136,29 +137,8 @@ rusage everything
 
 
 def start(folder, name, text):
-    """Write a deck into its own folder and start ngspice on it."""
-    work = folder / name
-    work.mkdir(parents=True, exist_ok=True)
-    (work / ".spiceinit").write_text(spiceinit())
-    (work / f"{name}.sp").write_text(text)
-    log = open(work / f"{name}.log", "w")
-    print(f"starting the {name} run in {work}", flush=True)
-    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT), log
-
-
-def finish(folder, name, started, log_name=None):
-    process, log = started
-    try:
-        code = process.wait(timeout=TIME_LIMIT)
-    except subprocess.TimeoutExpired:
-        process.kill()
-        code = "time-out"
-    log.close()
-    path = folder / name / (log_name or f"{name}.log")
-    text = path.read_text()
-    if code != 0 or re.search(r"^\s*Error|Simulation interrupted", text, re.MULTILINE):
-        fail(f"the {name} run failed ({code}), see {path}")
-    print(f"the {name} run finished", flush=True)
+    """Write a block run's deck into its own folder and start ngspice on it."""
+    return spice_run.start(folder / name, f"{name}.sp", text)
 
 
 def run_block_runs(folder, header, netlist):
@@ -167,10 +147,10 @@ def run_block_runs(folder, header, netlist):
     They run in turn, not side by side, because signoff already fills every core with bench runs, and more
     processes than cores slow every run on the machine.
     """
-    cells_text = timing_bench.deck(header, netlist, CELLS_SCHEDULE).replace("timing.txt", "cells.txt")
+    cells_text = timing_bench.deck(header, netlist, CELLS_SCHEDULE, record="cells.txt")
     decks = {"bias": bias_deck(header, netlist), "array": array_deck(header, netlist), "cells": cells_text}
     for name, text in decks.items():
-        finish(folder, name, start(folder, name, text))
+        spice_run.finish(start(folder, name, text))
 
 
 def array_parameters(folder):
@@ -375,13 +355,44 @@ def write_parameters(path, parameters, corner):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def compile_model(folder, testbench, output):
-    """Compile the model, the sequencer RTL and a testbench with the folder's parameters."""
-    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", str(folder), "-o", str(output),
-               str(ROOT / "rtl/mmdac6_sequencer.sv"), str(ROOT / "model/mmdac6_model.sv"), str(ROOT / testbench)]
+def compile_model(folder, testbench, output, overrides=()):
+    """Compile the model, the sequencer RTL and a testbench with the folder's parameters.
+
+    overrides are top-level parameters of the testbench, as (name, value) pairs."""
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", str(folder), "-I", str(ROOT / "model"),
+               "-o", str(output)]
+    top = Path(testbench).stem
+    command += [f"-P{top}.{name}={value}" for name, value in overrides]
+    command += [str(ROOT / "rtl/mmdac6_sequencer.sv"), str(ROOT / "model/mmdac6_model.sv"), str(ROOT / testbench)]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or result.stderr.strip():
         fail(f"iverilog: {result.stderr.strip() or result.returncode}")
+
+
+def read_quarters(path, codes):
+    """Quarter means of the model's record, one row a sample, checked against the codes sent."""
+    path = Path(path)
+    if not path.is_file():
+        fail(f"{path}: missing")
+    lines = path.read_text().split("\n")
+    if lines[0].split() != ["code"] + [f"quarter{index}" for index in range(QUARTERS)]:
+        fail(f"{path}: unexpected header {lines[0]!r}")
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    if len(rows) != len(codes):
+        fail(f"{path}: {len(rows)} samples, {len(codes)} sent")
+    if any(len(row) != QUARTERS + 1 for row in rows):
+        fail(f"{path}: a row without {QUARTERS + 1} columns")
+    try:
+        taken = np.array([int(row[0]) for row in rows])
+        quarters = np.array([[float(word) for word in row[1:]] for row in rows])
+    except ValueError:
+        fail(f"{path}: unreadable sample")
+    if not np.all(np.isfinite(quarters)):
+        fail(f"{path}: a quarter is not finite")
+    if np.any(taken != codes):
+        first = int(np.nonzero(taken != codes)[0][0])
+        fail(f"{path}: sample {first} took code {taken[first]}, {codes[first]} was sent")
+    return quarters
 
 
 def run_model_wake(folder, pd_release, clock_stop, stop):
@@ -424,10 +435,8 @@ def read_model_record(path):
 
 def model_wake(record, release, final_window, smoothing):
     """Wake and ready times of the model, measured as on the transistors."""
-    final = measure.time_average(record["time"], record["outp"], record["time"][-1] - final_window,
-                                 record["time"][-1])
-    band = 0.5 * final / LSB_COUNT
-    settle, _ = measure.settle_time(record["time"], record["outp"], release, band, final_window, smoothing)
+    settle, final, _ = measure.wake_settle(record["time"], record["outp"], release, final_window, smoothing,
+                                           LSB_COUNT)
     rising = np.nonzero(record["ready"] > 0.5)[0]
     if len(rising) == 0:
         fail("the model's ready never rose")

@@ -1,7 +1,6 @@
 """NRZ SFDR and static linearity of the real-number model, its parameters from the block runs."""
 
 import subprocess
-from pathlib import Path
 
 import numpy as np
 
@@ -17,6 +16,8 @@ LEAD = 16
 RAMP_HOLD = 4
 SAMPLE_RATE = 400e6
 FULL_CODE = 63
+# The bias lines have settled long before the first code, so a coarser analog step serves.
+STREAM_STEP_NS = 0.05
 
 
 def tone_codes(cycles, samples=RECORD):
@@ -51,28 +52,6 @@ def spectrum_sfdr(values, cycles):
     worst = int(np.argmax(spurs))
     worst_bin = worst + (1 if worst < cycles - 1 else 2)
     return 20 * np.log10(fundamental / spurs[worst]), worst_bin
-
-
-def read_stream(path, codes):
-    """Sample means of the model's record, checked against the codes sent."""
-    path = Path(path)
-    if not path.is_file():
-        fail(f"{path}: missing")
-    lines = path.read_text().split("\n")
-    if lines[0].split() != ["code", "current"]:
-        fail(f"{path}: unexpected header {lines[0]!r}")
-    rows = [line.split() for line in lines[1:] if line.strip()]
-    if len(rows) != len(codes):
-        fail(f"{path}: {len(rows)} samples, {len(codes)} sent")
-    try:
-        taken = np.array([int(row[0]) for row in rows])
-        currents = np.array([float(row[1]) for row in rows])
-    except (ValueError, IndexError):
-        fail(f"{path}: unreadable sample")
-    if np.any(taken != codes):
-        first = int(np.nonzero(taken != codes)[0][0])
-        fail(f"{path}: sample {first} took code {taken[first]}, {codes[first]} was sent")
-    return currents
 
 
 def error_sfdr(values, codes, cycles):
@@ -115,17 +94,18 @@ def window_delay(parameters):
 
 
 def run_stream(folder, codes, delay):
+    """Mean differential current of every sample of the code stream, in NRZ, from its four quarters."""
     np.savetxt(folder / "codes.txt", codes, fmt="%d")
-    model_runs.compile_model(folder, "model/sfdr_tb.sv", folder / "model_sfdr.vvp")
-    record = folder / "stream.txt"
+    model_runs.compile_model(folder, "model/stream_tb.sv", folder / "model_sfdr.vvp", [("STEP_NS", STREAM_STEP_NS)])
+    record = folder / "quarters.txt"
     command = ["vvp", "-n", str(folder / "model_sfdr.vvp"), f"+codes={folder / 'codes.txt'}", f"+record={record}",
-               f"+window_delay={delay:.6f}"]
+               f"+window_delay={delay:.6f}", "+mode=nrz"]
     print(f"running the model on {len(codes)} samples", flush=True)
     result = subprocess.run(command, capture_output=True, text=True, timeout=model_runs.TIME_LIMIT)
     (folder / "model_sfdr.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "samples recorded" not in result.stdout:
         fail(f"the model run failed, see {folder / 'model_sfdr.log'}")
-    return read_stream(record, codes)
+    return model_runs.read_quarters(record, codes).mean(axis=1)
 
 
 def evaluate(currents, codes, slices):

@@ -84,10 +84,8 @@ def wake_trace(folder):
     data = measure.read_wrdata(folder / "wake.txt", ["v(outp)", "v(ready)"])
     _, release, _ = bench_post.read_numbers(folder / "timing.txt", 3)
     current = (levels["vterm"] - data["v(outp)"]) / bench_post.LOAD
-    band = 0.5 * measure.time_average(data["time"], current, data["time"][-1] - bench_post.FINAL_WINDOW,
-                                      data["time"][-1]) / bench_post.LSB_COUNT
-    settle, final = measure.settle_time(data["time"], current, release, band, bench_post.FINAL_WINDOW,
-                                        bench_post.SAMPLE)
+    settle, final, band = measure.wake_settle(data["time"], current, release, bench_post.FINAL_WINDOW,
+                                              bench_post.SAMPLE, bench_post.LSB_COUNT)
     ready = measure.crossings(data["time"], data["v(ready)"], levels["vdd"] / 2)
     if len(ready) == 0:
         fail(f"{folder}: ready never rose")
@@ -152,16 +150,11 @@ def plot_wake(rundir, run, path):
 
 
 def mode_spectrum(folder, mode, bins):
-    """Differential output amplitude of each bin over the tone record, with the record checked."""
+    """Differential output amplitude of each bin over the tone record, its halves joined and checked."""
     levels = deck_parameters(folder / mode)
-    ck, sync = "v(xdut.ck)", "v(xdut.xmodes.sync_q)"
-    data = measure.read_wrdata(folder / mode / "waves.txt", ["v(outp)", "v(outn)", ck, sync])
-    edge, first = images_bench.timing(folder, mode)
-    measure.sample_schedule(data["time"], data[ck], data[sync], levels["vdd"], edge, first, images_bench.SAMPLE,
-                            images_bench.RECORD_SAMPLES, images_bench.EDGE_TOLERANCE)
-    differential = (data["v(outn)"] - data["v(outp)"]) / bench_post.LOAD
+    time, value, _ = images_bench.stitched_record(folder, mode, levels["vdd"])
     record = images_bench.RECORD_SAMPLES * images_bench.SAMPLE
-    return np.array([measure.bin_amplitude(data["time"], differential, first, record, index) for index in bins])
+    return np.array([measure.bin_amplitude(time, value, 0.0, record, index) for index in bins])
 
 
 def plot_spectra(rundir, run, path, corner="tt"):
@@ -204,7 +197,7 @@ def plot_spectra(rundir, run, path, corner="tt"):
                       f"dB against the NRZ fundamental; orange: expected image level and its 2 dB limits", fontsize=9)
     axes[-1].set_xlabel("frequency (MHz)")
     axes[-1].set_xlim(0, SPECTRUM_TOP / 1e6)
-    footer(figure, run, f"spec/images/{corner}/<mode>/waves.txt, transistors")
+    footer(figure, run, f"spec/images/{corner}/<mode>/<half>/record.txt, transistors, the halves joined")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, path, run)
 

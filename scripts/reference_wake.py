@@ -1,7 +1,6 @@
 """Wake and slew figures of the reference and bias from their own transient."""
 
 import os
-from pathlib import Path
 
 import numpy as np
 

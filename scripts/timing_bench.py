@@ -1,15 +1,13 @@
 """Switch-gate timing of the core through every mode change."""
 
 import os
-import re
 import resource
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
 import measure
-from images_bench import spiceinit
+import spice_run
 from measure import fail, report
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,7 +15,6 @@ CLOCK = 1.25e-9
 QUARTER = CLOCK / 2
 SAMPLE = 4 * QUARTER
 LOAD = 50.0
-TIME_LIMIT = 30 * 60
 
 # Reset is released between two falling clk edges, so the first sample edge is the rising clk edge at 3.75 ns.
 RESET_RELEASE = 2.5e-9
@@ -93,7 +90,7 @@ def pwl(levels, vdd_name="vdd"):
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck(header, netlist, schedule=SCHEDULE):
+def deck(header, netlist, schedule=SCHEDULE, record="timing.txt"):
     data = [bit for _, bit in schedule]
     mode0 = [PINS[mode][0] for mode, _ in schedule]
     mode1 = [PINS[mode][1] for mode, _ in schedule]
@@ -152,7 +149,7 @@ set wr_singlescale
 set wr_vecnames
 save v(clk) v(xdut.ck) v(dclk) v(outp) v(outn) {gates}
 run
-wrdata timing.txt v(clk) v(xdut.ck) v(dclk) v(outp) v(outn) {gates}
+wrdata {record} v(clk) v(xdut.ck) v(dclk) v(outp) v(outn) {gates}
 rusage everything
 .endc
 .end
@@ -160,19 +157,7 @@ rusage everything
 
 
 def simulate(folder, header, netlist, schedule=SCHEDULE):
-    (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "timing.sp").write_text(deck(header, netlist, schedule))
-    print(f"starting ngspice in {folder}", flush=True)
-    with open(folder / "timing.log", "w") as log:
-        try:
-            code = subprocess.run(["ngspice", "-b", "timing.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                  timeout=TIME_LIMIT).returncode
-        except subprocess.TimeoutExpired:
-            code = "time-out"
-    text = (folder / "timing.log").read_text()
-    if code != 0 or re.search(r"^\s*Error|Simulation interrupted", text, re.MULTILINE):
-        fail(f"ngspice failed ({code}), see {folder / 'timing.log'}")
-    print("ngspice finished", flush=True)
+    spice_run.run(folder, "timing.sp", deck(header, netlist, schedule))
 
 
 def boundaries(time, clock, vdd, last=LAST_BOUNDARY):

@@ -2,13 +2,12 @@
 
 import re
 import resource
-import subprocess
 from pathlib import Path
 
 import bench_post
 import measure
 import model_runs
-from images_bench import spiceinit
+import spice_run
 from measure import fail, report
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -33,16 +32,6 @@ def deck(header, netlist):
     return "\n".join([title, f".include {header}", f".include {netlist}"] + body)
 
 
-def start_transistors(folder, header, netlist):
-    work = folder / "transistors"
-    work.mkdir(parents=True, exist_ok=True)
-    (work / ".spiceinit").write_text(spiceinit())
-    (work / "run.sp").write_text(deck(header, netlist))
-    log = open(work / "run.log", "w")
-    print(f"starting the transistor run in {work}", flush=True)
-    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT), log
-
-
 def run_model(folder, vdd, vterm, corner):
     """Model parameters from the finished block runs, then the model's wake and ready times."""
     parameters = model_runs.block_parameters(folder, vdd, vterm)
@@ -63,7 +52,7 @@ def cpu_report():
 
 def main():
     folder, header, netlist, vdd, vterm, corner = model_runs.environment()
-    model_runs.finish(folder, "transistors", start_transistors(folder, header, netlist), log_name="run.log")
+    spice_run.run(folder / "transistors", "run.sp", deck(header, netlist))
     settle, _ = bench_post.wake(folder / "transistors")
     model_runs.run_block_runs(folder, header, netlist)
     model_settle, model_ready = run_model(folder, vdd, vterm, corner)

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 import bench_post
-import make_tone_data
+import tone_sources
 import measure
 from measure import MeasureError
 
@@ -54,7 +54,7 @@ def run_post(tmp_path, monkeypatch, bench, vdd=1.2, vterm=1.2):
     monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
     monkeypatch.setenv("SIGNOFF_VTERM", str(vterm))
     handler = {"linearity": bench_post.linearity, "wake": bench_post.wake,
-               "powerdown": bench_post.powerdown, "power": bench_post.power}[bench]
+               "powerdown": bench_post.powerdown}[bench]
     handler(tmp_path)
 
 
@@ -259,32 +259,6 @@ def test_powerdown_without_cell_files_fails(tmp_path, monkeypatch):
         run_post(tmp_path, monkeypatch, "powerdown")
 
 
-# power
-
-def test_power_sum_of_rails(tmp_path, monkeypatch, capsys):
-    time = np.arange(0, 700e-9, 0.1e-9)
-    columns = {"time": time, "i(vsupply)": np.full_like(time, -5e-3),
-               "i(vtermination)": np.full_like(time, -4e-3), "v(ready)": np.full_like(time, 1.2)}
-    columns.update(clock_columns(time, 6.75e-9, prefix="xdut.xcore"))
-    write_wrdata(tmp_path / "power.txt", columns)
-    (tmp_path / "timing.txt").write_text("6.75e-9 1.8675e-7 1.6e-7 1.2\n")
-    run_post(tmp_path, monkeypatch, "power")
-    result = figures(capsys.readouterr().out)
-    assert result["power_mw"] == pytest.approx(10.8, rel=1e-6)
-    assert result["supply_mw"] == pytest.approx(6.0, rel=1e-6)
-
-
-def test_power_before_ready_fails(tmp_path, monkeypatch):
-    time = np.arange(0, 700e-9, 0.1e-9)
-    columns = {"time": time, "i(vsupply)": np.full_like(time, -5e-3),
-               "i(vtermination)": np.full_like(time, -4e-3), "v(ready)": np.zeros_like(time)}
-    columns.update(clock_columns(time, 6.75e-9, prefix="xdut.xcore"))
-    write_wrdata(tmp_path / "power.txt", columns)
-    (tmp_path / "timing.txt").write_text("6.75e-9 1.8675e-7 1.6e-7 1.2\n")
-    with pytest.raises(MeasureError, match="not awake"):
-        run_post(tmp_path, monkeypatch, "power")
-
-
 # CPU time and the command line
 
 def test_cpu_seconds_sums_every_run(tmp_path):
@@ -311,7 +285,7 @@ def test_unknown_bench_exits_non_zero(tmp_path):
 
 def test_bit_streams_rebuild_codes():
     codes = measure.tone_codes()
-    streams = make_tone_data.bit_streams(codes)
+    streams = tone_sources.bit_streams(codes)
     rebuilt = 4 * sum(np.array(streams[f"d_t{unit}"]) for unit in range(15))
     rebuilt += 2 * np.array(streams["d_b1"]) + np.array(streams["d_b0"])
     assert list(rebuilt) == list(codes)
@@ -332,9 +306,9 @@ def seconds(text):
 
 def test_pwl_points_are_periodic_and_rising():
     levels = [1, 0, 0, 1, 1, 0]
-    points = make_tone_data.pwl_points(levels)
+    points = tone_sources.pwl_points(levels)
     assert points[0] == ("0", 0)
-    assert points[1] == (make_tone_data.EDGE, 1)
+    assert points[1] == (tone_sources.EDGE, 1)
     assert points[-1] == ("6*tsample", 0)
     times = [seconds(time) for time, _ in points]
     assert all(later > earlier for earlier, later in zip(times, times[1:]))

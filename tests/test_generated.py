@@ -18,11 +18,6 @@ def test_unit_array_is_current(tmp_path):
     assert fresh == committed
 
 
-def test_tone_data_is_current(tmp_path):
-    fresh, committed = regenerate("make_tone_data.py", "benches/tone_data.spice", tmp_path)
-    assert fresh == committed
-
-
 def test_placement_is_common_centroid():
     sys.path.insert(0, str(ROOT / "scripts"))
     import make_unit_array

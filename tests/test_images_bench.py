@@ -1,13 +1,16 @@
 """Tests of the images bench set-up."""
 
+import re
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 import images_bench
 import measure
+from test_plots import write_mode
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -39,3 +42,82 @@ def test_amplitude_missing_waves_fails(tmp_path):
     (tmp_path / "nrz").mkdir()
     with pytest.raises(measure.MeasureError, match="missing"):
         images_bench.amplitude(tmp_path, "nrz", 1.2)
+
+
+# the record in two halves
+
+def pwl_levels(text, name, times):
+    """Levels of one data source of a tone-data text at the given times, in units of vdd."""
+    block = text.split(f"v{name} {name}_src 0 pwl(")[1].split(")")[0]
+    pairs = re.findall(r"\{([^}]*)\} \{([0-9]+)\*vdd\}", block)
+    corner_times = [eval(time.replace("tsample", "2.5e-9").replace("50p", "50e-12")) for time, _ in pairs]
+    return np.interp(times, corner_times, [float(level) for _, level in pairs])
+
+
+def codes_of(text, times):
+    thermometer = sum(pwl_levels(text, f"d_t{unit}", times) for unit in range(15))
+    return np.round(4 * thermometer + 2 * pwl_levels(text, "d_b1", times) + pwl_levels(text, "d_b0", times))
+
+
+@pytest.mark.parametrize("half, start", [("first", 0), ("second", 64)])
+def test_tone_data_leads_each_half_with_the_samples_before_it(half, start):
+    lead = images_bench.LEAD_SAMPLES
+    codes = np.roll(measure.tone_codes(), lead - start)
+    text = images_bench.tone_data(images_bench.half_start(half), "test")
+    samples = (np.arange(lead + 4) + 0.5) * 2.5e-9
+    # the lead's samples, then the half's own
+    assert list(codes_of(text, samples)) == list(codes[:lead + 4])
+    assert codes_of(text, np.array([(lead + 2.5) * 2.5e-9]))[0] == measure.tone_codes()[start + 2]
+    # before the launch the sources hold the sample before the lead
+    assert codes_of(text, np.array([0.0]))[0] == codes[-1]
+
+
+def test_deck_reads_its_own_tone_data_and_runs_one_sample_past_the_half():
+    text = images_bench.deck("nrz", "header.spice", "cells.spice")
+    assert ".include tone_data.spice" in text
+    assert ".param tlaunch={tedge0 - 0.5*tsample}" in text
+    assert f"{images_bench.HALF_SAMPLES + 1.25}*tsample" in text
+
+
+def test_joined_record_gives_the_known_amplitude(tmp_path):
+    write_mode(tmp_path / "nrz", 4e-3, 15)
+    level, lsb, seam = images_bench.amplitude(tmp_path, "nrz", 1.2)
+    assert level == pytest.approx(4e-3, rel=1e-3)
+    assert abs(seam) < 1e-3
+
+
+def test_joined_record_image_bin(tmp_path):
+    write_mode(tmp_path / "rcr", 1.5e-3, images_bench.HARMONICS["rcr"])
+    level, _, _ = images_bench.amplitude(tmp_path, "rcr", 1.2, lsb=4e-3 / 31.5)
+    assert level == pytest.approx(1.5e-3, rel=2e-3)
+
+
+def test_unsettled_second_half_fails(tmp_path):
+    write_mode(tmp_path / "nrz", 4e-3, 15)
+    path = tmp_path / "nrz" / "second" / "record.txt"
+    lines = path.read_text().splitlines()
+    # outn - outp raised by 0.3 LSB of 4 mA / 31.5 through 50 ohm over the whole second half
+    shift = 0.3 * 4e-3 / 31.5 * 50
+    rows = [lines[0]]
+    for line in lines[1:]:
+        fields = [float(word) for word in line.split()]
+        fields[2] += shift
+        rows.append("  ".join(f"{value:.12e}" for value in fields))
+    path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(measure.MeasureError, match="halves differ"):
+        images_bench.amplitude(tmp_path, "nrz", 1.2)
+
+
+def test_missing_second_half_fails(tmp_path):
+    write_mode(tmp_path / "nrz", 4e-3, 15)
+    (tmp_path / "nrz" / "second" / "record.txt").unlink()
+    with pytest.raises(measure.MeasureError, match="missing"):
+        images_bench.amplitude(tmp_path, "nrz", 1.2)
+
+
+@pytest.mark.parametrize("lsb", [50e-6, 100e-6])
+def test_lsb_of_a_code_staircase(lsb):
+    codes = measure.tone_codes()
+    time = np.arange(0, 128 * 2.5e-9, 2.5e-9 / 40)
+    value = lsb * (codes[np.minimum((time / 2.5e-9).astype(int), 127)] - 31.5)
+    assert images_bench.lsb_current(time, value) == pytest.approx(lsb, rel=1e-6)

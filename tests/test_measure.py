@@ -313,3 +313,15 @@ def test_unsettled_samples_finds_the_moving_one():
     assert found[0][1] == pytest.approx(1e-5 * 0.25, rel=0.02)
     assert found[1][1] == pytest.approx(-3e-5 * 0.25, rel=0.02)
     assert measure.unsettled_samples(time, value, 0.0, period, 9, 5e-6) == [(6, pytest.approx(-7.5e-6, rel=0.02))]
+
+
+@pytest.mark.parametrize("tau", [10e-9, 20e-9])
+def test_wake_settle_half_lsb_band(tau):
+    time = np.arange(0, 1.2e-6, 0.1e-9)
+    final = 4e-3
+    value = np.where(time < 100e-9, 0.0, final * (1 - np.exp(-(time - 100e-9) / tau)))
+    settle, level, band = measure.wake_settle(time, value, 100e-9, 100e-9, 2.5e-9, 63)
+    assert level == pytest.approx(final, rel=1e-6)
+    assert band == pytest.approx(0.5 * final / 63, rel=1e-6)
+    # within half an LSB of 63 after ln(126) time constants, less the one-sample smoothing's lag
+    assert settle == pytest.approx(tau * math.log(126), abs=2.5e-9)

@@ -189,13 +189,13 @@ def write_quarters(path, codes, quarters):
 def test_read_quarters_returns_the_record(tmp_path):
     codes = np.array([3, 60, 31])
     write_quarters(tmp_path / "nrz.txt", codes, ideal_quarters(codes, "rc"))
-    assert np.allclose(model_records.read_quarters(tmp_path / "nrz.txt", codes), ideal_quarters(codes, "rc"))
+    assert np.allclose(model_runs.read_quarters(tmp_path / "nrz.txt", codes), ideal_quarters(codes, "rc"))
 
 
 def test_read_quarters_fails_on_a_shifted_code(tmp_path):
     write_quarters(tmp_path / "nrz.txt", [3, 3, 60], ideal_quarters([3, 3, 60], "nrz"))
     with pytest.raises(measure.MeasureError, match="sample 1 took code 3"):
-        model_records.read_quarters(tmp_path / "nrz.txt", np.array([3, 60, 31]))
+        model_runs.read_quarters(tmp_path / "nrz.txt", np.array([3, 60, 31]))
 
 
 @pytest.mark.parametrize("text", ["", "code current\n3 1e-3\n60 1e-3\n31 1e-3\n",
@@ -206,12 +206,12 @@ def test_read_quarters_fails_on_a_shifted_code(tmp_path):
 def test_read_quarters_fails_on_garbled_input(tmp_path, text):
     (tmp_path / "nrz.txt").write_text(text)
     with pytest.raises(measure.MeasureError):
-        model_records.read_quarters(tmp_path / "nrz.txt", np.array([3, 60, 31]))
+        model_runs.read_quarters(tmp_path / "nrz.txt", np.array([3, 60, 31]))
 
 
 def test_read_quarters_fails_on_a_missing_file(tmp_path):
     with pytest.raises(measure.MeasureError, match="missing"):
-        model_records.read_quarters(tmp_path / "nrz.txt", np.array([3]))
+        model_runs.read_quarters(tmp_path / "nrz.txt", np.array([3]))
 
 
 # run time and the page

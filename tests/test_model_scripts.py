@@ -62,34 +62,6 @@ def test_stream_has_ramp_then_tones():
         assert np.array_equal(codes[start - model_sfdr.LEAD:start], model_sfdr.tone_codes(cycles)[-model_sfdr.LEAD:])
 
 
-def write_stream(path, codes, currents):
-    path.write_text("code current\n" + "".join(f"{code} {current:.9e}\n" for code, current in zip(codes, currents)))
-
-
-def test_read_stream_returns_currents(tmp_path):
-    write_stream(tmp_path / "stream.txt", [0, 1, 2], [1e-3, 2e-3, 3e-3])
-    assert np.allclose(model_sfdr.read_stream(tmp_path / "stream.txt", np.array([0, 1, 2])), [1e-3, 2e-3, 3e-3])
-
-
-def test_read_stream_fails_on_a_shifted_code(tmp_path):
-    write_stream(tmp_path / "stream.txt", [0, 0, 1], [1e-3, 2e-3, 3e-3])
-    with pytest.raises(measure.MeasureError, match="sample 1 took code 0"):
-        model_sfdr.read_stream(tmp_path / "stream.txt", np.array([0, 1, 2]))
-
-
-@pytest.mark.parametrize("text", ["", "code current\n0 x\n1 2e-3\n2 3e-3\n", "code\n0 1\n1 2\n2 3\n",
-                                  "code current\n0 1e-3\n"])
-def test_read_stream_fails_on_garbled_input(tmp_path, text):
-    (tmp_path / "stream.txt").write_text(text)
-    with pytest.raises(measure.MeasureError):
-        model_sfdr.read_stream(tmp_path / "stream.txt", np.array([0, 1, 2]))
-
-
-def test_read_stream_fails_on_a_missing_file(tmp_path):
-    with pytest.raises(measure.MeasureError, match="missing"):
-        model_sfdr.read_stream(tmp_path / "stream.txt", np.array([0]))
-
-
 def test_ramp_levels_leave_out_the_samples_beside_a_change():
     currents = np.repeat(np.arange(64, dtype=float), model_sfdr.RAMP_HOLD)
     currents[::model_sfdr.RAMP_HOLD] += 0.5

@@ -88,15 +88,20 @@ def test_garbled_wake_fails(tmp_path):
 # spectra
 
 def write_mode(folder, amplitude, harmonic, edge=4.27e-9):
-    first = edge + 4 * PERIOD
-    record = images_bench.RECORD_SAMPLES * PERIOD
-    time = np.arange(0, first + record + PERIOD, PERIOD / 200)
-    differential = amplitude * np.sin(2 * np.pi * harmonic * (time - first) / record)
-    columns = {"time": time, "v(outp)": 1.2 - 25 * differential, "v(outn)": 1.2 + 25 * differential}
-    columns.update(clock_columns(time, edge))
+    """The two halves of a tone record, each with its own lead and one sample past its end."""
     write_deck(folder)
-    write_wrdata(folder / "waves.txt", columns)
-    (folder / "timing.txt").write_text(f"{edge} {first}\n")
+    first = edge + images_bench.LEAD_SAMPLES * PERIOD
+    record = images_bench.RECORD_SAMPLES * PERIOD
+    for index, half in enumerate(images_bench.HALVES):
+        work = folder / half
+        work.mkdir(parents=True, exist_ok=True)
+        time = np.arange(0, first + (images_bench.HALF_SAMPLES + 1.25) * PERIOD, PERIOD / 200)
+        shift = index * images_bench.HALF_SAMPLES * PERIOD
+        differential = amplitude * np.sin(2 * np.pi * harmonic * (time - first + shift) / record)
+        columns = {"time": time, "v(outp)": 1.2 - 25 * differential, "v(outn)": 1.2 + 25 * differential}
+        columns.update(clock_columns(time, edge))
+        write_wrdata(work / "record.txt", columns)
+        (work / "timing.txt").write_text(f"{edge} {first}\n")
 
 
 def write_images(rundir, rc_error_db, rcr_error_db, fundamental=4e-3):
@@ -135,7 +140,7 @@ def test_spectra_swapped_image_errors_fail(tmp_path):
 
 def test_spectra_missing_mode_fails(tmp_path):
     folder = write_images(tmp_path, 0.5, -1.0)
-    (folder / "rcr" / "waves.txt").unlink()
+    (folder / "rcr" / "second" / "record.txt").unlink()
     with pytest.raises(MeasureError, match="missing"):
         plots.plot_spectra(tmp_path, "test run", tmp_path / "spectra.png")
 

@@ -1,8 +1,12 @@
-// mmdac6 model quarter-resolution testbench
+// mmdac6 model code-stream testbench: the mean of every quarter of every sample, in one mode
+// model_sfdr takes each sample's mean from its four quarters; make records uses the quarters themselves.
 
 `timescale 1ns / 1ps
 
-module records_tb;
+module stream_tb #(
+    // The analog step; the code streams of model_sfdr set a coarser one, once the bias lines have settled.
+    parameter real STEP_NS = 0.02
+);
 
     localparam int MAX_CODES = 65536;
 
@@ -25,7 +29,7 @@ module records_tb;
     int codes [MAX_CODES];
     int count = 0;
 
-    mmdac6_model dut (
+    mmdac6_model #(.STEP_NS(STEP_NS)) dut (
         .clk(clk), .rst_n(rst_n), .pd(pd), .mode0(mode0), .mode1(mode1),
         .d_t(d_t), .d_b(d_b),
         .dclk(dclk), .ready(ready),
@@ -54,20 +58,13 @@ module records_tb;
         end
         $fclose(file);
         if (count == 0) $fatal(1, "%s: no codes", codes_path);
-        $display("records_tb: %0d codes in %s mode", count, mode_name);
+        $display("stream_tb: %0d codes in %s mode", count, mode_name);
     end
 
     // Run the clock
     always #(clock_period / 2) clk = ~clk;
 
-    // Assert reset and power-down after time zero, then release them
-    initial begin
-        #0.001;
-        rst_n = 1'b0;
-        pd = 1'b1;
-        #(reset_release - 0.001) rst_n = 1'b1;
-        #(pd_release - reset_release) pd = 1'b0;
-    end
+    `include "release.svh"
 
     // Launch each code on dclk once ready, thermometer on d_t and binary on d_b
     int launched = -1;
@@ -137,7 +134,7 @@ module records_tb;
         charge = 0.0;
         if (written == count) begin
             $fclose(file);
-            $display("records_tb: %0d samples recorded", written);
+            $display("stream_tb: %0d samples recorded", written);
             $finish;
         end
     end

@@ -85,16 +85,16 @@ Every figure of the specification's transistor rows comes from ngspice with ever
 | flow | sequencer | the stock OpenROAD flow, routed and timed at the slow and fast corners with a 5% derate | route_violations, setup_slack_ns, hold_slack_ns |
 | noise | reference, bias and array | `.noise` at a static full-scale code, an estimate (ngspice has no periodic noise analysis) | noise_10mhz_pa, noise_100mhz_pa, nsd_worst_dbfs |
 | powerdown | macro | holds pd, clocks 4 cycles after reset, stops the clock and averages each rail's current over 20 ns, failing if a storage node is off its rail | idd_ua, term_ua, total_ua |
-| power | macro | wakes, then plays 24 samples of the full-scale tone in RC mode from the first sample edge after ready and averages both rails | power_mw, supply_mw |
+| power | core with the sequencer's clock load, then the sequencer alone | the core with its enables high plays 24 samples of the full-scale tone in each mode behind a lead of eight, one run at a time, and averages both rails; the sequencer, woken and clocked, gives its own supply current after ready; the macro's power is the sum | power_mw, supply_mw, termination_mw, nrz_power_mw, nrz_supply_mw, rcr_power_mw, rcr_supply_mw, sequencer_uw |
 | supply | core | static full-scale code at 1.08, 1.2 and 1.32 V | fs_change_pct |
 | stability | reference and bias | Middlebrook loop break at the sense resistor | phase_margin_deg |
 | fullscale | reference, bias and array | operating point of the full-scale current, with mismatch | ifs_ma, offset_mv |
 | linearity | core | 64-code ramp at 400 MS/s in NRZ mode | ifs_ma, inl_lsb, dnl_lsb |
-| images | core | 128-sample tone in NRZ, RC and RCR, three parallel runs | rc_image_error_db, rcr_image_error_db |
+| images | core | 128-sample tone in NRZ, RC and RCR, each mode's record as two runs of 64 samples joined, three runs at a time | rc_image_error_db, rcr_image_error_db, seam_lsb |
 | timing | mode generator and switch cells | steps data and the mode pins through every mode | edge_spread_ps, cell_skew_ps |
 | array | drawn array with the schematic reference and bias | operating point of the 17 outputs, each held by its switch pair | inl_lsb, dnl_lsb, ifs_ma |
 
-ifs_ma is half the change of the differential output current from code 0 to code 63. The wake time is measured on the outp current smoothed over one sample, from the pd release to the last time it leaves a band of 0.5 LSB around its final value. The final value is the mean of the last 100 ns, which start 1 us after the release, and the post script fails if that window still drifts. Every bench prints the CPU time of its ngspice runs as cpu_s, and the images bench prints each mode's apart.
+ifs_ma is half the change of the differential output current from code 0 to code 63. The wake time is measured on the outp current smoothed over one sample, from the pd release to the last time it leaves a band of 0.5 LSB around its final value. The final value is the mean of the last 100 ns, which start 1 us after the release, and the post script fails if that window still drifts. Every bench prints the CPU time of its ngspice runs as cpu_s, and the images and power benches print each run's apart.
 
 The transient benches check their own schedule. Each finds the release of the reset synchroniser and the ck edges in its waveforms, prints them as sync_release_ns and first_edge_ns, and fails when the first sample edge or any edge of its record lies more than 500 ps (a fifth of a sample) from where the bench put it. The linearity bench also fails when a code moves by more than 0.1 LSB between the two halves of its window, and the supply bench when the full-scale current does.
 
@@ -103,9 +103,9 @@ The transient benches check their own schedule. Each finds the release of the re
 Every window is as short as its figure allows, because a transient of the core with its 800 MHz clock costs about 4 CPU-minutes for every 100 ns at tt. The windows were chosen as follows.
 
 - linearity: four samples of lead after the first sample edge, then one sample a code. Each code is averaged over 60% to 95% of its sample, because at ss_cold its step still rings by 0.1 LSB at 50%.
-- images: the same lead, then exactly one record of 128 samples, the shortest that holds 15 whole cycles of the tone.
+- images: one record of 128 samples, the shortest that holds 15 whole cycles of the tone, run as two halves of 64 samples so that no run holds more than half of it. Each half starts behind a lead of eight samples that plays the samples before it, as in a record that repeats, and the first half runs one sample past its end. That sample, taken over the whole sample, must agree with the second half's first one within 0.1 LSB, or the bench fails, and the worst seam is printed as seam_lsb. After a lead of four samples the part of each sample where the gates switch was still settling by up to 0.09 LSB (design notes), so the lead is eight. In a scratch run at tt with a four-sample lead, the joined halves gave the NRZ fundamental within 0.01% of the whole record of the CI run of 0b9f75f and the two image errors within 0.006 dB.
 - wake: the clock runs until ready has risen, 200 ns after the release, because a static NRZ code needs no clock after that. The rest of the run, to 1.1 us after the release, steps at up to 500 ps and costs little.
-- power: the tone starts at the first sample edge after ready and is averaged over 24 samples. In RC mode every cell switches twice a sample whatever its data, so the power hardly depends on the codes. In the CI run of a02cac2, which averaged 64 samples, the first 32 gave 8.168 mW against 8.173 mW for all 64, and in the CI run of 151cd87 the first 24 of 32 samples gave 8.163 mW against 8.168 mW.
+- power: 24 samples of the tone after a lead of eight. In RC mode every cell switches twice a sample whatever its data, so the power hardly depends on the codes. In the CI run of a02cac2, which averaged 64 samples, the first 32 gave 8.168 mW against 8.173 mW for all 64, and in the CI run of 151cd87 the first 24 of 32 samples gave 8.163 mW against 8.168 mW. The macro's wake, about 180 ns of the 800 MHz clock before ready, cost three quarters of the old whole-macro deck, so the core now runs with its enables high from the start, which needs no wake, and carries the synthesised sequencer on a rail of its own, so that its clock pins load dclk as in the macro. The sequencer's own current comes from a run of the sequencer alone, woken and clocked at 400 MHz. The core and the sequencer are the whole macro, and after ready only dclk passes between them. At tt the sum gave 8.1631 mW against 8.1626 mW from the whole-macro deck in the CI run of 0b9f75f (scratch run of the split bench at tt, with a four-sample lead).
 - supply: 20 ns at each supply, averaged over the last 8 ns.
 - powerdown: 4 clock cycles after reset, then 40 ns for the clock lines to settle and a 20 ns window.
 

@@ -58,6 +58,10 @@ Each note records a design failure met on the way, with its cause and its fix. T
 
 **Runs over 25 CPU-minutes again.** In the CI run of 151cd87 the power run took 28.9 CPU-minutes and six of the nine images runs 26 to 28, against 22.1 and at most 21.8 in the run before the model. Each model, wake and model_sfdr run started its three block runs side by side, so with signoff's eight bench runs in flight the machine held up to about twenty ngspice processes on eight cores, and every run's CPU time grew with the crowding (a model_sfdr sample took 2.2 CPU-minutes there against 1.4 on a quiet machine). The block runs now run one after another and the wake bench runs its transistor deck before them, so that each bench run holds one process except the images bench with its three. The power run averages 24 samples, which gave 8.163 mW against 8.168 mW for 32 in that run.
 
+**Runs over 25 CPU-minutes in every crowded CI run.** In the CI runs of 973ca97 and 0b9f75f the power run took 29.2 and 27.6 CPU-minutes and most images runs 23 to 29, about twice their CPU time on a quiet machine, although every one of them held a single ngspice process after the block runs were serialised. The crowding itself costs CPU time on this machine: eight copies of one small deck took 1.43 times and sixteen copies 1.70 times the CPU seconds of one copy alone (hand runs of a 400-stage RC-diode line), so each run needs to stay near 12 CPU-minutes on a quiet machine to stay under 25 in CI. Two changes followed. The images bench now runs each mode's 128-sample record as two halves of 64 samples, three processes at a time, and joins them before taking the harmonic, which is the same record; at tt the halves took 6.8 to 8.1 CPU-minutes each beside about eight other processes, against 23 to 26 for a whole mode in CI. The power deck spent three quarters of its 16 CPU-minutes (quiet, at tt, for 9,600 time points of 28 ps) in the wake before ready, and a larger maximum step did not help: 200 ps and 500 ps gave the same 9,576 time points, because the clock edges set the step. The power bench now runs the core with its enables high, which needs no wake, and with the synthesised sequencer on a rail of its own so that its clock pins load dclk as in the macro, and takes the sequencer's own current from a run of the sequencer alone after ready. At tt the sum gave 8.1631 mW against 8.1626 mW from the whole-macro deck, whose figure it replaces (scratch run against the CI run of 0b9f75f), with 5.9 CPU-minutes for the RC core run and 2.2 for the sequencer run beside about nine other processes.
+
+**The joined halves did not meet at the seam.** With a lead that held the code before the half, the second half's first three samples differed from the same samples of a whole record by 0.08, 0.07 and 0.03 LSB in NRZ, taken over whole samples, and by nothing over their settled part (0.4 to 0.9 of the sample). A lead that plays the four samples before the half left the seam at 0.04, 0.09 and 0.002 LSB in NRZ, RC and RCR at tt, against the bench's own limit of 0.1 LSB, so the difference is not the codes but the switching that a run has not yet done: after four samples the part of each sample where the gates switch is still settling. The first half of a whole record carried the same error. The lead is now eight samples, in the images and the power bench.
+
 **Extracted array four times the devices.** Magic extracts every finger as its own device, and the dummy ring as 216 devices with every terminal on vss, so the drawn array came out as 609 devices against 132 in the schematic. `scripts/reduce_extraction.py` drops the devices whose four terminals share one net, which is exact, and joins parallel fingers into one device with the sum of their junctions on each net, as the schematic draws them. Every capacitor of the extraction is kept. A 64-code ramp at tt gave 4.024 mA of full scale and an INL of 0.006 LSB on both netlists. It took 678 CPU-seconds on Magic's netlist, with about twelve other simulations on the machine, and 371 CPU-seconds on the reduced one, with about three (linearity bench, hand runs). The macro benches simulate the reduced netlist, and the array's own configuration simulates Magic's netlist as it is.
 
 ## Switch cell
@@ -68,11 +72,13 @@ Each note records a design failure met on the way, with its cause and its fix. T
 
 **The 34-transistor cell misses the 20 ps edge target.** In a hand run with the mode generator, its rising gate edges lead the falling ones by about 210 ps at tt and 300 ps at ss_cold, so the edges spread from -130 to +159 ps about the quarter boundaries at tt, and at ss_cold the RC and RCR quarters are not settled at mid-quarter. The cause is the 0.8 um NMOS that discharges about 60 fF of switch gate, together with a msp and msn delay chain matched to the first cell's slower flop. The image rows still hold at every corner (CI run), but the target is open. The first cell met it (within 20 ps at every corner, cells within 7 ps) at twice the CPU cost.
 
-**Rising gate edges lead falling ones.** A released steer line can rise only after the other line has fallen, through a 0.5 um load, and a 0.8 um NMOS then discharged about 60 fF of switch gate, so falls trailed rises by about 210 ps at tt. The gate-driver NMOS is now 4 um, the loads 1 um, the quad 2.4 um and the tails 3 um, which cut the spread about the boundaries from +-149 ps to +-85 ps at tt (timing bench). What remains has three parts. After a mode-pair swap the fall comes about 115 ps after the rise, because the released line must also charge the tail node through the quad. Falls out of RCR's both-on quarters need no such sequencing, so they come up to 140 ps earlier than swap falls. On a data edge the lead depends on whether q or qb moves first (61 against 92 ps). Split quad stacks with the mode devices on top gave 66 ps but slowed the swaps, cutting the load supply with msp and msn in the both-on quarters gave about 200 ps, complementary AOI22 pull-ups (40 transistors) gave 90 ps, and a four-stage msp/msn chain glitched where data and mode change together. A fifth attempt made q and qb change together in a differential slave latch and built each steer line as a static AOI22 with its own PMOS pull-up, with PMOS that hold an idle tail high and a shorter msp/msn chain (46 transistors). It reached +-18.7 ps at tt, but +-51.5 ps at ss_cold, and at ff_hot the gates crossed at only 55% of vdd. Its rise lead comes from a PMOS pull-up racing the NMOS quad, a ratio that does not track the corners, and the mode-pair edges then depend on a delay chain matched to the cell's clock-to-data path within a few picoseconds. It was not kept. A sixth attempt delayed every gate fall by a fixed gate delay after its rise (58 transistors) and gave +-52.5 ps at tt and +-94.2 ps at ss_cold, because the two-stage msp/msn chain brought the mode pair 45 to 80 ps ahead of the data. A seventh built each side as a transmission-gate multiplexer fed by local copies of msp and msn (62 transistors) and came closest, +-22.8 ps at tt, +-31.5 ps at ss_cold and +-19.9 ps at ff_hot, with the gates crossing at 68 to 71% of vdd. RCR exits that come with a data change still fell 15 to 20 ps late at ss_cold, and a smaller rise lead lowered the crossing toward 45%, so meeting 20 ps with a high crossing needs gate edges about twice as fast as the 31 ps of this cell. Neither was kept, and the target of 20 ps is still open (pending list). The same work found that clk_c rises earlier against the clk pin than clk_t, which makes msp fall 10 to 20 ps earlier at quarter-1 boundaries than at quarter-2 ones; slowing the xclk_c_pre NMOS from 0.8 to 0.6 um removes it, and 0.55 um made the ss_cold operating point fail.
+**Rising gate edges lead falling ones.** A released steer line can rise only after the other line has fallen, through a 0.5 um load, and a 0.8 um NMOS then discharged about 60 fF of switch gate, so falls trailed rises by about 210 ps at tt. The gate-driver NMOS is now 4 um, the loads 1 um, the quad 2.4 um and the tails 3 um, which cut the spread about the boundaries from +-149 ps to +-85 ps at tt (timing bench). What remains has three parts. After a mode-pair swap the fall comes about 115 ps after the rise, because the released line must also charge the tail node through the quad. Falls out of RCR's both-on quarters need no such sequencing, so they come up to 140 ps earlier than swap falls. On a data edge the lead depends on whether q or qb moves first (61 against 92 ps). Split quad stacks with the mode devices on top gave 66 ps but slowed the swaps, cutting the load supply with msp and msn in the both-on quarters gave about 200 ps, complementary AOI22 pull-ups (40 transistors) gave 90 ps, and a four-stage msp/msn chain glitched where data and mode change together. A fifth attempt made q and qb change together in a differential slave latch and built each steer line as a static AOI22 with its own PMOS pull-up, with PMOS that hold an idle tail high and a shorter msp/msn chain (46 transistors). It reached +-18.7 ps at tt, but +-51.5 ps at ss_cold, and at ff_hot the gates crossed at only 55% of vdd. Its rise lead comes from a PMOS pull-up racing the NMOS quad, a ratio that does not track the corners, and the mode-pair edges then depend on a delay chain matched to the cell's clock-to-data path within a few picoseconds. It was not kept. A sixth attempt delayed every gate fall by a fixed gate delay after its rise (58 transistors) and gave +-52.5 ps at tt and +-94.2 ps at ss_cold, because the two-stage msp/msn chain brought the mode pair 45 to 80 ps ahead of the data. A seventh built each side as a transmission-gate multiplexer fed by local copies of msp and msn (62 transistors) and came closest, +-22.8 ps at tt, +-31.5 ps at ss_cold and +-19.9 ps at ff_hot, with the gates crossing at 68 to 71% of vdd. RCR exits that come with a data change still fell 15 to 20 ps late at ss_cold, and a smaller rise lead lowered the crossing toward 45%, so meeting 20 ps with a high crossing needs gate edges about twice as fast as the 31 ps of this cell. Neither was kept, and the target of 20 ps is still open (pending list). The same work found that clk_c rises earlier against the clk pin than clk_t, which makes msp fall 10 to 20 ps earlier at quarter-1 boundaries than at quarter-2 ones; slowing the xclk_c_pre NMOS from 0.8 to 0.6 um removes it, and 0.55 um made the ss_cold operating point fail. This is now mended in the kept cell (see the mode generator below).
 
 **Termination leakage in power-down.** One switch of each pair stayed on in power-down, so the termination rail sent 3.55 uA at ff_hot through it into the off array, on top of 1.52 uA from vdd. msp and msn are now both held low while ref_en is low, and two 0.3 um PMOS in each cell pull both steer lines high, so both switches are off. The sum at ff_hot fell to 2.51 uA (1.66 uA from vdd, 0.84 uA from the termination, hand runs of the powerdown bench).
 
 ## Mode generator
+
+**clk_c rose ahead of clk_t.** With the xclk_c_pre NMOS at 0.8 um, clk_c rose 5.5, 14.2 and 2.2 ps before clk_t fell at tt, ss_cold and ff_hot, and msp fell 8.9, 17.6 and 7.1 ps apart at the two kinds of quarter boundary (timing deck with msp, msn, clk_t and clk_c saved, hand runs). 0.6 um overshot to -11.5, -15.5 and -9.9 ps. The NMOS is now 0.7 um: the lines cross within 1.8, 1.5 and 3.2 ps, msp falls within 2.6, 5.0 and 2.7 ps at the two boundaries, and the timing bench's edge spread moved by less than 0.4 ps (85.2, 154.4 and 61.4 ps).
 
 **Decode too slow for a quarter.** Flop delay plus next-quarter decode took longer than 625 ps, so RCR quarters came out wrong. The rising-edge latch now reads only phase_a and the falling-edge latch only phase_b, which gives each a whole clk period.
 
