@@ -47,17 +47,41 @@ let iy = -ac2.i(vprobe)
 let ti = (1 - iy)/iy
 let loop = (tv*ti - 1)/(tv + ti + 2)
 let loop_db = db(loop)
-let loop_phase = 180/pi*cph(loop)
 
 * Report the crossover and the phase margin
+* The margin is taken from the principal phase at the crossover, with the lag there read as 0 to 360 deg.
+* The continuous phase cannot serve: where the gain falls fast between two points of the sweep it can
+* jump by 360 deg, and a loop with a margin of -80 deg then showed +280. Reading the lag so holds only
+* for a loop that is positive at its low end, with at most its first pole below the sweep's start, so
+* the phase there must lie between -95 and +10 deg, or no margin is printed and the row fails.
+let loop_principal = 180/pi*ph(loop)
 meas ac crossover when loop_db=0
-meas ac phase_at_crossover find loop_phase when loop_db=0
-let pm = 180 + phase_at_crossover
+meas ac phase_at_crossover find loop_principal when loop_db=0
+let low_phase = loop_principal[0]
+if phase_at_crossover > 0
+  let pm = phase_at_crossover - 180
+else
+  let pm = 180 + phase_at_crossover
+end
 let fc_mhz = crossover/1e6
 let dc_db = loop_db[0]
-echo "phase_margin_deg = $&pm"
+echo "loop_low_phase_deg = $&low_phase"
+if low_phase < -95
+  echo "stability: the loop's phase at the sweep's start is below -95 deg, no margin printed"
+else
+  if low_phase > 10
+    echo "stability: the loop's phase at the sweep's start is above +10 deg, no margin printed"
+  else
+    echo "phase_margin_deg = $&pm"
+  end
+end
 echo "loop_crossover_mhz = $&fc_mhz"
 echo "loop_gain_db = $&dc_db"
+* Report the OTA's input-pair tail current from the operating point, for the plan's 30% on the OTA bias
+* The kit's sg13_lv_pmos holds its device as nsg13_lv_pmos, and ids of a PMOS is positive from source to drain.
+setplot op1
+let ota_tail_ua = 1e6*@n.xref.xtail_a.nsg13_lv_pmos[ids]
+echo "ota_tail_ua = $&ota_tail_ua"
 rusage everything
 .endc
 

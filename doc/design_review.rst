@@ -106,7 +106,7 @@ named in the README unless a cell names a hand run.
        cycles (R13), which shortens the power deck's lead. The macro benches
        simulate the extracted array with its shorted dummies dropped and its
        fingers joined.
-     - The CPU table of the CI run of cf052c2 (README of that run). 40.6 minutes of wall time and 368 CPU-minutes, the longest run 22.1 CPU-minutes (power at tt), wake runs of 11.6 to 15.2 and images runs of 18.7 to 21.8 CPU-minutes. The wake figures are unchanged (136.4 ns at tt against 135 ns before), now from a window 1 us after the release. With the model, the flow and the last two faults, the CI run of 973ca97 took 56.6 minutes and 516 CPU-minutes, and in its crowding the power run (29.2) and seven images runs (25.0 to 29.4 CPU-minutes) pass 25, which stands open in the pending list (ci_run_cpu).
+     - The CPU table of the CI run of cf052c2 (README of that run). 40.6 minutes of wall time and 368 CPU-minutes, the longest run 22.1 CPU-minutes (power at tt), wake runs of 11.6 to 15.2 and images runs of 18.7 to 21.8 CPU-minutes. The wake figures are unchanged (136.4 ns at tt against 135 ns before), now from a window 1 us after the release. With the model, the flow and the last two faults, the CI run of 973ca97 took 56.6 minutes and 516 CPU-minutes, and in its crowding the power run (29.2) and seven images runs (25.0 to 29.4 CPU-minutes) pass 25. These bench figures are ngspice's analysis times, which are elapsed times, so on a crowded machine they include the waits for a core (design notes). With each images mode run as two joined halves and the power bench split into core and sequencer runs, the CI run of 6b2390a took 49.7 minutes of wall time and 354 CPU-minutes by `time`; its longest run by CPU time was the wake bench at ff_hot (15.6 minutes, getrusage) and its longest analysis an images half (14.1 elapsed minutes).
    * - R9
      - Switch-gate timing. Gate edges spread from -130 to +159 ps about the
        quarter boundaries at tt against 20 ps, the RCR image error is -1.13 dB at

@@ -10,6 +10,10 @@ Each note records a design failure met on the way, with its cause and its fix. T
 
 **OTA unbiased through prebias.** A 10 uA bias branch needed 25 to 40 ns to pull its gate line off the clamp at ss_cold. The branch now runs at 30 uA.
 
+**OTA bias outside the plan's 30%.** The OTA's bias comes from a PMOS diode and an rppd resistor from vdd alone, so the supply, the diode's Vsg and the resistor all move its current the same way: the input-pair tail carries 19.4 uA at tt, 13.2 uA at ss_cold (-32%) and 26.8 uA at ff_hot (+38%), against the plan's 30% of its 20 uA design value (stability bench, which now prints the tail current for the ota_bias row). The supply alone moves the voltage across the resistor by about 17% and the resistor moves by about 10% at the corners, so a branch from vdd leaves only a few percent for the diode. Three changes were tried, each in the stability deck at the three corners and in the model's block run of the extracted array, whose operating point includes the reference (hand runs). (1) The resistor set 13 uA, and a quarter copy of the pass device, whose current is vref over the sense resistor, sank the other 16 uA from the same diode through an NMOS mirror. The tail moved by -23% and +26% around 20.0 uA and the phase margin rose to 77.9, 86.4 and 68.3 deg, but the block run's operating point at ss_cold no longer converged (plain Newton, gmin stepping, source stepping and the transient operating point all failed), although a sweep of vdd from 0 V reached the expected point; the wake bench at ss_cold failed on that block run. Copies of 2 to 6 um failed there, only 1.5 um (about 4 uA, too little to matter) converged, and putting the second stage's load on a line of its own did not help. (2) The same copy with 10 to 30 kohm in series with the sink converged at some sizes but failed at 18 of 24 neighbouring sizes of the copy, the bias resistor and the series resistor, so convergence was left to chance. (3) More degeneration on the copy, 0.2 or 0.3 V, converged on 14 of 15 sizes with 0.3 V, but the copy (24 um over a 36 um resistor, with 10 kohm in series with the sink) then sank only about 8 uA, which left -28.6% and +32.8%, and 0.2 V gave -25.5% and +28.6% but failed at ss_cold on 10 of 12 sizes. None was kept, and the row stays open in the pending list.
+
+**The phase margin read +280 deg for a loop with -80.** With the bias of the first attempt above, the planted small Miller capacitor gave a margin of +279.6 deg at tt, which the row would have passed: the continuous phase of the loop jumped by 360 deg where the gain fell fast between two points of the sweep. The stability deck now reads the principal phase at the crossover as a lag of 0 to 360 deg, which gave -80.4 deg there, and prints no margin unless the loop's phase at the start of the sweep lies between -95 and +10 deg, where that reading holds. With the kept bias the figures are the same as before (88.8 deg at ss_cold, hand run).
+
 **Slew capped at 11 V/us.** When vbp is pulled down, the sense node cannot go below 0 V, so the 0.3 V input range capped the slew. The pass device and its 4 x Iref copies now have 0.1 V of rppd degeneration, which gives 22 V/us at ss_cold.
 
 **Second-stage leakage.** The second-stage device leaked 136 nA at ff_hot in power-down. A minimum-length foot switch cut it. On this kit the minimum-length devices leak least (2.6 nA/um at L = 0.13 um against about 15 nA/um at 1 um), because the threshold of the low-voltage NMOS falls as L grows.
@@ -62,6 +66,8 @@ Each note records a design failure met on the way, with its cause and its fix. T
 
 **The joined halves did not meet at the seam.** With a lead that held the code before the half, the second half's first three samples differed from the same samples of a whole record by 0.08, 0.07 and 0.03 LSB in NRZ, taken over whole samples, and by nothing over their settled part (0.4 to 0.9 of the sample). A lead that plays the four samples before the half left the seam at 0.04, 0.09 and 0.002 LSB in NRZ, RC and RCR at tt, against the bench's own limit of 0.1 LSB, so the difference is not the codes but the switching that a run has not yet done: after four samples the part of each sample where the gates switch is still settling. The first half of a whole record carried the same error. The lead is now eight samples, in the images and the power bench.
 
+**The CPU-minutes of the crowded runs were elapsed minutes.** The deck benches, the images halves and the power runs report ngspice's total analysis time, and that figure is the elapsed time of the analysis, not its CPU time: at tt in the CI run of 6b2390a the six images halves reported 4,641 s of analysis time against 2,748 s of user and system time that getrusage counted for the same ngspice processes. The overruns of the notes above (the power run's 25.6, 28.9, 29.2 and 27.6 minutes and the images runs' 23 to 29) are therefore elapsed minutes, which include the time a run waited for a core, and their CPU time was lower; the split into halves and core runs was still needed to bring their elapsed time under 25 minutes. The README's table of run times now says which figure each bench prints. In the CI run of 6b2390a the longest run by CPU time was the wake bench at ff_hot with 15.6 minutes (getrusage), the longest elapsed analysis an images half with 14.1 minutes, and `time` over the whole CI run counted 354 CPU-minutes in 49.7 minutes of wall time.
+
 **Extracted array four times the devices.** Magic extracts every finger as its own device, and the dummy ring as 216 devices with every terminal on vss, so the drawn array came out as 609 devices against 132 in the schematic. `scripts/reduce_extraction.py` drops the devices whose four terminals share one net, which is exact, and joins parallel fingers into one device with the sum of their junctions on each net, as the schematic draws them. Every capacitor of the extraction is kept. A 64-code ramp at tt gave 4.024 mA of full scale and an INL of 0.006 LSB on both netlists. It took 678 CPU-seconds on Magic's netlist, with about twelve other simulations on the machine, and 371 CPU-seconds on the reduced one, with about three (linearity bench, hand runs). The macro benches simulate the reduced netlist, and the array's own configuration simulates Magic's netlist as it is.
 
 ## Switch cell
@@ -72,7 +78,7 @@ Each note records a design failure met on the way, with its cause and its fix. T
 
 **The 34-transistor cell misses the 20 ps edge target.** In a hand run with the mode generator, its rising gate edges lead the falling ones by about 210 ps at tt and 300 ps at ss_cold, so the edges spread from -130 to +159 ps about the quarter boundaries at tt, and at ss_cold the RC and RCR quarters are not settled at mid-quarter. The cause is the 0.8 um NMOS that discharges about 60 fF of switch gate, together with a msp and msn delay chain matched to the first cell's slower flop. The image rows still hold at every corner (CI run), but the target is open. The first cell met it (within 20 ps at every corner, cells within 7 ps) at twice the CPU cost.
 
-**Rising gate edges lead falling ones.** A released steer line can rise only after the other line has fallen, through a 0.5 um load, and a 0.8 um NMOS then discharged about 60 fF of switch gate, so falls trailed rises by about 210 ps at tt. The gate-driver NMOS is now 4 um, the loads 1 um, the quad 2.4 um and the tails 3 um, which cut the spread about the boundaries from +-149 ps to +-85 ps at tt (timing bench). What remains has three parts. After a mode-pair swap the fall comes about 115 ps after the rise, because the released line must also charge the tail node through the quad. Falls out of RCR's both-on quarters need no such sequencing, so they come up to 140 ps earlier than swap falls. On a data edge the lead depends on whether q or qb moves first (61 against 92 ps). Split quad stacks with the mode devices on top gave 66 ps but slowed the swaps, cutting the load supply with msp and msn in the both-on quarters gave about 200 ps, complementary AOI22 pull-ups (40 transistors) gave 90 ps, and a four-stage msp/msn chain glitched where data and mode change together. A fifth attempt made q and qb change together in a differential slave latch and built each steer line as a static AOI22 with its own PMOS pull-up, with PMOS that hold an idle tail high and a shorter msp/msn chain (46 transistors). It reached +-18.7 ps at tt, but +-51.5 ps at ss_cold, and at ff_hot the gates crossed at only 55% of vdd. Its rise lead comes from a PMOS pull-up racing the NMOS quad, a ratio that does not track the corners, and the mode-pair edges then depend on a delay chain matched to the cell's clock-to-data path within a few picoseconds. It was not kept. A sixth attempt delayed every gate fall by a fixed gate delay after its rise (58 transistors) and gave +-52.5 ps at tt and +-94.2 ps at ss_cold, because the two-stage msp/msn chain brought the mode pair 45 to 80 ps ahead of the data. A seventh built each side as a transmission-gate multiplexer fed by local copies of msp and msn (62 transistors) and came closest, +-22.8 ps at tt, +-31.5 ps at ss_cold and +-19.9 ps at ff_hot, with the gates crossing at 68 to 71% of vdd. RCR exits that come with a data change still fell 15 to 20 ps late at ss_cold, and a smaller rise lead lowered the crossing toward 45%, so meeting 20 ps with a high crossing needs gate edges about twice as fast as the 31 ps of this cell. Neither was kept, and the target of 20 ps is still open (pending list). The same work found that clk_c rises earlier against the clk pin than clk_t, which makes msp fall 10 to 20 ps earlier at quarter-1 boundaries than at quarter-2 ones; slowing the xclk_c_pre NMOS from 0.8 to 0.6 um removes it, and 0.55 um made the ss_cold operating point fail. This is now mended in the kept cell (see the mode generator below).
+**Rising gate edges lead falling ones.** A released steer line can rise only after the other line has fallen, through a 0.5 um load, and a 0.8 um NMOS then discharged about 60 fF of switch gate, so falls trailed rises by about 210 ps at tt. The gate-driver NMOS is now 4 um, the loads 1 um, the quad 2.4 um and the tails 3 um, which cut the spread about the boundaries from +-149 ps to +-85 ps at tt (timing bench). What remains has three parts. After a mode-pair swap the fall comes about 115 ps after the rise, because the released line must also charge the tail node through the quad. Falls out of RCR's both-on quarters need no such sequencing, so they come up to 140 ps earlier than swap falls. On a data edge the lead depends on whether q or qb moves first (61 against 92 ps). Split quad stacks with the mode devices on top gave 66 ps but slowed the swaps, cutting the load supply with msp and msn in the both-on quarters gave about 200 ps, complementary AOI22 pull-ups (40 transistors) gave 90 ps, and a four-stage msp/msn chain glitched where data and mode change together. A fifth attempt made q and qb change together in a differential slave latch and built each steer line as a static AOI22 with its own PMOS pull-up, with PMOS that hold an idle tail high and a shorter msp/msn chain (46 transistors). It reached +-18.7 ps at tt, but +-51.5 ps at ss_cold, and at ff_hot the gates crossed at only 55% of vdd. Its rise lead comes from a PMOS pull-up racing the NMOS quad, a ratio that does not track the corners, and the mode-pair edges then depend on a delay chain matched to the cell's clock-to-data path within a few picoseconds. It was not kept. A sixth attempt delayed every gate fall by a fixed gate delay after its rise (58 transistors) and gave +-52.5 ps at tt and +-94.2 ps at ss_cold, because the two-stage msp/msn chain brought the mode pair 45 to 80 ps ahead of the data. A seventh built each side as a transmission-gate multiplexer fed by local copies of msp and msn (62 transistors) and came closest, +-22.8 ps at tt, +-31.5 ps at ss_cold and +-19.9 ps at ff_hot, with the gates crossing at 68 to 71% of vdd. RCR exits that come with a data change still fell 15 to 20 ps late at ss_cold, and a smaller rise lead lowered the crossing toward 45%, so meeting 20 ps with a high crossing needs gate edges about twice as fast as the 31 ps of this cell. Neither was kept, and the target of 20 ps is still open (pending list). The same work found that clk_c rises earlier against the clk pin than clk_t, which makes msp fall 10 to 20 ps earlier at quarter-1 boundaries than at quarter-2 ones; a slower xclk_c_pre NMOS removes it (0.55 um made the ss_cold operating point fail). This is now mended in the kept cell with 0.7 um (see the note on clk_c below).
 
 **Termination leakage in power-down.** One switch of each pair stayed on in power-down, so the termination rail sent 3.55 uA at ff_hot through it into the off array, on top of 1.52 uA from vdd. msp and msn are now both held low while ref_en is low, and two 0.3 um PMOS in each cell pull both steer lines high, so both switches are off. The sum at ff_hot fell to 2.51 uA (1.66 uA from vdd, 0.84 uA from the termination, hand runs of the powerdown bench).
 
