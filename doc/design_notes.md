@@ -10,7 +10,7 @@ Each note records a design failure met on the way, with its cause and its fix. T
 
 **OTA unbiased through prebias.** A 10 uA bias branch needed 25 to 40 ns to pull its gate line off the clamp at ss_cold. The branch now runs at 30 uA.
 
-**OTA bias outside the plan's 30%.** The OTA's bias comes from a PMOS diode and an rppd resistor from vdd alone, so the supply, the diode's Vsg and the resistor all move its current the same way: the input-pair tail carries 19.4 uA at tt, 13.2 uA at ss_cold (-32%) and 26.8 uA at ff_hot (+38%), against the plan's 30% of its 20 uA design value (stability bench, which now prints the tail current for the ota_bias row). The supply alone moves the voltage across the resistor by about 17% and the resistor moves by about 10% at the corners, so a branch from vdd leaves only a few percent for the diode. Three changes were tried, each in the stability deck at the three corners and in the model's block run of the extracted array, whose operating point includes the reference (hand runs). (1) The resistor set 13 uA, and a quarter copy of the pass device, whose current is vref over the sense resistor, sank the other 16 uA from the same diode through an NMOS mirror. The tail moved by -23% and +26% around 20.0 uA and the phase margin rose to 77.9, 86.4 and 68.3 deg, but the block run's operating point at ss_cold no longer converged (plain Newton, gmin stepping, source stepping and the transient operating point all failed), although a sweep of vdd from 0 V reached the expected point; the wake bench at ss_cold failed on that block run. Copies of 2 to 6 um failed there, only 1.5 um (about 4 uA, too little to matter) converged, and putting the second stage's load on a line of its own did not help. (2) The same copy with 10 to 30 kohm in series with the sink converged at some sizes but failed at 18 of 24 neighbouring sizes of the copy, the bias resistor and the series resistor, so convergence was left to chance. (3) More degeneration on the copy, 0.2 or 0.3 V, converged on 14 of 15 sizes with 0.3 V, but the copy (24 um over a 36 um resistor, with 10 kohm in series with the sink) then sank only about 8 uA, which left -28.6% and +32.8%, and 0.2 V gave -25.5% and +28.6% but failed at ss_cold on 10 of 12 sizes. None was kept, and the row stays open in the pending list.
+**OTA bias outside the plan's 30%.** The OTA's bias comes from a PMOS diode and an rppd resistor from vdd alone, so the supply, the diode's Vsg and the resistor all move its current the same way: the input-pair tail carries 19.4 uA at tt, 13.2 uA at ss_cold (-32%) and 26.8 uA at ff_hot (+38%), against the plan's 30% of its 20 uA design value (stability bench, which now prints the tail current for the ota_bias row). The supply alone moves the voltage across the resistor by about 17% and the resistor moves by about 10% at the corners, so a branch from vdd leaves only a few percent for the diode. Four changes were tried, each in the stability deck at the three corners and in the model's block run of the extracted array, whose operating point includes the reference (hand runs). (1) The resistor set 13 uA, and a quarter copy of the pass device, whose current is vref over the sense resistor, sank the other 16 uA from the same diode through an NMOS mirror. The tail moved by -23% and +26% around 20.0 uA and the phase margin rose to 77.9, 86.4 and 68.3 deg, but the block run's operating point at ss_cold no longer converged (plain Newton, gmin stepping, source stepping and the transient operating point all failed), although a sweep of vdd from 0 V reached the expected point; the wake bench at ss_cold failed on that block run. Copies of 2 to 6 um failed there, only 1.5 um (about 4 uA, too little to matter) converged, and putting the second stage's load on a line of its own did not help. (2) The same copy with 10 to 30 kohm in series with the sink converged at some sizes but failed at 18 of 24 neighbouring sizes of the copy, the bias resistor and the series resistor, so convergence was left to chance. (3) More degeneration on the copy, 0.2 or 0.3 V, converged on 14 of 15 sizes with 0.3 V, but the copy (24 um over a 36 um resistor, with 10 kohm in series with the sink) then sank only about 8 uA, which left -28.6% and +32.8%, and 0.2 V gave -25.5% and +28.6% but failed at ss_cold on 10 of 12 sizes. (4) The bias of the first attempt with ngspice's transient operating point ramping every source over 2 us: the block run's first point converged, with the sense node at 0.2994 V, but its second point, 0.2 V of vterm further on, did not converge from the first, where the kept circuit's does. That the block run's operating point is so hard to reach with the copy, while a sweep of vdd reaches it, suggests that the copy's loop leaves the operating point close to singular at ss_cold; this was not analysed further. None was kept, and the row stays open in the pending list.
 
 **The phase margin read +280 deg for a loop with -80.** With the bias of the first attempt above, the planted small Miller capacitor gave a margin of +279.6 deg at tt, which the row would have passed: the continuous phase of the loop jumped by 360 deg where the gain fell fast between two points of the sweep. The stability deck now reads the principal phase at the crossover as a lag of 0 to 360 deg, which gave -80.4 deg there, and prints no margin unless the loop's phase at the start of the sweep lies between -95 and +10 deg, where that reading holds. With the kept bias the figures are the same as before (88.8 deg at ss_cold, hand run).
 
