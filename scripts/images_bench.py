@@ -1,8 +1,8 @@
 """Images of the RC and RCR modes against the NRZ fundamental, core as transistors.
 
 Each mode's 128-sample tone record runs as two ngspice processes of 64 samples, each behind a lead
-that plays the four samples before it, and the two halves are joined before the record's harmonic
-is taken. The first half runs one sample past its end, and that sample must agree with the second
+that plays the LEAD_SAMPLES (eight) samples before it, and the two halves are joined before the
+record's harmonic is taken. The first half runs one sample past its end, and that sample must agree with the second
 half's first one, so each half runs a quarter sample further to hold that sample whole.
 """
 

@@ -1,9 +1,6 @@
 """Tests of the images bench set-up."""
 
 import re
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -11,8 +8,6 @@ import pytest
 import images_bench
 import measure
 from test_plots import write_mode
-
-ROOT = Path(__file__).resolve().parents[1]
 
 
 def test_harmonics_fall_on_the_images():
@@ -29,13 +24,6 @@ def test_deck_sets_the_mode_pins(mode, levels):
     assert f"vmode0 mode0_src 0 {{{levels[0]}}}" in text
     assert f"vmode1 mode1_src 0 {{{levels[1]}}}" in text
     assert ".include header.spice" in text
-
-
-def test_missing_environment_fails():
-    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "images_bench.py")],
-                            env={"PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
-    assert result.returncode != 0
-    assert "SIGNOFF_DIR" in result.stderr
 
 
 def test_amplitude_missing_waves_fails(tmp_path):

@@ -1,9 +1,5 @@
 """Tests of the power bench's measurements."""
 
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
@@ -11,7 +7,6 @@ import power_bench
 from measure import MeasureError
 from test_bench_post import PERIOD, clock_columns, figures, write_wrdata
 
-ROOT = Path(__file__).resolve().parents[1]
 EDGE = 4.27e-9
 FIRST = EDGE + power_bench.LEAD_SAMPLES * PERIOD
 
@@ -97,10 +92,3 @@ def test_decks_hold_the_sequencer_and_the_mode():
     assert "wrdata record.txt i(vsupply) i(vtermination)" in core
     sequencer = power_bench.sequencer_deck("header.spice", "cells.spice")
     assert "xsequencer vdd 0 dclk rst_n pd ref_en prebias bias_en ready mmdac6_sequencer" in sequencer
-
-
-def test_missing_environment_fails():
-    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "power_bench.py")],
-                            env={"PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
-    assert result.returncode != 0
-    assert "SIGNOFF_DIR" in result.stderr

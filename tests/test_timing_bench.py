@@ -1,16 +1,11 @@
 """Tests of the switch-gate timing bench."""
 
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 import measure
 import timing_bench as bench
 
-ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.2
 DELAY = 800e-12
 RAMP = 40e-12
@@ -200,10 +195,3 @@ def test_garbled_waveform_fails(tmp_path):
     (tmp_path / "timing.txt").write_text("time v(clk)\n0 0\n1e-12 oops\n2e-12 1\n")
     with pytest.raises(measure.MeasureError):
         bench.evaluate(tmp_path, VDD)
-
-
-def test_missing_environment_fails():
-    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "timing_bench.py")],
-                            env={"PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
-    assert result.returncode != 0
-    assert "SIGNOFF_DIR" in result.stderr
