@@ -3,28 +3,45 @@
 .subckt switch_cell vdd vss d ck msp msn ref_en src outp outn weight=4
 
 * local clock complement
-xck_inv_n ck_b ck vss vss sg13_lv_nmos w=0.6u l=0.13u ; drives four transmission and feedback gates
-xck_inv_p ck_b ck vdd vdd sg13_lv_pmos w=1.0u l=0.13u ; drives four transmission and feedback gates
+xck_inv_n ck_b ck vss vss sg13_lv_nmos w=1.0u l=0.13u ; drives the slave's two stacked pull-ups
+xck_inv_p ck_b ck vdd vdd sg13_lv_pmos w=1.6u l=0.13u ; drives the slave's two stacked pull-ups
 
 * master latch, transparent while ck is low
 xmaster_pass_n master_in ck_b d vss sg13_lv_nmos w=0.5u l=0.13u ; data has half a sample to settle
 xmaster_pass_p master_in ck d vdd sg13_lv_pmos w=0.5u l=0.13u ; data has half a sample to settle
-xmaster_inv_n master master_in vss vss sg13_lv_nmos w=0.5u l=0.13u ; drives the slave pass gate only
-xmaster_inv_p master master_in vdd vdd sg13_lv_pmos w=0.8u l=0.13u ; drives the slave pass gate only
+xmaster_inv_n master master_in vss vss sg13_lv_nmos w=0.5u l=0.13u ; drives q's clocked inverter
+xmaster_inv_p master master_in vdd vdd sg13_lv_pmos w=0.8u l=0.13u ; drives q's clocked inverter
+xmaster_buffer_n master_b master vss vss sg13_lv_nmos w=0.5u l=0.13u ; drives qb's clocked inverter
+xmaster_buffer_p master_b master vdd vdd sg13_lv_pmos w=0.8u l=0.13u ; drives qb's clocked inverter
 xmaster_keep_p1 master_keep_p master vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; weak feedback, on while ck is high
 xmaster_keep_p2 master_in ck_b master_keep_p vdd sg13_lv_pmos w=0.3u l=0.13u ; weak feedback, on while ck is high
 xmaster_keep_n2 master_in ck master_keep_n vss sg13_lv_nmos w=0.2u l=0.13u ; weak feedback, on while ck is high
 xmaster_keep_n1 master_keep_n master vss vss sg13_lv_nmos w=0.2u l=0.13u ; weak feedback, on while ck is high
 
 * slave latch, transparent while ck is high
-xslave_pass_n qb ck master vss sg13_lv_nmos w=0.8u l=0.13u ; sets the ck to q delay
-xslave_pass_p qb ck_b master vdd sg13_lv_pmos w=0.8u l=0.13u ; sets the ck to q delay
-xslave_inv_n q qb vss vss sg13_lv_nmos w=1.0u l=0.13u ; drives three quad gates
-xslave_inv_p q qb vdd vdd sg13_lv_pmos w=1.6u l=0.13u ; drives three quad gates
-xslave_keep_p1 slave_keep_p q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; weak feedback, on while ck is low
-xslave_keep_p2 qb ck slave_keep_p vdd sg13_lv_pmos w=0.3u l=0.13u ; weak feedback, on while ck is low
-xslave_keep_n2 qb ck_b slave_keep_n vss sg13_lv_nmos w=0.2u l=0.13u ; weak feedback, on while ck is low
-xslave_keep_n1 slave_keep_n q vss vss sg13_lv_nmos w=0.2u l=0.13u ; weak feedback, on while ck is low
+* q and qb come from twin clocked inverters, so they change together. With qb from the storage node and q an
+* inverter later, a 1-to-0 change held the released steer line low for one inverter delay and steered 56 ps
+* later than a 0-to-1 change at tt, which gave the NRZ output its second harmonic. Both inputs are inverter
+* outputs, because one reading master_in raced the opening master at the falling ck edge at ss_cold.
+xslave_q_p1 slave_q_p master vdd vdd sg13_lv_pmos w=1.6u l=0.13u ; stacked pull-up of q
+xslave_q_p2 q ck_b slave_q_p vdd sg13_lv_pmos w=1.6u l=0.13u ; stacked pull-up of q
+xslave_q_n2 q ck slave_q_n vss sg13_lv_nmos w=1.0u l=0.13u ; stacked pull-down of q
+xslave_q_n1 slave_q_n master vss vss sg13_lv_nmos w=1.0u l=0.13u ; stacked pull-down of q
+xslave_qb_p1 slave_qb_p master_b vdd vdd sg13_lv_pmos w=1.6u l=0.13u ; twin of q's pull-up
+xslave_qb_p2 qb ck_b slave_qb_p vdd sg13_lv_pmos w=1.6u l=0.13u ; twin of q's pull-up
+xslave_qb_n2 qb ck slave_qb_n vss sg13_lv_nmos w=1.0u l=0.13u ; twin of q's pull-down
+xslave_qb_n1 slave_qb_n master_b vss vss sg13_lv_nmos w=1.0u l=0.13u ; twin of q's pull-down
+* clocked keepers, hold q and qb while ck is low and in power-down
+* The mode pair swaps at the falling ck edge, where a weak keeper let the quad's gate charge pull q or qb off
+* its rail and slowed that swap by 50 to 60 ps at ss_cold, so the keepers are clocked and not weak.
+xslave_keep_q_p1 slave_keep_q_p qb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; holds q high
+xslave_keep_q_p2 q ck slave_keep_q_p vdd sg13_lv_pmos w=0.6u l=0.13u ; on while ck is low
+xslave_keep_q_n2 q ck_b slave_keep_q_n vss sg13_lv_nmos w=0.4u l=0.13u ; on while ck is low
+xslave_keep_q_n1 slave_keep_q_n qb vss vss sg13_lv_nmos w=0.4u l=0.13u ; holds q low
+xslave_keep_qb_p1 slave_keep_qb_p q vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; holds qb high
+xslave_keep_qb_p2 qb ck slave_keep_qb_p vdd sg13_lv_pmos w=0.6u l=0.13u ; on while ck is low
+xslave_keep_qb_n2 qb ck_b slave_keep_qb_n vss sg13_lv_nmos w=0.4u l=0.13u ; on while ck is low
+xslave_keep_qb_n1 slave_keep_qb_n q vss vss sg13_lv_nmos w=0.4u l=0.13u ; holds qb low
 
 * multiply data by the mode pair in the Gilbert quad
 * The cross-coupled loads make the quad a static differential gate. In RCR both steer lines are pulled low together.

@@ -33,6 +33,18 @@ module mmdac6_model #(
     real cell_rise_ns     [CELLS];
     real cell_fall_ns     [CELLS];
 
+    // Steering instants after the clk edge, by kind of change and by the side the current moves to
+    localparam int DATA_SWAP         = 0;
+    localparam int RISING_MODE_SWAP  = 1;
+    localparam int FALLING_MODE_SWAP = 2;
+    localparam int ENTER_BOTH_ON     = 3;
+    localparam int DATA_LEAVE        = 4;
+    localparam int MODE_LEAVE        = 5;
+    localparam int KINDS             = 6;
+
+    real steer_to_p_ns [CELLS][KINDS];
+    real steer_to_n_ns [CELLS][KINDS];
+
     // Share of the way to its target that each lag moves in one step, fixed once the parameters are read
     real prebias_share, node_share;
 
@@ -47,6 +59,11 @@ module mmdac6_model #(
         for (int index = 0; index < CELLS; index++)
             if (!(cell_current[index] > 0.0 && cell_rise_ns[index] > 0.0 && cell_fall_ns[index] > 0.0))
                 $fatal(1, "mmdac6_model: cell %0d has no current or no delay", index);
+        for (int index = 0; index < CELLS; index++)
+            for (int kind = 0; kind < KINDS; kind++)
+                if (!(steer_to_p_ns[index][kind] > 0.001 && steer_to_n_ns[index][kind] > 0.001 &&
+                      steer_to_p_ns[index][kind] < 1e3 && steer_to_n_ns[index][kind] < 1e3))
+                    $fatal(1, "mmdac6_model: cell %0d has no steering instant of kind %0d", index, kind);
         prebias_share = 1.0 - $exp(-STEP_NS / prebias_tau_ns);
         node_share    = 1.0 - $exp(-STEP_NS / node_tau_ns);
     end
@@ -132,24 +149,52 @@ module mmdac6_model #(
         end
     end
 
-    // Steer each cell's gates after its own rise and fall delays
-    // A delay can exceed a quarter, so each new level is compared with the last one scheduled, not with the gate.
+    // Steer each cell at the instant measured for its kind of change
+    // A swap moves the whole current at once, entering and leaving both-on moves half of it. Changes from or
+    // to both gates off, in reset and power-down only, take the gate's own rise or fall delay. A delay can
+    // exceed a quarter, so each change is compared with the last one scheduled, and one that would land
+    // before it stops the run.
     logic [CELLS-1:0] gate_p = '0, gate_n = '0;
     logic [CELLS-1:0] scheduled_p = '0, scheduled_n = '0;
+    logic [CELLS-1:0] steered_data = '0;
+    real              landing_ns [CELLS];
+
+    initial for (int index = 0; index < CELLS; index++) landing_ns[index] = 0.0;
 
     always @(posedge clk or negedge clk) begin : steer
-        logic wanted_p, wanted_n;
+        logic wanted_p, wanted_n, data_changed, to_p;
+        int   kind;
+        real  delay;
         #0.001;
         for (int index = 0; index < CELLS; index++) begin
-            wanted_p = data[index] ? msp : msn;
-            wanted_n = data[index] ? msn : msp;
-            if (wanted_p !== scheduled_p[index]) begin
+            wanted_p     = data[index] ? msp : msn;
+            wanted_n     = data[index] ? msn : msp;
+            data_changed = data[index] !== steered_data[index];
+            steered_data[index] = data[index];
+            if ({wanted_p, wanted_n} !== {scheduled_p[index], scheduled_n[index]}) begin
+                kind = -1;
+                if ((scheduled_p[index] ^ scheduled_n[index]) === 1'b1 && (wanted_p ^ wanted_n) === 1'b1) begin
+                    kind = data_changed ? DATA_SWAP : clk ? RISING_MODE_SWAP : FALLING_MODE_SWAP;
+                    to_p = wanted_p;
+                end else if ((scheduled_p[index] ^ scheduled_n[index]) === 1'b1 && (wanted_p & wanted_n) === 1'b1) begin
+                    kind = ENTER_BOTH_ON;
+                    to_p = scheduled_n[index];
+                end else if ((scheduled_p[index] & scheduled_n[index]) === 1'b1 && (wanted_p ^ wanted_n) === 1'b1) begin
+                    kind = data_changed ? DATA_LEAVE : MODE_LEAVE;
+                    to_p = wanted_p;
+                end
+                if (kind >= 0)
+                    delay = to_p ? steer_to_p_ns[index][kind] : steer_to_n_ns[index][kind];
+                else
+                    delay = wanted_p === 1'b1 && scheduled_p[index] !== 1'b1 ||
+                            wanted_n === 1'b1 && scheduled_n[index] !== 1'b1 ? cell_rise_ns[index] : cell_fall_ns[index];
+                if ($realtime - 0.001 + delay <= landing_ns[index])
+                    $fatal(1, "mmdac6_model: cell %0d would change at %.3f ns, before its change at %.3f ns", index,
+                           $realtime - 0.001 + delay, landing_ns[index]);
+                landing_ns[index] = $realtime - 0.001 + delay;
                 scheduled_p[index] = wanted_p;
-                gate_p[index] <= #(wanted_p === 1'b1 ? cell_rise_ns[index] : cell_fall_ns[index]) wanted_p;
-            end
-            if (wanted_n !== scheduled_n[index]) begin
                 scheduled_n[index] = wanted_n;
-                gate_n[index] <= #(wanted_n === 1'b1 ? cell_rise_ns[index] : cell_fall_ns[index]) wanted_n;
+                {gate_p[index], gate_n[index]} <= #(delay - 0.001) {wanted_p, wanted_n};
             end
         end
     end

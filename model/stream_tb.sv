@@ -17,6 +17,7 @@ module stream_tb #(
     string codes_path = "codes.txt";
     string record_path = "quarters.txt";
     string mode_name = "nrz";
+    string wave_path = "";
 
     logic       clk = 1'b0;
     logic       rst_n, pd;
@@ -28,6 +29,7 @@ module stream_tb #(
 
     int codes [MAX_CODES];
     int count = 0;
+    int file, wave_file = 0;
 
     mmdac6_model #(.STEP_NS(STEP_NS)) dut (
         .clk(clk), .rst_n(rst_n), .pd(pd), .mode0(mode0), .mode1(mode1),
@@ -38,25 +40,37 @@ module stream_tb #(
 
     // Read the mode and the code stream
     initial begin
-        int file, code, status;
+        int codes_file, code, status;
         void'($value$plusargs("codes=%s", codes_path));
         void'($value$plusargs("record=%s", record_path));
         void'($value$plusargs("window_delay=%f", window_delay));
         void'($value$plusargs("mode=%s", mode_name));
+        void'($value$plusargs("wave=%s", wave_path));
+        if (!(window_delay > 0.001)) $fatal(1, "a window delay of %.4f ns, more than 1 ps needed", window_delay);
+
+        // open the records here, once their names are read
+        file = $fopen(record_path, "w");
+        if (file == 0) $fatal(1, "cannot open %s", record_path);
+        $fdisplay(file, "code quarter0 quarter1 quarter2 quarter3");
+        if (wave_path != "") begin
+            wave_file = $fopen(wave_path, "w");
+            if (wave_file == 0) $fatal(1, "cannot open %s", wave_path);
+            $fdisplay(wave_file, "kind time value");
+        end
         if (mode_name == "nrz")      {mode1, mode0} = 2'b00;
         else if (mode_name == "rc")  {mode1, mode0} = 2'b01;
         else if (mode_name == "rcr") {mode1, mode0} = 2'b10;
         else $fatal(1, "unknown mode %s", mode_name);
-        file = $fopen(codes_path, "r");
-        if (file == 0) $fatal(1, "cannot open %s", codes_path);
-        while (!$feof(file) && count < MAX_CODES) begin
-            status = $fscanf(file, "%d\n", code);
+        codes_file = $fopen(codes_path, "r");
+        if (codes_file == 0) $fatal(1, "cannot open %s", codes_path);
+        while (!$feof(codes_file) && count < MAX_CODES) begin
+            status = $fscanf(codes_file, "%d\n", code);
             if (status != 1) $fatal(1, "%s: code %0d unreadable", codes_path, count);
             if (code < 0 || code > 63) $fatal(1, "%s: code %0d out of range", codes_path, code);
             codes[count] = code;
             count++;
         end
-        $fclose(file);
+        $fclose(codes_file);
         if (count == 0) $fatal(1, "%s: no codes", codes_path);
         $display("stream_tb: %0d codes in %s mode", count, mode_name);
     end
@@ -87,6 +101,25 @@ module stream_tb #(
         level = outp_current - outn_current;
     end
 
+    // Write every change of the differential output and every sample edge with its code, if asked
+    // Changes below 0.1 nA, the bias lines' last steps toward their levels, are left out to keep the file short.
+    // An unknown output is always written.
+    real written_level = 0.0;
+
+    always @(outp_current or outn_current)
+        if (wave_file != 0 && launched >= 0 && (outp_current - outn_current - written_level > 1e-10 ||
+                                                written_level - (outp_current - outn_current) > 1e-10 ||
+                                                outp_current != outp_current || outn_current != outn_current)) begin
+            written_level = outp_current - outn_current;
+            $fdisplay(wave_file, "out %.6f %.12e", $realtime, written_level);
+        end
+
+    always @(posedge clk) begin
+        #0.001;
+        if (wave_file != 0 && dut.quarter == 2'd0 && launched >= 0)
+            $fdisplay(wave_file, "edge %.6f %0d", $realtime - 0.001, codes[launched]);
+    end
+
     // Mark each quarter where the cells' gates switch, window_delay after its clk edge
     // The mark is read 1 ps after the edge, once the divider has toggled, and sent on with a transport
     // delay because window_delay exceeds a quarter.
@@ -98,16 +131,10 @@ module stream_tb #(
     end
 
     // Write the four quarter means of every sample with the code that its first edge took
-    int file, written = 0, window_code = -1;
+    int written = 0, window_code = -1;
     real opened = 0.0;
     real means [4];
     logic [1:0] closing = 2'd0;
-
-    initial begin
-        file = $fopen(record_path, "w");
-        if (file == 0) $fatal(1, "cannot open %s", record_path);
-        $fdisplay(file, "code quarter0 quarter1 quarter2 quarter3");
-    end
 
     always @(quarter_mark) begin
         charge += level * ($realtime - since);
@@ -134,6 +161,7 @@ module stream_tb #(
         charge = 0.0;
         if (written == count) begin
             $fclose(file);
+            if (wave_file != 0) $fclose(wave_file);
             $display("stream_tb: %0d samples recorded", written);
             $finish;
         end

@@ -6,6 +6,7 @@ record's harmonic is taken. The first half runs one sample past its end, and tha
 half's first one, so each half runs a quarter sample further to hold that sample whole.
 """
 
+import math
 import os
 import resource
 from concurrent.futures import ThreadPoolExecutor
@@ -15,6 +16,7 @@ import numpy as np
 
 import tone_sources
 import measure
+import model_compare
 import spice_run
 from bench_post import LOAD, cpu_seconds
 from measure import fail, report
@@ -22,10 +24,12 @@ from measure import fail, report
 ROOT = spice_run.ROOT
 SAMPLE = 2.5e-9
 RECORD_SAMPLES = 128
-CYCLES = 15
+# A make target outside CI runs the NRZ record alone at another tone, set by these two variables.
+CYCLES = int(os.environ.get("MMDAC6_TONE_CYCLES", "15"))
 SAMPLE_RATE = 1 / SAMPLE
 TONE = CYCLES * SAMPLE_RATE / RECORD_SAMPLES
-MODES = {"nrz": (0, 0), "rc": (1, 0), "rcr": (0, 1)}
+MODES = {mode: pins for mode, pins in {"nrz": (0, 0), "rc": (1, 0), "rcr": (0, 1)}.items()
+         if mode in os.environ.get("MMDAC6_MODES", "nrz rc rcr").split()}
 HARMONICS = {"nrz": CYCLES, "rc": RECORD_SAMPLES - CYCLES, "rcr": 2 * RECORD_SAMPLES - CYCLES}
 # Two halves, so that no ngspice process holds more than half the record.
 HALVES = ("first", "second")
@@ -176,9 +180,11 @@ def lsb_current(time, value):
     return abs(slope)
 
 
-def amplitude(folder, mode, vdd, lsb=None):
-    """Amplitude of the mode's harmonic over the joined record; also returns the seam in LSB."""
-    time, value, seam = stitched_record(folder, mode, vdd)
+def amplitude(folder, mode, vdd, lsb=None, record=None):
+    """Amplitude of the mode's harmonic over the joined record; also returns the seam in LSB.
+
+    record is the mode's joined record where the caller has read it already."""
+    time, value, seam = record if record is not None else stitched_record(folder, mode, vdd)
     if lsb is None:
         lsb = lsb_current(time, value)
     seam_lsb = seam / lsb
@@ -191,23 +197,74 @@ def amplitude(folder, mode, vdd, lsb=None):
     return level, lsb, seam_lsb
 
 
+def distortion(time, value):
+    """NRZ SFDR over the first Nyquist zone, second and third harmonics in dBc, and the worst spur's bin."""
+    amplitudes = measure.record_spectrum(time, value, 0.0, RECORD_SAMPLES * SAMPLE, RECORD_SAMPLES // 2,
+                                         points=65536)
+    return measure.nrz_distortion(amplitudes, CYCLES, RECORD_SAMPLES)
+
+
+def ideal_distortion():
+    """The same figures for the tone's 6-bit codes held for a sample each."""
+    time, value = measure.held_codes(measure.tone_codes(RECORD_SAMPLES, CYCLES), SAMPLE)
+    return distortion(time, value)
+
+
 def main():
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VTERM",
+                 "SIGNOFF_CORNER"):
         if not os.environ.get(name):
             fail(f"{name} is not set")
+    if "nrz" not in MODES or math.gcd(CYCLES, RECORD_SAMPLES) != 1 or not 0 < CYCLES < RECORD_SAMPLES // 2:
+        fail(f"modes {' '.join(MODES)} and {CYCLES} cycles: the NRZ record of a coherent tone is needed")
     folder = Path(os.environ["SIGNOFF_DIR"])
     simulate(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    fundamental, lsb, seam = amplitude(folder, "nrz", vdd)
+    print(f"tone of {CYCLES} cycles in {RECORD_SAMPLES} samples, {TONE / 1e6:.3f} MHz, modes {' '.join(MODES)}",
+          flush=True)
+    nrz_record = stitched_record(folder, "nrz", vdd)
+    fundamental, lsb, seam = amplitude(folder, "nrz", vdd, record=nrz_record)
     _, _, first_release, first_edge = half_record(folder / "nrz" / HALVES[0], vdd)
     report("sync_release_ns", first_release * 1e9)
     report("first_edge_ns", first_edge * 1e9)
     seams = [seam]
+    image_errors = {}
     for mode in ("rc", "rcr"):
+        if mode not in MODES:
+            print(f"{mode}: not run, so its image error is not measured", flush=True)
+            continue
         image, _, seam = amplitude(folder, mode, vdd, lsb)
         seams.append(seam)
-        report(f"{mode}_image_error_db", measure.image_error_db(fundamental, image, mode, TONE, SAMPLE_RATE))
+        image_errors[mode] = measure.image_error_db(fundamental, image, mode, TONE, SAMPLE_RATE)
+        report(f"{mode}_image_error_db", image_errors[mode])
     report("fundamental_ma", fundamental * 1e3)
+
+    # NRZ distortion against the codes' own
+    sfdr, hd2, hd3, worst = distortion(*nrz_record[:2])
+    ideal_sfdr, ideal_hd2, _, ideal_worst = ideal_distortion()
+    print(f"nrz: worst spur in bin {worst} ({worst * SAMPLE_RATE / RECORD_SAMPLES / 1e6:.2f} MHz), "
+          f"ideal codes' worst spur in bin {ideal_worst}", flush=True)
+    report("nrz_sfdr_dbc", sfdr)
+    report("nrz_hd2_dbc", hd2)
+    report("nrz_hd3_dbc", hd3)
+    report("ideal_sfdr_dbc", ideal_sfdr)
+    report("ideal_hd2_dbc", ideal_hd2)
+
+    # the model at the same corner and tone, beside the transistors
+    model = model_compare.model_images(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd,
+                                       float(os.environ["SIGNOFF_VTERM"]), os.environ["SIGNOFF_CORNER"],
+                                       CYCLES, tuple(MODES))
+    report("model_nrz_sfdr_dbc", model["nrz_sfdr_dbc"])
+    report("model_nrz_hd2_dbc", model["nrz_hd2_dbc"])
+    report("model_cpu_s", model["cpu_s"])
+    if "rc" in MODES and "rcr" in MODES:
+        transistors = {"rc_image_error_db": image_errors["rc"], "rcr_image_error_db": image_errors["rcr"],
+                       "nrz_sfdr_dbc": sfdr}
+        image_difference, sfdr_difference = model_compare.compare(transistors, model)
+        report("model_rc_image_error_db", model["rc_image_error_db"])
+        report("model_rcr_image_error_db", model["rcr_image_error_db"])
+        report("model_image_difference_db", image_difference)
+        report("model_sfdr_difference_db", sfdr_difference)
     report("seam_lsb", max(seams, key=abs))
     for mode in MODES:
         for half in HALVES:

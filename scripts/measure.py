@@ -160,6 +160,57 @@ def bin_amplitude(time, value, start, period, harmonic, points=16384):
     return 2 * abs(spectrum[harmonic]) / points
 
 
+def record_spectrum(time, value, start, period, bins, points=16384):
+    """Amplitudes of harmonics 0..bins of a waveform over exactly one record period."""
+    if start < time[0] - 1e-15 or start + period > time[-1] + 1e-15:
+        fail(f"record {start:.4g}..{start + period:.4g} s outside the waveform")
+    if not 0 < bins < points // 2:
+        fail(f"{bins} bins outside 1..{points // 2 - 1}")
+    grid = start + period * np.arange(points) / points
+    return 2 * np.abs(np.fft.rfft(np.interp(grid, time, value)))[:bins + 1] / points
+
+
+def alias_bin(harmonic, cycles, samples):
+    """Bin of the first Nyquist zone where a harmonic of a coherent tone lands."""
+    folded = (harmonic * cycles) % samples
+    return min(folded, samples - folded)
+
+
+def nrz_distortion(amplitudes, cycles, samples):
+    """SFDR over the first Nyquist zone and the second and third harmonics, all in dBc.
+
+    amplitudes holds bins 0..samples/2 of the record. Returns (sfdr, hd2, hd3, worst spur's bin)."""
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    if len(amplitudes) < samples // 2 + 1:
+        fail(f"{len(amplitudes)} bins, {samples // 2 + 1} needed")
+    if not 0 < cycles < samples // 2:
+        fail(f"tone bin {cycles} outside the first Nyquist zone")
+    fundamental = amplitudes[cycles]
+    if not fundamental > 0:
+        fail("no fundamental")
+    spurs = amplitudes[:samples // 2 + 1].copy()
+    spurs[[0, cycles]] = 0.0
+    worst = int(np.argmax(spurs))
+    if not spurs[worst] > 0:
+        fail("no spur above zero: the record is not a sampled tone")
+
+    def dbc(level):
+        return 20 * math.log10(max(level, 1e-12 * fundamental) / fundamental)
+
+    hd2 = amplitudes[alias_bin(2, cycles, samples)]
+    hd3 = amplitudes[alias_bin(3, cycles, samples)]
+    return -dbc(spurs[worst]), dbc(hd2), dbc(hd3), worst
+
+
+def held_codes(codes, period):
+    """Time and value of codes held for one period each, as a piecewise-linear waveform with sharp steps."""
+    codes = np.asarray(codes, dtype=float)
+    edges = period * np.arange(len(codes) + 1)
+    time = np.repeat(edges, 2)[1:-1]
+    value = np.repeat(codes, 2)
+    return time, value
+
+
 def sinc(x):
     return 1.0 if x == 0 else math.sin(math.pi * x) / (math.pi * x)
 

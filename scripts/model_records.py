@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 import measure
+import model_compare
 import model_runs
 import model_sfdr
 import spice_run
@@ -31,10 +32,8 @@ MODES = ["nrz", "rc", "rcr"]
 # Odd cycle counts near the middles of twelve equal slices of the first Nyquist zone, and 481, the odd count
 # nearest the specification's 46.875 MHz tone
 TONES = [85, 255, 427, 481, 597, 767, 939, 1109, 1279, 1451, 1621, 1791, 1963]
-# Quarters that hold one level in each mode, compared as (first, second, sign, tolerance in LSB)
-# The RC pair is loose because the mid-sample gate overlap reaches into both quarters, and the model steers
-# its gates 1 ps after the clk edge, so the two shares differ by 2 ps of the quarter.
-QUARTER_CHECKS = {"nrz": (1, 2, 1.0, 0.01), "rc": (1, 2, -1.0, 0.5), "rcr": (3, 3, 0.0, 0.01)}
+# An image this far from its ideal level means the run played the wrong mode.
+MODE_CHECK_DB = 10.0
 
 
 def read_parameters(path):
@@ -46,7 +45,7 @@ def read_parameters(path):
     for number, line in enumerate(path.read_text().split("\n"), 1):
         if not line.strip() or line.startswith("//"):
             continue
-        found = re.fullmatch(r"(\w+(?:\[\d+\])?) = ([^;\s]+);  // (.+)", line)
+        found = re.fullmatch(r"(\w+(?:\[\d+\]){0,2}) = ([^;\s]+);  // (.+)", line)
         if not found:
             fail(f"{path}:{number}: unparsed line {line!r}")
         try:
@@ -125,7 +124,7 @@ def mismatch_record(nominal_folder, sample_header, work):
     if not header.is_file():
         fail(f"{header}: missing")
     header_text = header.read_text()
-    delay = model_sfdr.window_delay(nominal)
+    delay = model_runs.window_delay(nominal)
     results, failures = [], []
     running = collections.deque()
     pending = collections.deque(SEEDS)
@@ -176,38 +175,31 @@ def tone_stream(tones=TONES):
     return np.array(codes), slices
 
 
-def check_quarters(mode, quarters, lsb):
-    """Fail unless the quarters away from the gate edges hold the levels of the mode's pulse."""
-    first, second, sign, tolerance = QUARTER_CHECKS[mode]
-    error = quarters[:, first] - sign * quarters[:, second] if sign else quarters[:, first]
-    worst = float(np.max(np.abs(error))) / lsb
-    if worst > tolerance:
-        fail(f"{mode}: quarters {first} and {second} differ from the mode's pulse by {worst:.3g} LSB")
+def tone_figures(waves, codes, slices):
+    """NRZ distortion and both image errors of every tone, from the three modes' continuous output.
 
-
-def quarter_spectrum(values):
-    """Amplitudes of a coherent quarter-mean record, each bin weighted by the quarter hold's sinc."""
-    values = np.asarray(values, dtype=float)
-    bins = np.abs(np.fft.rfft(values - np.mean(values))) * 2 / len(values)
-    return bins * np.abs(np.sinc(np.arange(len(bins)) / len(values)))
-
-
-def tone_figures(records, codes, slices):
-    """NRZ SFDR and both image errors of every tone, from quarter records of the three modes."""
+    waves holds each mode's output changes and sample edges, as model_compare.read_wave gives them."""
+    period = RECORD / SAMPLE_RATE
+    taken = {mode: model_compare.sample_edges(edges, codes) for mode, (_, edges) in waves.items()}
+    held_codes = np.column_stack((np.arange(len(codes)) / SAMPLE_RATE, codes))
     rows = []
     for cycles, (start, stop) in slices.items():
         tone = cycles * SAMPLE_RATE / RECORD
-        nrz = records["nrz"][start:stop]
-        sfdr, spur = model_sfdr.spectrum_sfdr(nrz.mean(axis=1), cycles)
-        ideal, _ = model_sfdr.spectrum_sfdr(codes[start:stop], cycles)
-        fundamental = quarter_spectrum(nrz.reshape(-1))[cycles]
-        row = {"cycles": cycles, "tone": tone, "sfdr": sfdr, "spur": spur * SAMPLE_RATE / RECORD, "ideal": ideal}
+        amplitudes = model_compare.held_amplitudes(waves["nrz"][0], taken["nrz"][start], period, RECORD // 2)
+        sfdr, hd2, _, spur = measure.nrz_distortion(amplitudes, cycles, RECORD)
+        ideal_amplitudes = model_compare.held_amplitudes(held_codes, start / SAMPLE_RATE, period, RECORD // 2)
+        ideal, _, _, _ = measure.nrz_distortion(ideal_amplitudes, cycles, RECORD)
+        row = {"cycles": cycles, "tone": tone, "sfdr": sfdr, "hd2": hd2, "spur": spur * SAMPLE_RATE / RECORD,
+               "ideal": ideal}
         for mode, image_bin in (("rc", RECORD - cycles), ("rcr", 2 * RECORD - cycles)):
-            image = quarter_spectrum(records[mode][start:stop].reshape(-1))[image_bin]
+            image, = model_compare.held_bins(waves[mode][0], taken[mode][start], period, [image_bin])
             row[f"{mode}_image"] = image_bin * SAMPLE_RATE / RECORD
-            row[f"{mode}_error"] = measure.image_error_db(fundamental, image, mode, tone, SAMPLE_RATE)
-        print(f"tone {tone / 1e6:.2f} MHz: NRZ SFDR {sfdr:.2f} dBc (6-bit codes {ideal:.2f}), RC image error "
-              f"{row['rc_error']:+.3f} dB, RCR image error {row['rcr_error']:+.3f} dB", flush=True)
+            row[f"{mode}_error"] = measure.image_error_db(amplitudes[cycles], image, mode, tone, SAMPLE_RATE)
+            if abs(row[f"{mode}_error"]) > MODE_CHECK_DB:
+                fail(f"{mode}: the image at {tone / 1e6:.2f} MHz lies {row[f'{mode}_error']:+.1f} dB from its ideal "
+                     "level, so the run did not play the mode")
+        print(f"tone {tone / 1e6:.2f} MHz: NRZ SFDR {sfdr:.2f} dBc (6-bit codes {ideal:.2f}), HD2 {hd2:.2f} dBc, "
+              f"RC image error {row['rc_error']:+.3f} dB, RCR image error {row['rcr_error']:+.3f} dB", flush=True)
         rows.append(row)
     return rows
 
@@ -215,7 +207,7 @@ def tone_figures(records, codes, slices):
 def tone_record(nominal_folder, work):
     """The tones through the model in every mode, three runs side by side."""
     nominal = read_parameters(nominal_folder / "mmdac6_model_parameters.svh")
-    delay = model_sfdr.window_delay(nominal)
+    delay = model_runs.window_delay(nominal)
     work.mkdir(parents=True, exist_ok=True)
     codes, slices = tone_stream()
     np.savetxt(work / "codes.txt", codes, fmt="%d")
@@ -223,20 +215,19 @@ def tone_record(nominal_folder, work):
     runs = {}
     for mode in MODES:
         command = ["vvp", "-n", str(work / "records.vvp"), f"+codes={work / 'codes.txt'}",
-                   f"+record={work / f'{mode}.txt'}", f"+window_delay={delay:.6f}", f"+mode={mode}"]
+                   f"+record={work / f'{mode}.txt'}", f"+wave={work / f'{mode}_wave.txt'}",
+                   f"+window_delay={delay:.6f}", f"+mode={mode}"]
         print(f"running the model on {len(codes)} samples in {mode.upper()}", flush=True)
         log = open(work / f"{mode}.log", "w")
         runs[mode] = (subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT), log)
-    records = {}
-    lsb = nominal["reference_current"][0] * 2
+    waves = {}
     for mode, (process, log) in runs.items():
         code = process.wait(timeout=model_runs.TIME_LIMIT)
         log.close()
         if code != 0 or "samples recorded" not in (work / f"{mode}.log").read_text():
             fail(f"the {mode} model run failed, see {work / f'{mode}.log'}")
-        records[mode] = model_runs.read_quarters(work / f"{mode}.txt", codes)
-        check_quarters(mode, records[mode], lsb)
-    return tone_figures(records, codes, slices)
+        waves[mode] = model_compare.read_wave(work / f"{mode}_wave.txt")
+    return tone_figures(waves, codes, slices)
 
 
 def signoff_cpu(folders):
@@ -253,20 +244,20 @@ def signoff_cpu(folders):
     return total
 
 
-def gate_overlap(parameters):
-    """Mean time in ns from the cells' gate rise to their gate fall."""
-    rises = [value for name, (value, _) in parameters.items() if name.startswith("cell_rise_ns[")]
-    falls = [value for name, (value, _) in parameters.items() if name.startswith("cell_fall_ns[")]
-    if not rises or len(rises) != len(falls):
-        fail(f"{len(rises)} rise and {len(falls)} fall delays in the parameters")
-    return float(np.mean(falls) - np.mean(rises))
+def steering_lead(parameters):
+    """Mean time in ns by which the cells' data changes steer toward outp ahead of those toward outn."""
+    to_p = [value for name, (value, _) in parameters.items() if re.fullmatch(r"steer_to_p_ns\[\d+\]\[0\]", name)]
+    to_n = [value for name, (value, _) in parameters.items() if re.fullmatch(r"steer_to_n_ns\[\d+\]\[0\]", name)]
+    if not to_p or len(to_p) != len(to_n):
+        fail(f"{len(to_p)} and {len(to_n)} data-change steering instants in the parameters")
+    return float(np.mean(to_n) - np.mean(to_p))
 
 
 def status(met):
     return "met" if met else "missed"
 
 
-def document(run, mismatch, failures, tones, overlap, timing):
+def document(run, mismatch, failures, tones, lead, timing):
     """The records as a Markdown page."""
     seeds = [row["seed"] for row in mismatch]
     inl = statistics([row["inl"] for row in mismatch], seeds, INL_LIMIT)
@@ -284,11 +275,12 @@ def document(run, mismatch, failures, tones, overlap, timing):
         "# Model records",
         "",
         "These records are too long for CI, so they come from the real-number model at tt, whose parameters "
-        "are taken from ngspice block runs of the same `make records` run. The model's cells switch instantly "
-        "at their mean rise and fall gate delays, and while one gate has risen and the other not yet fallen "
-        "the cell's current is split evenly between the outputs. The model has no glitch energy, no clock "
+        "are taken from ngspice block runs of the same `make records` run. Each of the model's cells steers its "
+        "whole current at once, at the instant that the cells run measured for that cell, that kind of change "
+        "and that direction, and it splits the current evenly while both gates are on in RCR. The model has "
+        "no glitch energy, no clock "
         "jitter and no noise, and its output conductance is the only nonlinearity of the array. The records "
-        "show what the array's mismatch and the cells' mean timing give on their own, and are not sign-off "
+        "show what the array's mismatch and the cells' steering instants give on their own, and are not sign-off "
         "figures.",
         "",
         "## Static linearity over mismatch",
@@ -325,11 +317,11 @@ def document(run, mismatch, failures, tones, overlap, timing):
         "",
         f"Each tone is a coherent full-scale sine of {RECORD} samples at {SAMPLE_RATE / 1e6:.0f} MS/s with an "
         "odd number of cycles, played behind a lead of its own last samples through the model with the nominal "
-        "tt parameters, in NRZ, RC and RCR. The output is recorded as the mean of each quarter sample, every "
-        "window opened the cells' mean gate delay after its clk edge. The NRZ SFDR is taken from the sample "
-        "means over the first Nyquist zone, as the model_sfdr bench takes it, and the quantisation of ideal "
-        "6-bit codes limits it as shown. Each image is read at fs-f0 (RC) or 2fs-f0 (RCR) from the quarter "
-        "record against the NRZ fundamental, and its error is that level less the ideal pulse's. The "
+        "tt parameters, in NRZ, RC and RCR. Every figure is read from the model's differential output as it "
+        "steps, as the images bench reads the transistors' output. The NRZ SFDR is taken over the first "
+        "Nyquist zone, as the model_sfdr bench takes it, and the quantisation of ideal 6-bit codes held for a "
+        "sample each limits it as shown. Each image is read at fs-f0 (RC) or 2fs-f0 (RCR) against the NRZ "
+        "fundamental, and its error is that level less the ideal pulse's. The "
         f"specification holds the image error within {IMAGE_LIMIT:g} dB on transistors at 46.875 MHz, and its "
         f"stretch row asks for an NRZ SFDR of {SFDR_LIMIT:g} dBc or more across the zone.",
         "",
@@ -347,10 +339,9 @@ def document(run, mismatch, failures, tones, overlap, timing):
         "",
         f"The lowest NRZ SFDR is {worst_sfdr['sfdr']:.2f} dBc at {worst_sfdr['tone'] / 1e6:.2f} MHz. The largest "
         f"image errors are {worst_rc['rc_error']:+.3f} dB in RC at {worst_rc['tone'] / 1e6:.2f} MHz and "
-        f"{worst_rcr['rcr_error']:+.3f} dB in RCR at {worst_rcr['tone'] / 1e6:.2f} MHz. Most of the image "
-        f"error comes from the even split, which lasts {overlap * 1e3:.0f} ps from a cell's mean rise to its "
-        "mean fall. Every RC half sample and every RCR quarter loses that much of its pulse area at each cell "
-        "change, while an NRZ sample loses it only where the code changes.",
+        f"{worst_rcr['rcr_error']:+.3f} dB in RCR at {worst_rcr['tone'] / 1e6:.2f} MHz. A data change steers "
+        f"toward outp {lead * 1e3:.0f} ps ahead of one toward outn, which sets the even-order distortion of "
+        "the NRZ records.",
         "",
         "## Run time",
         "",
@@ -392,7 +383,7 @@ def main():
     signoff = signoff_cpu([nominal_folder] + sample_folders)
     timing = {"wall": time.time() - started, "cpu": script + signoff, "script": script, "signoff": signoff}
     nominal = read_parameters(nominal_folder / "mmdac6_model_parameters.svh")
-    output.write_text(document(run, mismatch, failures, tones, gate_overlap(nominal), timing))
+    output.write_text(document(run, mismatch, failures, tones, steering_lead(nominal), timing))
     print(f"wrote {output}: {timing['wall'] / 60:.1f} minutes, {timing['cpu'] / 60:.1f} CPU-minutes", flush=True)
     if failures:
         fail(f"{len(failures)} seeds did not run")

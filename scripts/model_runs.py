@@ -7,8 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+import gate_timing
 import measure
-import timing_bench
 import spice_run
 from measure import fail
 
@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SAMPLE = 2.5e-9
 LOAD = 50.0
 LSB_COUNT = 63
-CELLS = timing_bench.CELLS
+CELLS = gate_timing.CELLS
 OUTPUTS = [f"i_{cell}" for cell in CELLS]
 # the array's own port order
 ARRAY_PORTS = [f"i_t{index}" for index in range(15)] + ["i_b0", "i_b1"]
@@ -31,9 +31,17 @@ BIAS_ENABLE = 150e-9
 BIAS_STOP = 260e-9
 EDGE = 100e-12
 
-# Cells run: the timing bench's deck with the shortest schedule that gives every gate a rising and a falling
-# edge, on both clk edges.
-CELLS_SCHEDULE = [("nrz", 0), ("nrz", 1), ("rcr", 1), ("nrz", 0)]
+# Cells run: the timing bench's deck with the shortest schedule that holds every kind of steering change in
+# both directions, and gives every gate a rising and a falling edge on both clk edges.
+CELLS_SCHEDULE = [("nrz", 0), ("nrz", 1), ("rc", 0), ("rcr", 0), ("rcr", 0), ("rcr", 1), ("rcr", 1), ("nrz", 0)]
+# The model's kinds of steering change, in its own order
+STEERING_KINDS = ("data swap", "rising-edge mode swap", "falling-edge mode swap", "both-on entry",
+                  "both-on exit with a data change", "both-on exit")
+SWAP_KINDS = (0, 1, 2)
+# The spread that the swaps' output delays may have, and the search for the output's steps
+DELAY_SPREAD = 20e-12
+STEP_ITERATIONS = 6
+STEP_SETTLED = 0.1e-12
 
 # Array run: the outputs held by their switches at two termination levels
 TERMINATION_STEP = 0.2
@@ -141,16 +149,18 @@ def start(folder, name, text):
     return spice_run.start(folder / name, f"{name}.sp", text)
 
 
-def run_block_runs(folder, header, netlist):
-    """Run the three block runs one after another.
+def run_block_runs(folder, header, netlist, names=("bias", "array", "cells")):
+    """Run the named block runs one after another.
 
     They run in turn, not side by side, because signoff already fills every core with bench runs, and more
     processes than cores slow every run on the machine.
     """
-    cells_text = timing_bench.deck(header, netlist, CELLS_SCHEDULE, record="cells.txt")
-    decks = {"bias": bias_deck(header, netlist), "array": array_deck(header, netlist), "cells": cells_text}
-    for name, text in decks.items():
-        spice_run.finish(start(folder, name, text))
+    decks = {"bias": lambda: bias_deck(header, netlist), "array": lambda: array_deck(header, netlist),
+             "cells": lambda: gate_timing.deck(header, netlist, CELLS_SCHEDULE, record="cells.txt")}
+    for name in names:
+        if name not in decks:
+            fail(f"no block run named {name}")
+        spice_run.finish(start(folder, name, decks[name]()))
 
 
 def array_parameters(folder):
@@ -301,17 +311,137 @@ def fit_threshold(time, vbn, level, vbn_final, capacitance, reference_current):
     return float(thresholds[best])
 
 
+def steering_changes(schedule, first, last):
+    """Kind and side of every change of a cell's gate pair at boundaries first..last, keyed by boundary.
+
+    The kind indexes STEERING_KINDS, and the side is +1 where the current moves toward outp, -1 toward outn."""
+    levels = gate_timing.gate_levels(schedule)
+    if last >= len(levels):
+        fail(f"boundary {last} lies past the schedule's {len(levels)} quarters")
+    changes = {}
+    for boundary in range(first, last + 1):
+        old, new = levels[boundary - 1], levels[boundary]
+        if old == new:
+            continue
+        data_changed = boundary % 4 == 0 and schedule[boundary // 4][1] != schedule[boundary // 4 - 1][1]
+        side = 1 if new[0] - new[1] > old[0] - old[1] else -1
+        if sum(old) == 1 and sum(new) == 1:
+            kind = 0 if data_changed else 1 if boundary % 2 == 0 else 2
+        elif sum(old) == 1 and sum(new) == 2:
+            kind = 3
+        elif sum(old) == 2 and sum(new) == 1:
+            kind = 4 if data_changed else 5
+        else:
+            fail(f"boundary {boundary}: gates {old} to {new} is no steering change")
+        changes[boundary] = (kind, side)
+    return changes
+
+
+def step_instant(time, current, start, stop, before, after):
+    """Instant of the ideal step from before to after that carries the same charge over start..stop.
+
+    The current must be within a tenth of the step of its old and new levels at the window's ends, so that the
+    whole step lies inside it."""
+    step = after - before
+    if not abs(step) > 0:
+        fail("no step between the two levels")
+    for when, level in ((start, before), (stop, after)):
+        if abs(np.interp(when, time, current) - level) > 0.1 * abs(step):
+            fail(f"the output at {when * 1e9:.3f} ns is not settled for a step from {before:.4g} to {after:.4g}")
+    charge = measure.time_average(time, current, start, stop) * (stop - start)
+    return (charge - after * stop + before * start) / (before - after)
+
+
+def output_steps(time, current, bounds, guesses):
+    """Instant of the output's step at every boundary with a change, after its boundary, from first guesses.
+
+    Each step's charge is taken from the middle of the stretch before it to the middle of the stretch after it,
+    and each stretch's level from its second half, so the search repeats until no instant moves. The first
+    and last stretches reach two quarters beyond their steps."""
+    order = sorted(guesses)
+    instants = dict(guesses)
+    for _ in range(STEP_ITERATIONS):
+        steps = np.array([bounds[boundary] + instants[boundary] for boundary in order])
+        if np.any(np.diff(steps) <= 0):
+            fail("the output's steps are out of order")
+        ends = np.concatenate(([steps[0] - 2 * gate_timing.QUARTER], steps,
+                               [min(steps[-1] + 2 * gate_timing.QUARTER, time[-1])]))
+
+        def level(first, last):
+            return measure.time_average(time, current, first + 0.5 * (last - first), last - 0.1 * (last - first))
+
+        found = {}
+        for index, boundary in enumerate(order, 1):
+            before, this, after = ends[index - 1], ends[index], ends[index + 1]
+            found[boundary] = step_instant(time, current, (before + this) / 2, (this + after) / 2,
+                                           level(before, this), level(this, after)) - bounds[boundary]
+        moved = max(abs(found[boundary] - instants[boundary]) for boundary in order)
+        instants = found
+    if moved > STEP_SETTLED:
+        fail(f"the output's steps still move by {moved * 1e12:.2f} ps")
+    return instants
+
+
+def steering_instants(time, current, waves, bounds, vdd, schedule):
+    """Steering instant of every change of every cell, keyed by (cell, boundary), each (offset, kind, side).
+
+    A swap steers where the cell's gates cross. Entering or leaving both-on moves half the current while one gate
+    alone moves, so its instant comes from the output's step, less the output's delay after the gates' crossing
+    at the swaps, and each cell's own gate edge sets how far it lies from the mean."""
+    changes = steering_changes(schedule, gate_timing.FIRST_BOUNDARY, len(bounds) - 2)
+    levels = gate_timing.gate_levels(schedule)
+    swaps = gate_timing.steering_offsets(time, waves, bounds[:-1], levels, vdd)
+    edges = gate_timing.gate_offsets(time, waves, bounds[:-1], vdd, levels)
+
+    # each change's gate timing, the mean over the cells
+    gates, moving = {}, {}
+    for boundary, (kind, side) in changes.items():
+        if kind in SWAP_KINDS:
+            crossing = [swaps[(cell, boundary)] for cell in waves]
+            if any(sense != side for _, sense in crossing):
+                fail(f"boundary {boundary}: a cell steers against its schedule")
+            gates[boundary] = float(np.mean([offset for offset, _ in crossing]))
+            continue
+        moving[boundary] = {cell: [offset for (name, at, _), (offset, _) in edges.items()
+                                   if name == cell and at == boundary] for cell in waves}
+        if any(len(found) != 1 for found in moving[boundary].values()):
+            fail(f"boundary {boundary}: each cell must move one gate to enter or leave both-on")
+        gates[boundary] = float(np.mean([found[0] for found in moving[boundary].values()]))
+
+    # output steps, and the output's delay after the gates cross at the swaps
+    steps = output_steps(time, current, bounds, gates)
+    delays = [steps[boundary] - gates[boundary] for boundary, (kind, _) in changes.items() if kind in SWAP_KINDS]
+    if not delays:
+        fail("the schedule has no swap")
+    if np.ptp(delays) > DELAY_SPREAD:
+        fail(f"the output follows the gates' crossing by {min(delays) * 1e12:.1f} to {max(delays) * 1e12:.1f} ps, "
+             f"more than {DELAY_SPREAD * 1e12:.0f} ps apart")
+    delay = float(np.mean(delays))
+    print(f"the output steps {delay * 1e12:.1f} ps after the gates cross, within {np.ptp(delays) * 1e12:.1f} ps "
+          f"over {len(delays)} swaps", flush=True)
+
+    instants = {}
+    for boundary, (kind, side) in changes.items():
+        for cell in waves:
+            if kind in SWAP_KINDS:
+                instants[(cell, boundary)] = (swaps[(cell, boundary)][0], kind, side)
+            else:
+                instants[(cell, boundary)] = (steps[boundary] - delay + moving[boundary][cell][0] - gates[boundary],
+                                              kind, side)
+    return instants
+
+
 def cells_parameters(folder, vdd):
-    """Each cell's rising and falling gate delay after the clk pin, and the dclk pin's delay."""
-    names = ["v(clk)", "v(xdut.ck)", "v(dclk)"]
-    names += [f"v(xdut.xcell_{cell}.{gate})" for cell in CELLS for gate in timing_bench.GATES]
+    """Each cell's steering instants and rising and falling gate delays after the clk pin, and the dclk pin's delay."""
+    names = ["v(clk)", "v(xdut.ck)", "v(dclk)", "v(outp)", "v(outn)"]
+    names += [f"v(xdut.xcell_{cell}.{gate})" for cell in CELLS for gate in gate_timing.GATES]
     data = measure.read_wrdata(folder / "cells" / "cells.txt", names)
     time = data["time"]
     last = 4 * (len(CELLS_SCHEDULE) - 1)
-    bounds = timing_bench.boundaries(time, data["v(clk)"], vdd, last)
-    timing_bench.check_ck(time, data["v(xdut.ck)"], bounds, vdd)
-    waves = {cell: {gate: data[f"v(xdut.xcell_{cell}.{gate})"] for gate in timing_bench.GATES} for cell in CELLS}
-    offsets = timing_bench.gate_offsets(time, waves, bounds, vdd, timing_bench.gate_levels(CELLS_SCHEDULE))
+    bounds = gate_timing.boundaries(time, data["v(clk)"], vdd, last + 1)
+    gate_timing.check_ck(time, data["v(xdut.ck)"], bounds[:-1], vdd)
+    waves = {cell: {gate: data[f"v(xdut.xcell_{cell}.{gate})"] for gate in gate_timing.GATES} for cell in CELLS}
+    offsets = gate_timing.gate_offsets(time, waves, bounds[:-1], vdd, gate_timing.gate_levels(CELLS_SCHEDULE))
     parameters = {}
     source = "cells run, mean gate crossing after the clk pin"
     for index, cell in enumerate(CELLS):
@@ -322,17 +452,49 @@ def cells_parameters(folder, vdd):
         parameters[f"cell_rise_ns[{index}]"] = (float(np.mean(rising)) * 1e9, f"{source}, {len(rising)} edges")
         parameters[f"cell_fall_ns[{index}]"] = (float(np.mean(falling)) * 1e9, f"{source}, {len(falling)} edges")
 
-    # dclk rises at the mid-sample clk edge and falls at the sample edge
+    # steering instants by kind and side
+    current = (data["v(outn)"] - data["v(outp)"]) / LOAD
+    instants = steering_instants(time, current, waves, bounds, vdd, CELLS_SCHEDULE)
+    for side, name in ((1, "p"), (-1, "n")):
+        for kind, title in enumerate(STEERING_KINDS):
+            found = []
+            for index, cell in enumerate(CELLS):
+                values = [offset for (owner, _), (offset, sort, sense) in instants.items()
+                          if owner == cell and sort == kind and sense == side]
+                if not values:
+                    fail(f"the cells run has no {title} toward out{name}")
+                how = "gates' crossing" if kind in SWAP_KINDS else "output step less the swaps' output delay"
+                parameters[f"steer_to_{name}_ns[{index}][{kind}]"] = (
+                    float(np.mean(values)) * 1e9, f"cells run, {title} toward out{name} of {cell}, {how}, "
+                                                  f"mean of {len(values)}")
+                found.append(np.mean(values))
+            print(f"steering: {title} toward out{name} {np.mean(found) * 1e12:.1f} ps after the clk edge "
+                  f"(cells within {np.ptp(found) * 1e12:.1f} ps)", flush=True)
+
+    # dclk rises at the mid-sample clk edge and falls at the sample edge, both rising clk edges
+    # The delay can pass a quarter at the slow corner, so each edge is matched to the last rising clk edge.
     delays = []
-    for when, direction in timing_bench.crossings(time, data["v(dclk)"], vdd / 2):
-        nearest = bounds[bounds <= when]
-        if len(nearest) and (len(nearest) - 1) % 2 == 0 and when - nearest[-1] < 2 * timing_bench.QUARTER:
+    rising = bounds[::2]
+    for when, direction in gate_timing.crossings(time, data["v(dclk)"], vdd / 2):
+        nearest = rising[rising <= when]
+        if len(nearest) and when - nearest[-1] < 2 * gate_timing.QUARTER:
             delays.append(when - nearest[-1])
     if not delays:
         fail("no dclk edge follows a clk edge")
     parameters["dclk_delay_ns"] = (float(np.mean(delays)) * 1e9, f"cells run, dclk pin after the clk pin, "
                                                                    f"{len(delays)} edges")
     return parameters
+
+
+def window_delay(parameters):
+    """Mean steering instant of the cells, where each sample's window opens."""
+    delays = [value for name, (value, _) in parameters.items() if name.startswith(("steer_to_p_ns", "steer_to_n_ns"))]
+    if len(delays) != 2 * len(STEERING_KINDS) * len(CELLS):
+        fail(f"{len(delays)} steering instants in the parameters")
+    delay = float(np.mean(delays))
+    if not 0 < delay < 0.9 * SAMPLE * 1e9:
+        fail(f"a mean steering instant of {delay:.3f} ns does not fit in a sample")
+    return delay
 
 
 def block_parameters(folder, vdd, vterm):

@@ -5,6 +5,7 @@ import subprocess
 import numpy as np
 
 import measure
+import model_compare
 import model_runs
 import wake_bench
 from measure import fail, report
@@ -82,24 +83,17 @@ def ramp_levels(currents):
     return held[:, 1:RAMP_HOLD - 1].mean(axis=1)
 
 
-def window_delay(parameters):
-    """Mean gate delay of the cells, where each sample's window opens."""
-    delays = [value for name, (value, _) in parameters.items() if name.startswith(("cell_rise_ns", "cell_fall_ns"))]
-    if len(delays) != 2 * len(model_runs.CELLS):
-        fail(f"{len(delays)} cell delays in the parameters")
-    delay = float(np.mean(delays))
-    if not 0 < delay < 0.9 * model_runs.SAMPLE * 1e9:
-        fail(f"a mean gate delay of {delay:.3f} ns does not fit in a sample")
-    return delay
+def run_stream(folder, codes, delay, wave=None):
+    """Mean differential current of every sample of the code stream, in NRZ, from its four quarters.
 
-
-def run_stream(folder, codes, delay):
-    """Mean differential current of every sample of the code stream, in NRZ, from its four quarters."""
+    wave, if given, is the file that takes every change of the output."""
     np.savetxt(folder / "codes.txt", codes, fmt="%d")
     model_runs.compile_model(folder, "model/stream_tb.sv", folder / "model_sfdr.vvp", [("STEP_NS", STREAM_STEP_NS)])
     record = folder / "quarters.txt"
     command = ["vvp", "-n", str(folder / "model_sfdr.vvp"), f"+codes={folder / 'codes.txt'}", f"+record={record}",
                f"+window_delay={delay:.6f}", "+mode=nrz"]
+    if wave:
+        command.append(f"+wave={wave}")
     print(f"running the model on {len(codes)} samples", flush=True)
     result = subprocess.run(command, capture_output=True, text=True, timeout=model_runs.TIME_LIMIT)
     (folder / "model_sfdr.log").write_text(result.stdout + result.stderr)
@@ -108,24 +102,39 @@ def run_stream(folder, codes, delay):
     return model_runs.read_quarters(record, codes).mean(axis=1)
 
 
-def evaluate(currents, codes, slices):
+def held_distortion(changes, start, cycles):
+    """NRZ SFDR, HD2, HD3 and the worst spur's bin of a record of the output held between its changes."""
+    amplitudes = model_compare.held_amplitudes(changes, start, RECORD / SAMPLE_RATE, RECORD // 2)
+    return measure.nrz_distortion(amplitudes, cycles, RECORD)
+
+
+def evaluate(currents, codes, slices, changes, edges):
+    """Static linearity from the ramp's sample means, and each tone's distortion from the continuous output.
+
+    The SFDR and the second harmonic are read from the output as it steps, as the images bench reads the
+    transistors'. The ideal 6-bit codes held for a sample each set the floor, and the sample means less their
+    best straight line in the codes give the errors alone."""
     levels = ramp_levels(currents)
     inl, dnl, lsb, inl_code, dnl_code = measure.inl_dnl(levels)
     print(f"model ramp: full scale {(levels[-1] - levels[0]) / 2 * 1e3:.4f} mA, worst INL at code {inl_code}, "
           f"worst DNL at step {dnl_code}", flush=True)
-    worst, ideal, errors = None, None, None
+    taken = model_compare.sample_edges(edges, codes)
+    held_codes = np.column_stack((np.arange(len(codes)) / SAMPLE_RATE, codes))
+    worst, ideal, errors, second = None, None, None, None
     for cycles, (start, stop) in slices.items():
-        sfdr, spur = spectrum_sfdr(currents[start:stop], cycles)
-        floor, _ = spectrum_sfdr(codes[start:stop], cycles)
+        sfdr, hd2, hd3, spur = held_distortion(changes, taken[start], cycles)
+        floor, _, _, _ = held_distortion(held_codes, start / SAMPLE_RATE, cycles)
         error = error_sfdr(currents[start:stop], codes[start:stop], cycles)
         tone = cycles * SAMPLE_RATE / RECORD
         print(f"tone {tone / 1e6:.2f} MHz: SFDR {sfdr:.2f} dBc, worst spur at {spur * SAMPLE_RATE / RECORD / 1e6:.2f} "
-              f"MHz, ideal 6-bit codes {floor:.2f} dBc, errors alone {error:.2f} dBc", flush=True)
+              f"MHz, HD2 {hd2:.2f} dBc, HD3 {hd3:.2f} dBc, ideal 6-bit codes {floor:.2f} dBc, errors alone "
+              f"{error:.2f} dBc", flush=True)
         if worst is None or sfdr < worst[0]:
             worst = (sfdr, tone)
         ideal = floor if ideal is None else min(ideal, floor)
         errors = error if errors is None else min(errors, error)
-    return inl, dnl, worst, ideal, errors
+        second = hd2 if second is None else max(second, hd2)
+    return inl, dnl, worst, ideal, errors, second
 
 
 def main():
@@ -134,10 +143,13 @@ def main():
     parameters = model_runs.block_parameters(folder, vdd, vterm)
     model_runs.write_parameters(folder / "mmdac6_model_parameters.svh", parameters, corner)
     codes, slices = stream()
-    currents = run_stream(folder, codes, window_delay(parameters))
-    inl, dnl, (sfdr, tone), ideal, errors = evaluate(currents, codes, slices)
+    wave = folder / "model_sfdr_wave.txt"
+    currents = run_stream(folder, codes, model_runs.window_delay(parameters), wave)
+    changes, edges = model_compare.read_wave(wave)
+    inl, dnl, (sfdr, tone), ideal, errors, hd2 = evaluate(currents, codes, slices, changes, edges)
     report("sfdr_dbc", sfdr)
     report("worst_tone_mhz", tone / 1e6)
+    report("hd2_dbc", hd2)
     report("ideal_sfdr_dbc", ideal)
     report("error_sfdr_dbc", errors)
     report("inl_lsb", inl)

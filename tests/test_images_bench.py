@@ -109,3 +109,49 @@ def test_lsb_of_a_code_staircase(lsb):
     time = np.arange(0, 128 * 2.5e-9, 2.5e-9 / 40)
     value = lsb * (codes[np.minimum((time / 2.5e-9).astype(int), 127)] - 31.5)
     assert images_bench.lsb_current(time, value) == pytest.approx(lsb, rel=1e-6)
+
+
+# NRZ distortion
+
+def tone_with_harmonic(second, third=0.0, samples=128, cycles=15, points=4096):
+    """A held-sample tone of amplitude 1 with given second and third harmonics, one record period long."""
+    index = np.arange(samples)
+    phase = 2 * np.pi * cycles * index / samples
+    values = np.sin(phase) + second * np.cos(2 * phase) + third * np.sin(3 * phase)
+    return measure.held_codes(values, 2.5e-9)
+
+
+def test_ideal_codes_give_the_six_bit_floor():
+    sfdr, hd2, _, _ = images_bench.ideal_distortion()
+    assert sfdr == pytest.approx(47.69, abs=0.02)
+    assert hd2 == pytest.approx(-66.72, abs=0.02)
+
+
+@pytest.mark.parametrize("second, third", [(0.01, 0.003), (0.003, 0.01)])
+def test_distortion_reads_the_larger_harmonic(second, third):
+    time, value = tone_with_harmonic(second, third)
+    sfdr, hd2, hd3, worst = images_bench.distortion(time, value)
+    # each held bin carries the hold's sinc, against the fundamental's
+    hold = [abs(np.sinc(k / 128)) / abs(np.sinc(15 / 128)) for k in (30, 45)]
+    assert hd2 == pytest.approx(20 * np.log10(second * hold[0]), abs=0.05)
+    assert hd3 == pytest.approx(20 * np.log10(third * hold[1]), abs=0.05)
+    assert sfdr == pytest.approx(-max(hd2, hd3), abs=0.05)
+    assert worst == (30 if second > third else 45)
+
+
+def test_second_harmonic_of_a_high_tone_aliases():
+    assert measure.alias_bin(2, 59, 128) == 10
+    assert measure.alias_bin(3, 15, 128) == 45
+    assert measure.alias_bin(3, 59, 128) == 49
+
+
+def test_distortion_without_a_tone_fails():
+    time = np.array([0.0, 128 * 2.5e-9])
+    with pytest.raises(measure.MeasureError, match="no fundamental"):
+        images_bench.distortion(time, np.zeros(2))
+
+
+def test_distortion_of_a_short_record_fails():
+    time, value = tone_with_harmonic(0.01)
+    with pytest.raises(measure.MeasureError, match="outside the waveform"):
+        images_bench.distortion(time[: len(time) // 2], value[: len(value) // 2])

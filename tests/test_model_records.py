@@ -23,6 +23,9 @@ def nominal_set():
         parameters[f"cell_conductance[{index}]"] = (5.8e-7, "array run")
         parameters[f"cell_rise_ns[{index}]"] = (0.83, "cells run")
         parameters[f"cell_fall_ns[{index}]"] = (0.91, "cells run")
+        for kind in range(len(model_runs.STEERING_KINDS)):
+            parameters[f"steer_to_p_ns[{index}][{kind}]"] = (0.84 if kind == 0 else 0.9, "cells run")
+            parameters[f"steer_to_n_ns[{index}][{kind}]"] = (0.896 if kind == 0 else 0.9, "cells run")
     return parameters
 
 
@@ -33,11 +36,12 @@ def test_read_parameters_returns_what_was_written(tmp_path):
     parameters = model_records.read_parameters(tmp_path / "set.svh")
     assert parameters["cell_current[2]"] == (pytest.approx(2.56e-4), "array run")
     assert parameters["output_voltage"][1] == "array run, outp"
+    assert parameters["steer_to_n_ns[1][0]"] == (pytest.approx(0.896), "cells run")
     assert len(parameters) == len(nominal_set())
 
 
 @pytest.mark.parametrize("line", ["cell_current[0] = x;  // array run", "cell_current[0] 2e-4;  // array run",
-                                  "cell_current[0] = 2e-4"])
+                                  "cell_current[0] = 2e-4", "steer_to_p_ns[0][1][2] = 0.9;  // cells run"])
 def test_read_parameters_fails_on_a_garbled_line(tmp_path, line):
     (tmp_path / "set.svh").write_text(f"reference_current = 6.4e-05;  // array run\n{line}\n")
     with pytest.raises(measure.MeasureError):
@@ -65,8 +69,20 @@ def test_seed_parameters_fails_on_a_cell_the_nominal_set_lacks():
         model_records.seed_parameters(nominal_set(), {"cell_current[7]": (2.6e-4, "array run")})
 
 
-def test_gate_overlap_is_fall_less_rise():
-    assert model_records.gate_overlap(nominal_set()) == pytest.approx(0.08)
+@pytest.mark.parametrize("to_p, to_n", [(0.84, 0.896), (0.896, 0.84)])
+def test_steering_lead_is_the_data_change_toward_outn_less_toward_outp(to_p, to_n):
+    parameters = nominal_set()
+    for index in range(3):
+        parameters[f"steer_to_p_ns[{index}][0]"] = (to_p, "cells run")
+        parameters[f"steer_to_n_ns[{index}][0]"] = (to_n, "cells run")
+    assert model_records.steering_lead(parameters) == pytest.approx(to_n - to_p)
+
+
+def test_steering_lead_fails_without_both_directions():
+    parameters = nominal_set()
+    del parameters["steer_to_n_ns[2][0]"]
+    with pytest.raises(measure.MeasureError):
+        model_records.steering_lead(parameters)
 
 
 # mismatch header
@@ -124,14 +140,21 @@ def test_joint_yield_fails_on_unequal_counts():
         model_records.joint_yield([0.1, 0.2], [0.1])
 
 
-# quarter records
+# tone records
 
-def ideal_quarters(codes, mode, image_gain=1.0):
+def ideal_waves(codes, image_gain=1.0):
+    """Output changes and sample edges of ideal pulses in every mode, each step at its quarter's edge."""
+    quarter = 1 / model_records.SAMPLE_RATE / 4
     level = (2.0 * np.asarray(codes) - 63) * 1.28e-4
-    shapes = {"nrz": [level] * 4, "rc": [level, level, -level, -level],
-              "rcr": [level, -level, 0 * level, 0 * level]}
-    quarters = np.stack(shapes[mode], axis=1)
-    return quarters if mode == "nrz" else quarters * image_gain
+    shapes = {"nrz": (1, 1, 1, 1), "rc": (1, 1, -1, -1), "rcr": (1, -1, 0, 0)}
+    edges = np.column_stack((4 * quarter * np.arange(len(codes)), codes))
+    waves = {}
+    for mode, shape in shapes.items():
+        gain = 1.0 if mode == "nrz" else image_gain
+        values = (gain * level[:, None] * np.array(shape)[None, :]).reshape(-1)
+        changes = np.column_stack((quarter * np.arange(len(values)), values))
+        waves[mode] = (changes, edges)
+    return waves
 
 
 def test_tone_stream_has_each_tone_behind_its_lead():
@@ -144,8 +167,7 @@ def test_tone_stream_has_each_tone_behind_its_lead():
 
 def test_ideal_pulses_have_no_image_error():
     codes, slices = model_records.tone_stream([481])
-    records = {mode: ideal_quarters(codes, mode) for mode in model_records.MODES}
-    row, = model_records.tone_figures(records, codes, slices)
+    row, = model_records.tone_figures(ideal_waves(codes), codes, slices)
     assert row["rc_error"] == pytest.approx(0, abs=1e-6)
     assert row["rcr_error"] == pytest.approx(0, abs=1e-6)
     assert row["rc_image"] == pytest.approx(400e6 - row["tone"])
@@ -156,29 +178,23 @@ def test_ideal_pulses_have_no_image_error():
 @pytest.mark.parametrize("gain, error", [(2.0, 6.0206), (0.5, -6.0206)])
 def test_image_error_follows_the_image_level(gain, error):
     codes, slices = model_records.tone_stream([1451])
-    records = {mode: ideal_quarters(codes, mode, gain) for mode in model_records.MODES}
-    row, = model_records.tone_figures(records, codes, slices)
+    row, = model_records.tone_figures(ideal_waves(codes, gain), codes, slices)
     assert row["rc_error"] == pytest.approx(error, abs=1e-3)
     assert row["rcr_error"] == pytest.approx(error, abs=1e-3)
 
 
-def test_quarter_spectrum_of_a_known_tone():
-    index = np.arange(16384)
-    amplitudes = model_records.quarter_spectrum(3.0 * np.cos(2 * np.pi * 100 * index / 16384))
-    assert amplitudes[100] == pytest.approx(3.0 * np.sinc(100 / 16384))
-    assert amplitudes[101] == pytest.approx(0, abs=1e-9)
+@pytest.mark.parametrize("checked, played", [("rc", "nrz"), ("rcr", "nrz"), ("rcr", "rc")])
+def test_tone_figures_fail_on_the_wrong_mode(checked, played):
+    codes, slices = model_records.tone_stream([481])
+    waves = ideal_waves(codes)
+    waves[checked] = waves[played]
+    with pytest.raises(measure.MeasureError, match=f"{checked}: the image"):
+        model_records.tone_figures(waves, codes, slices)
 
 
-def test_check_quarters_passes_each_mode():
-    codes = model_sfdr.tone_codes(481)
-    for mode in model_records.MODES:
-        model_records.check_quarters(mode, ideal_quarters(codes, mode), 1.28e-4)
-
-
-@pytest.mark.parametrize("checked, played", [("nrz", "rc"), ("rc", "nrz"), ("rcr", "rc"), ("rc", "rcr")])
-def test_check_quarters_fails_on_the_wrong_mode(checked, played):
-    with pytest.raises(measure.MeasureError, match=checked):
-        model_records.check_quarters(checked, ideal_quarters(model_sfdr.tone_codes(481), played), 1.28e-4)
+def ideal_quarters(codes):
+    level = (2.0 * np.asarray(codes) - 63) * 1.28e-4
+    return np.stack([level, level, -level, -level], axis=1)
 
 
 def write_quarters(path, codes, quarters):
@@ -188,12 +204,12 @@ def write_quarters(path, codes, quarters):
 
 def test_read_quarters_returns_the_record(tmp_path):
     codes = np.array([3, 60, 31])
-    write_quarters(tmp_path / "nrz.txt", codes, ideal_quarters(codes, "rc"))
-    assert np.allclose(model_runs.read_quarters(tmp_path / "nrz.txt", codes), ideal_quarters(codes, "rc"))
+    write_quarters(tmp_path / "nrz.txt", codes, ideal_quarters(codes))
+    assert np.allclose(model_runs.read_quarters(tmp_path / "nrz.txt", codes), ideal_quarters(codes))
 
 
 def test_read_quarters_fails_on_a_shifted_code(tmp_path):
-    write_quarters(tmp_path / "nrz.txt", [3, 3, 60], ideal_quarters([3, 3, 60], "nrz"))
+    write_quarters(tmp_path / "nrz.txt", [3, 3, 60], ideal_quarters([3, 3, 60]))
     with pytest.raises(measure.MeasureError, match="sample 1 took code 3"):
         model_runs.read_quarters(tmp_path / "nrz.txt", np.array([3, 60, 31]))
 

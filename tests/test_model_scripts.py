@@ -69,13 +69,65 @@ def test_ramp_levels_leave_out_the_samples_beside_a_change():
     assert np.allclose(model_sfdr.ramp_levels(currents), np.arange(64))
 
 
-def test_window_delay_is_the_mean_gate_delay():
-    parameters = {f"cell_rise_ns[{index}]": (0.8, "") for index in range(17)}
-    parameters.update({f"cell_fall_ns[{index}]": (1.0, "") for index in range(17)})
-    assert model_sfdr.window_delay(parameters) == pytest.approx(0.9)
-    del parameters["cell_fall_ns[3]"]
+def test_window_delay_is_the_mean_steering_instant():
+    kinds = range(len(model_runs.STEERING_KINDS))
+    parameters = {f"steer_to_p_ns[{index}][{kind}]": (0.8, "") for index in range(17) for kind in kinds}
+    parameters.update({f"steer_to_n_ns[{index}][{kind}]": (1.0, "") for index in range(17) for kind in kinds})
+    parameters["cell_rise_ns[0]"] = (0.1, "")
+    assert model_runs.window_delay(parameters) == pytest.approx(0.9)
+    del parameters["steer_to_n_ns[3][2]"]
     with pytest.raises(measure.MeasureError):
-        model_sfdr.window_delay(parameters)
+        model_runs.window_delay(parameters)
+
+
+# steering changes of the cells run
+
+def test_steering_changes_name_each_kind_and_side():
+    schedule = [("nrz", 0), ("nrz", 1), ("rc", 0), ("rcr", 0), ("rcr", 0), ("rcr", 1), ("rcr", 1), ("nrz", 0)]
+    changes = model_runs.steering_changes(schedule, 4, 28)
+    assert changes[4] == (0, 1)      # NRZ 0 to 1
+    assert changes[8] == (0, -1)     # NRZ 1 to 0, with the mode moving to RC
+    assert changes[10] == (1, 1)     # RC second half of a 0
+    assert changes[13] == (2, 1)     # RCR second quarter of a 0
+    assert changes[14] == (3, -1)    # RCR both-on entry from outp
+    assert changes[16] == (5, -1)    # RCR 0 after 0
+    assert changes[20] == (4, 1)     # RCR 1 after 0
+    assert changes[28] == (4, -1)    # NRZ 0 after RCR 1
+    assert {kind_side for kind_side in changes.values()} == {(kind, side) for kind in range(6) for side in (1, -1)}
+
+
+def test_steering_changes_fail_past_the_schedule():
+    with pytest.raises(measure.MeasureError):
+        model_runs.steering_changes([("nrz", 0), ("nrz", 1)], 4, 8)
+
+
+@pytest.mark.parametrize("before, after", [(-4e-3, 4e-3), (4e-3, -4e-3), (0.0, 4e-3), (-4e-3, 0.0)])
+def test_step_instant_of_a_ramp_is_its_middle_either_way(before, after):
+    time = np.linspace(0, 2e-9, 2001)
+    middle, width = 0.93e-9, 0.1e-9
+    current = before + (after - before) * np.clip((time - middle) / width + 0.5, 0, 1)
+    assert model_runs.step_instant(time, current, 0.5e-9, 1.5e-9, before, after) == pytest.approx(middle, abs=1e-14)
+
+
+def test_step_instant_counts_an_overshoot_as_charge():
+    time = np.linspace(0, 2e-9, 2001)
+    current = np.where(time > 1e-9, 4e-3, -4e-3) + np.where((time > 1e-9) & (time < 1.1e-9), 0.8e-3, 0.0)
+    # 0.8 mA for 100 ps over an 8 mA step moves the instant 10 ps earlier
+    assert model_runs.step_instant(time, current, 0.5e-9, 1.5e-9, -4e-3, 4e-3) == pytest.approx(0.99e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("start, stop", [(0.95e-9, 1.5e-9), (0.5e-9, 0.95e-9)])
+def test_step_instant_fails_on_a_step_outside_its_window(start, stop):
+    time = np.linspace(0, 2e-9, 2001)
+    current = np.where(time > 1e-9, 4e-3, -4e-3) * np.clip((time - 0.93e-9) / 0.1e-9, -1, 1)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        model_runs.step_instant(time, current, start, stop, -4e-3, 4e-3)
+
+
+def test_step_instant_fails_without_a_step():
+    time = np.linspace(0, 2e-9, 11)
+    with pytest.raises(measure.MeasureError):
+        model_runs.step_instant(time, np.zeros(11), 0.5e-9, 1.5e-9, 0.0, 0.0)
 
 
 def write_record(path, time, outp, ready):
@@ -140,3 +192,37 @@ def test_sequencer_counts_come_from_the_rtl():
     assert model_runs.sequencer_count("PREBIAS_CYCLES") == 8
     with pytest.raises(measure.MeasureError):
         model_runs.sequencer_count("NO_SUCH_COUNT")
+
+
+def stepped_output(steps, quarter=0.625e-9, width=60e-12, overshoot=0.0):
+    """A current that ramps through (boundary, offset, level) steps, each level held until the next step."""
+    time = np.arange(0, 12e-9, 1e-12)
+    current = np.full(len(time), -4e-3)
+    level = -4e-3
+    for boundary, offset, new in steps:
+        middle = boundary * quarter + offset
+        share = np.clip((time - middle) / width + 0.5, 0, 1)
+        current = current + (new - level) * share
+        current += overshoot * (new - level) * np.where((time > middle) & (time < middle + 50e-12), 1.0, 0.0)
+        level = new
+    return time, current
+
+
+@pytest.mark.parametrize("overshoot", [0.0, 0.1])
+def test_output_steps_find_each_step_from_rough_guesses(overshoot):
+    steps = [(4, 0.84e-9, 4e-3), (8, 0.90e-9, -4e-3), (10, 0.93e-9, 0.0), (12, 0.77e-9, 4e-3), (13, 0.91e-9, -4e-3)]
+    time, current = stepped_output(steps, overshoot=overshoot)
+    bounds = 0.625e-9 * np.arange(18)
+    guesses = {boundary: offset - 30e-12 for boundary, offset, _ in steps}
+    found = model_runs.output_steps(time, current, bounds, guesses)
+    # an overshoot of a tenth of the step for 50 ps moves the step's charge 5 ps earlier
+    for boundary, offset, _ in steps:
+        assert found[boundary] == pytest.approx(offset - overshoot * 50e-12, abs=0.2e-12)
+
+
+def test_output_steps_fail_on_steps_out_of_order():
+    steps = [(4, 0.84e-9, 4e-3), (8, 0.90e-9, -4e-3)]
+    time, current = stepped_output(steps)
+    bounds = 0.625e-9 * np.arange(18)
+    with pytest.raises(measure.MeasureError, match="out of order"):
+        model_runs.output_steps(time, current, bounds, {4: 0.84e-9, 8: -2.0e-9})

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 import measure
-import timing_bench as bench
+import gate_timing as bench
+import timing_bench
 
 VDD = 1.2
 DELAY = 800e-12
@@ -188,10 +189,85 @@ def test_unsettled_quarter_fails():
 
 def test_missing_waveform_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="missing"):
-        bench.evaluate(tmp_path, VDD)
+        timing_bench.evaluate(tmp_path, VDD)
 
 
 def test_garbled_waveform_fails(tmp_path):
     (tmp_path / "timing.txt").write_text("time v(clk)\n0 0\n1e-12 oops\n2e-12 1\n")
     with pytest.raises(measure.MeasureError):
-        bench.evaluate(tmp_path, VDD)
+        timing_bench.evaluate(tmp_path, VDD)
+
+
+# steering instants
+
+def shifted_all(shift):
+    """Synthetic gates of every cell with shift[(boundary, gate)] added to that edge's centre."""
+    time, bounds, levels, _ = synthetic()
+    waves = {}
+    for cell in bench.CELLS:
+        waves[cell] = {}
+        for gate in bench.GATES:
+            own = {boundary: value for (boundary, name), value in shift.items() if name == gate}
+            waves[cell][gate] = gate_wave(time, bounds, levels, gate, own)
+    return time, bounds, levels, waves
+
+
+def test_swaps_leave_out_both_on():
+    levels = bench.gate_levels([("nrz", 0), ("rcr", 1), ("nrz", 0)])
+    # into quarter 0 and 1 of the RCR sample; into and out of both-on are not swaps
+    assert bench.swaps(levels, 1, 8) == [(4, 1), (5, -1)]
+
+
+def test_aligned_swaps_steer_at_the_gate_delay():
+    time, bounds, levels, waves = synthetic()
+    offsets = bench.steering_offsets(time, waves, bounds, levels, VDD)
+    count = len(bench.swaps(levels, bench.FIRST_BOUNDARY, bench.LAST_BOUNDARY))
+    assert len(offsets) == count * len(bench.CELLS)
+    half_range, centre, direction = bench.steering_figures(offsets)
+    assert half_range < 1e-12 and abs(direction) < 1e-12
+    assert centre == pytest.approx(DELAY, abs=1e-12)
+
+
+@pytest.mark.parametrize("late_direction, expected", [(-1, 15e-12), (1, -15e-12)])
+def test_a_late_falling_gate_moves_its_direction(late_direction, expected):
+    levels = bench.gate_levels(bench.SCHEDULE)
+    # the falling gate 30 ps late moves the crossing of two equal ramps by 15 ps
+    falling = "gate_p" if late_direction < 0 else "gate_n"
+    shift = {(boundary, falling): 30e-12
+             for boundary, direction in bench.swaps(levels, bench.FIRST_BOUNDARY, bench.LAST_BOUNDARY)
+             if direction == late_direction}
+    time, bounds, levels, waves = shifted_all(shift)
+    offsets = bench.steering_offsets(time, waves, bounds, levels, VDD)
+    _, _, direction = bench.steering_figures(offsets)
+    assert direction == pytest.approx(expected, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("early, late", [(-30e-12, 10e-12), (10e-12, -30e-12)])
+def test_steering_spread_takes_the_extremes(early, late):
+    levels = bench.gate_levels(bench.SCHEDULE)
+    swaps = bench.swaps(levels, bench.FIRST_BOUNDARY, bench.LAST_BOUNDARY)
+    first, second = swaps[0][0], swaps[-1][0]
+    # both gates of a swap moved together move its crossing by the same amount
+    shift = {(first, "gate_p"): early, (first, "gate_n"): early, (second, "gate_p"): late,
+             (second, "gate_n"): late}
+    time, bounds, levels, _ = synthetic()
+    waves = {cell: {gate: gate_wave(time, bounds, levels, gate, None) for gate in bench.GATES}
+             for cell in bench.CELLS}
+    waves["b0"] = {gate: gate_wave(time, bounds, levels, gate,
+                                   {boundary: value for (boundary, name), value in shift.items() if name == gate})
+                   for gate in bench.GATES}
+    half_range, centre, _ = bench.steering_figures(bench.steering_offsets(time, waves, bounds, levels, VDD))
+    assert half_range == pytest.approx(20e-12, abs=0.5e-12)
+    assert centre == pytest.approx(DELAY - 10e-12, abs=0.5e-12)
+
+
+def test_a_cell_that_never_swaps_fails():
+    time, bounds, levels, waves = synthetic()
+    waves["t5"]["gate_n"] = np.zeros_like(time)
+    with pytest.raises(measure.MeasureError, match="t5"):
+        bench.steering_offsets(time, waves, bounds, levels, VDD)
+
+
+def test_steering_in_one_direction_fails():
+    with pytest.raises(measure.MeasureError, match="one direction"):
+        bench.steering_figures({("t0", 4): (800e-12, 1), ("t0", 8): (810e-12, 1)})

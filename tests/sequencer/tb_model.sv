@@ -134,6 +134,12 @@ module tb_model;
             if (dut.cell_fall_ns[index] < gate_early) gate_early = dut.cell_fall_ns[index];
             if (dut.cell_rise_ns[index] > gate_late)  gate_late  = dut.cell_rise_ns[index];
             if (dut.cell_fall_ns[index] > gate_late)  gate_late  = dut.cell_fall_ns[index];
+            for (int kind = 0; kind < dut.KINDS; kind++) begin
+                if (dut.steer_to_p_ns[index][kind] < gate_early) gate_early = dut.steer_to_p_ns[index][kind];
+                if (dut.steer_to_n_ns[index][kind] < gate_early) gate_early = dut.steer_to_n_ns[index][kind];
+                if (dut.steer_to_p_ns[index][kind] > gate_late)  gate_late  = dut.steer_to_p_ns[index][kind];
+                if (dut.steer_to_n_ns[index][kind] > gate_late)  gate_late  = dut.steer_to_n_ns[index][kind];
+            end
         end
 
         // Check each quarter in the middle of the span where every gate has settled

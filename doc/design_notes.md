@@ -80,6 +80,15 @@ Each note records a design failure met on the way, with its cause and its fix. T
 
 **Rising gate edges lead falling ones.** A released steer line can rise only after the other line has fallen, through a 0.5 um load, and a 0.8 um NMOS then discharged about 60 fF of switch gate, so falls trailed rises by about 210 ps at tt. The gate-driver NMOS is now 4 um, the loads 1 um, the quad 2.4 um and the tails 3 um, which cut the spread about the boundaries from +-149 ps to +-85 ps at tt (timing bench). What remains has three parts. After a mode-pair swap the fall comes about 115 ps after the rise, because the released line must also charge the tail node through the quad. Falls out of RCR's both-on quarters need no such sequencing, so they come up to 140 ps earlier than swap falls. On a data edge the lead depends on whether q or qb moves first (61 against 92 ps). Split quad stacks with the mode devices on top gave 66 ps but slowed the swaps, cutting the load supply with msp and msn in the both-on quarters gave about 200 ps, complementary AOI22 pull-ups (40 transistors) gave 90 ps, and a four-stage msp/msn chain glitched where data and mode change together. A fifth attempt made q and qb change together in a differential slave latch and built each steer line as a static AOI22 with its own PMOS pull-up, with PMOS that hold an idle tail high and a shorter msp/msn chain (46 transistors). It reached +-18.7 ps at tt, but +-51.5 ps at ss_cold, and at ff_hot the gates crossed at only 55% of vdd. Its rise lead comes from a PMOS pull-up racing the NMOS quad, a ratio that does not track the corners, and the mode-pair edges then depend on a delay chain matched to the cell's clock-to-data path within a few picoseconds. It was not kept. A sixth attempt delayed every gate fall by a fixed gate delay after its rise (58 transistors) and gave +-52.5 ps at tt and +-94.2 ps at ss_cold, because the two-stage msp/msn chain brought the mode pair 45 to 80 ps ahead of the data. A seventh built each side as a transmission-gate multiplexer fed by local copies of msp and msn (62 transistors) and came closest, +-22.8 ps at tt, +-31.5 ps at ss_cold and +-19.9 ps at ff_hot, with the gates crossing at 68 to 71% of vdd. RCR exits that come with a data change still fell 15 to 20 ps late at ss_cold, and a smaller rise lead lowered the crossing toward 45%, so meeting 20 ps with a high crossing needs gate edges about twice as fast as the 31 ps of this cell. Neither was kept, and the target of 20 ps is still open (pending list). The same work found that clk_c rises earlier against the clk pin than clk_t, which makes msp fall 10 to 20 ps earlier at quarter-1 boundaries than at quarter-2 ones; a slower xclk_c_pre NMOS removes it (0.55 um made the ss_cold operating point fail). This is now mended in the kept cell with 0.7 um (see the note on clk_c below).
 
+**Second harmonic from the slave latch.** The NRZ output of the images bench carried a second harmonic of -46.1 dBc at tt and -41.3 dBc at ss_cold, where the 6-bit codes give -66.7 dBc. The timing bench, which now prints each swap's steering instant (where gate_p and gate_n cross), found every cell steering 56 ps later at tt and 117 ps later at ss_cold on a 1-to-0 data change than on a 0-to-1 change. A probe of one cell at tt showed why. qb came from the slave's storage node 123 to 141 ps after ck, and q an inverter later (190 to 227 ps). On a 0-to-1 change the falling qb released steer_n_b first, and it rose 65 ps after q pulled steer_p_b down. On a 1-to-0 change q still held steer_p_b low after qb had pulled steer_n_b down, and steer_p_b rose 120 ps after it. Four changes were run in the timing bench at the three corners.
+
+1. q and qb from twin clocked inverters on the master's two nodes, with a weak static keeper. Data swaps then steered within 1.2 to 1.8 ps of each other in both directions, but the mode pair, delayed by a chain matched to the old flop, steered 80 to 170 ps after the data, so the steering instants spread +-53.1, +-85.0 and +-39.3 ps at tt, ss_cold and ff_hot.
+2. The same with the msp and msn chain two inverters shorter. The spread fell to +-18.1, +-32.7 and +-15.1 ps. The swaps at quarter 2 still came 50 to 60 ps late at ss_cold, because ck falls at that boundary and leaves q and qb held by the weak keeper alone, while the quad's gate charge pulls on them.
+3. Clocked keepers as strong as the clocked inverters. The spread was +-19.1 ps at tt and +-10.7 ps at ff_hot, but at ss_cold every cell glitched at the falling ck edge. qb's clocked inverter read master_in, which the opening master changes before ck_b closes the slave's pull-up.
+4. qb's clocked inverter reads master_b, an inverter after master, so both inputs of the slave change at least an inverter after master_in, and the clocked keepers are 0.6 and 0.4 um. This was kept (46 transistors). The steering instants spread +-8.8, +-16.4 and +-6.8 ps, p-to-n swaps steer -3.1, -6.3 and -1.4 ps after n-to-p ones, and the data swaps alone differ by 0.2, 0.3 and 0.1 ps.
+
+With the mode pair now within about 25 ps of the data, a cell leaving RCR's both-on quarters with a data change shows its old data for a moment, so the timing bench's overshoot figure (no row) rose from 15% to 36% of full scale at tt, in a dip about 100 ps wide.
+
 **Termination leakage in power-down.** One switch of each pair stayed on in power-down, so the termination rail sent 3.55 uA at ff_hot through it into the off array, on top of 1.52 uA from vdd. msp and msn are now both held low while ref_en is low, and two 0.3 um PMOS in each cell pull both steer lines high, so both switches are off. The sum at ff_hot fell to 2.51 uA (1.66 uA from vdd, 0.84 uA from the termination, hand runs of the powerdown bench).
 
 ## Mode generator
@@ -115,3 +124,9 @@ Each note records a design failure met on the way, with its cause and its fix. T
 **Runs timed out in a crowded CI run.** A CI run of 78bd645 made while three helper jobs also simulated on the machine stopped the wake run at ff_hot, the three images runs and the power run at signoff's 30 minutes of wall time. The wake, images and power benches now have 45 minutes, and the CI runs after it were made with nothing else simulating (except `make records` at the lowest priority beside the run of 973ca97).
 
 **Icarus traps.** `cell` is a keyword of the configuration syntax, so a loop variable of that name gave nothing but syntax errors. `$isunknown` of a concatenation returned 1 for a fully known value in Icarus 13, which made every output NaN, so the model tests `^{gate_p, gate_n} === 1'bx` instead.
+
+**Images 0.4 to 1 dB low in the model.** The model split a cell's current evenly from a gate's mean rise to the other's mean fall, which took 0.39 dB from the RC image and 0.99 dB from the RCR image near 47 MHz at tt, where the transistors give +0.02 and -0.04 dB. Each cell now steers its whole current at the instant the cells run measures for that cell, that kind of change (data swap, mode swap on a rising or a falling clk edge, both-on entry, both-on exit with or without a data change) and that direction. A swap steers where the gates cross. Entering or leaving both-on moves half the current while one gate alone moves, and the moving gate's mid-level crossing lies 76 ps before the output's step on entry and 50 ps after it on exit at tt, so those instants are taken from the output's step, less the output's delay after the gates' crossing at the swaps (53 ps at tt). With the switch cell of 7e597c2 the model gives RC and RCR image errors of -0.001 and -0.102 dB at tt, -0.011 and -0.805 dB at ss_cold and -0.000 and +0.069 dB at ff_hot, against the transistors' +0.023 and -0.030, -0.021 and -0.729, +0.012 and +0.095 dB, and an NRZ SFDR of 47.3, 41.5 and 47.7 dBc at 46.875 MHz, against 46.1, 41.3 and 47.7 dBc.
+
+**Quarter means hid the steered model's images.** Quarter windows that open at one mean instant cut through changes that steer up to 150 ps apart, so the tone records read the RCR image 1.9 dB low at 47 MHz and their quarter checks failed by 7 LSB. The model's figures are now read from its output as it steps, exactly integrated, as the images bench reads the transistors'.
+
+**dclk missed its edge at ss_cold.** The cells run matched each dclk edge to the clk edge just before it, and at ss_cold the dclk pin lags by 0.66 ns, more than a quarter, so no edge matched and the model bench stopped. Each dclk edge is now matched to the last rising clk edge.
