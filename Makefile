@@ -20,7 +20,9 @@ include mk/flow.mk
 include mk/plots.mk
 include mk/crossings.mk
 include mk/records.mk
+include mk/power.mk
 include mk/high_tone.mk
+include mk/cpu_compare.mk
 
 # extract the drawn array and join its fingers for the macro's transient benches
 $(REDUCED_ARRAY): $(LAYOUT_GDS) scripts/reduce_extraction.py signoff/unit_array.toml

@@ -26,7 +26,7 @@ set wr_singlescale
 set wr_vecnames
 run
 echo "$&tedge0 $&tpd $&tclock_stop" > timing.txt
-wrdata wake.txt v(outp) v(outn) v(ready) v(xdut.xcore.xmodes.sync_q) v(xdut.xcore.ck)
+wrdata wake.txt v(outp) v(outn) v(ready) v(xdut.bias_en) v(xdut.xcore.xmodes.sync_q) v(xdut.xcore.ck)
 rusage everything
 .endc
 .end

@@ -34,8 +34,32 @@ croute_t14 i_t14 vss 12f
 croute_b1 i_b1 vss 12f
 croute_b0 i_b0 vss 12f
 
+* precharge the array outputs during prebias
+* In power-down the array outputs and the cells' source nodes fall to vss, and at wake the first switch to turn
+* on would recharge them from its own output. They are pulled to vdd while prebias is high, so that charge
+* comes from the supply. These devices belong in the switch cells once the cells take a precharge line.
+xprecharge_inv_n precharge_b prebias vss vss sg13_lv_nmos w=0.6u l=0.13u
+xprecharge_inv_p precharge_b prebias vdd vdd sg13_lv_pmos w=1.2u l=0.15u
+xprecharge_t0 i_t0 precharge_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xprecharge_t1 i_t1 precharge_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xprecharge_t2 i_t2 precharge_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xprecharge_t3 i_t3 precharge_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xprecharge_t4 i_t4 precharge_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xprecharge_t5 i_t5 precharge_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xprecharge_t6 i_t6 precharge_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xprecharge_t7 i_t7 precharge_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xprecharge_t8 i_t8 precharge_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xprecharge_t9 i_t9 precharge_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xprecharge_t10 i_t10 precharge_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xprecharge_t11 i_t11 precharge_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xprecharge_t12 i_t12 precharge_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xprecharge_t13 i_t13 precharge_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xprecharge_t14 i_t14 precharge_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xprecharge_b1 i_b1 precharge_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xprecharge_b0 i_b0 precharge_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+
 * mode generator and trees
-xmodes vdd vss clk rst_n mode0 mode1 ref_en ck msp msn dclk mode_generator
+xmodes vdd vss clk rst_n mode0 mode1 ref_en bias_en ck msp msn dclk mode_generator
 
 * switch cells
 xcell_t0 vdd vss d_t0 ck msp msn ref_en i_t0 outp outn switch_cell weight=4

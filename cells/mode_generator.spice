@@ -80,7 +80,7 @@ xfalling_n q clk_c falling_q vss sg13_lv_nmos w=1u l=0.13u ; mux leg, sized for 
 xfalling_p q clk_t falling_q vdd sg13_lv_pmos w=1.4u l=0.15u ; mux leg, sized for the first delay stage
 .ends mode_generator_both_edges_set
 
-.subckt mode_generator vdd vss clk rst_n mode0 mode1 ref_en ck msp msn dclk
+.subckt mode_generator vdd vss clk rst_n mode0 mode1 ref_en bias_en ck msp msn dclk
 
 * buffer clk into aligned true and complement lines
 * Both lines pass three stages, one of them a pass gate on the true side, so their edges line up without trimming.
@@ -172,22 +172,26 @@ xmsn_retime msn_rising msn_falling msn_mux clk_t clk_c reset vdd vss mode_genera
 
 * delay the mode pair behind ck
 * The chain matches the delay from ck to the data lines inside the switch cell, so data and mode pair reach the Gilbert quad together. It must be retuned whenever the cell's flop changes.
+* With the cell's twin clocked-inverter slave, four stages put the mode swaps within about 25 ps of the data swaps at every corner.
 * A rising edge leaves the last gate later than a falling one, so a swap of msp and msn reaches the cells with both low for a moment.
 * With ref_en low the first stage holds msp and msn low, so the cells can turn both switches off in power-down.
-xmsp_delay1 msp_mux ref_en msp_delay1 vdd vss mode_generator_nand wn=0.8u wp=0.9u ; first of six stages, double NMOS for the stack
-xmsp_delay2 msp_delay1 msp_delay2 vdd vss mode_generator_inverter wn=0.4u wp=0.9u ; six stages set the delay behind ck
-xmsp_delay3 msp_delay2 msp_delay3 vdd vss mode_generator_inverter wn=0.4u wp=0.9u ; six stages set the delay behind ck
-xmsp_delay4 msp_delay3 msp_delay4 vdd vss mode_generator_inverter wn=0.4u wp=0.9u ; six stages set the delay behind ck
-xmsp_delay5 msp_delay4 msp_delay5 vdd vss mode_generator_inverter wn=0.4u wp=0.9u ; six stages set the delay behind ck
-xmsp_delay6 msp_delay5 msp_delay6 vdd vss mode_generator_inverter wn=0.4u wp=0.9u ; six stages set the delay behind ck
-xmsp_gate msp_delay6 vss vdd msp_pre vdd vss mode_generator_aoi21 wn=1.2u wp=3.6u ; same gate as ck, second term off
-xmsn_delay1 msn_mux ref_en msn_delay1 vdd vss mode_generator_nand wn=0.8u wp=0.9u ; first of six stages, double NMOS for the stack
-xmsn_delay2 msn_delay1 msn_delay2 vdd vss mode_generator_inverter wn=0.4u wp=0.9u ; six stages set the delay behind ck
-xmsn_delay3 msn_delay2 msn_delay3 vdd vss mode_generator_inverter wn=0.4u wp=0.9u ; six stages set the delay behind ck
-xmsn_delay4 msn_delay3 msn_delay4 vdd vss mode_generator_inverter wn=0.4u wp=0.9u ; six stages set the delay behind ck
-xmsn_delay5 msn_delay4 msn_delay5 vdd vss mode_generator_inverter wn=0.4u wp=0.9u ; six stages set the delay behind ck
-xmsn_delay6 msn_delay5 msn_delay6 vdd vss mode_generator_inverter wn=0.4u wp=0.9u ; six stages set the delay behind ck
-xmsn_gate msn_delay6 vss vdd msn_pre vdd vss mode_generator_aoi21 wn=1.2u wp=3.6u ; same gate as ck, second term off
+xmsp_delay1 msp_mux ref_en msp_delay1 vdd vss mode_generator_nand wn=0.8u wp=0.9u ; first of four stages, double NMOS for the stack
+xmsp_delay2 msp_delay1 msp_delay2 vdd vss mode_generator_inverter wn=0.2u wp=0.45u ; half width, sets the last 10 to 15 ps of the delay
+xmsp_delay3 msp_delay2 msp_delay3 vdd vss mode_generator_inverter wn=0.4u wp=0.9u ; four stages set the delay behind ck
+xmsp_delay4 msp_delay3 msp_delay4 vdd vss mode_generator_inverter wn=0.4u wp=0.9u ; four stages set the delay behind ck
+xmsp_gate msp_delay4 ref_en bias_en_b msp_pre vdd vss mode_generator_aoi21 wn=1.2u wp=3.6u ; same gate as ck, second term holds msp high while the bias comes up
+xmsn_delay1 msn_mux ref_en msn_delay1 vdd vss mode_generator_nand wn=0.8u wp=0.9u ; first of four stages, double NMOS for the stack
+xmsn_delay2 msn_delay1 msn_delay2 vdd vss mode_generator_inverter wn=0.2u wp=0.45u ; half width, sets the last 10 to 15 ps of the delay
+xmsn_delay3 msn_delay2 msn_delay3 vdd vss mode_generator_inverter wn=0.4u wp=0.9u ; four stages set the delay behind ck
+xmsn_delay4 msn_delay3 msn_delay4 vdd vss mode_generator_inverter wn=0.4u wp=0.9u ; four stages set the delay behind ck
+xmsn_gate msn_delay4 ref_en bias_en_b msn_pre vdd vss mode_generator_aoi21 wn=1.2u wp=3.6u ; same gate as ck, second term holds msn high while the bias comes up
+
+* turn both switches on while the bias comes up
+* From ref_en to bias_en the array's outputs and the cells' source nodes recharge from the outputs, so both
+* switches of every pair are held on and the charge is drawn from outp and outn alike. The term enters the
+* output gates, so msp and msn gain no stage. ref_en drives the device next to the output node, because with
+* bias_en_b there the operating point of the timing deck did not converge at ss_cold.
+xbias_en_inv bias_en bias_en_b vdd vss mode_generator_inverter ; minimum, not timed
 
 * pass clk to ck during reset
 * The cells' data latches have no reset, so ck follows clk while reset is asserted and any clock cycle in reset sets every cell latch to a rail.

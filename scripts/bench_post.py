@@ -20,6 +20,10 @@ SETTLE_LIMIT_LSB = 0.1
 # Each code is read from 60% to 95% of its sample. At ss_cold the step rings until about 55%.
 CODE_WINDOW = {"skip": 0.6, "width": 0.35}
 TAIL_AFTER_RELEASE = 1e-6
+# The array carries no current until bias_en, so the wake's glitch is read up to it and 1 ns after, which takes
+# in the cells' exit from both-on. At ff_hot the units begin to conduct about 2 ns after bias_en.
+GLITCH_GUARD = 1e-9
+ARRAY_OFF_SHARE = 0.01
 
 
 def run_dir():
@@ -91,18 +95,39 @@ def linearity(folder):
     report("dnl_lsb", dnl)
 
 
+def wake_glitch(time, differential, total, start, bias, full_scale):
+    """Net charge and signed peak of the differential output current from start to GLITCH_GUARD after bias.
+
+    The array must carry no current before bias, so the total output current over the nanosecond before it
+    must stay under ARRAY_OFF_SHARE of full scale."""
+    stop = bias + GLITCH_GUARD
+    if not time[0] <= start < bias - 1e-9 or stop > time[-1]:
+        fail(f"glitch window {start * 1e9:.2f}..{stop * 1e9:.2f} ns outside the record or too short")
+    if not full_scale > 0:
+        fail(f"full scale of {full_scale:.3g} A is not positive")
+    late = measure.time_average(time, total, bias - 1e-9, bias)
+    if abs(late) > ARRAY_OFF_SHARE * full_scale:
+        fail(f"the outputs carry {late * 1e6:.1f} uA before bias_en, so the array's current has begun")
+    charge = measure.time_average(time, differential, start, stop) * (stop - start)
+    inside = (time > start) & (time < stop)
+    samples = np.concatenate((np.interp([start], time, differential), differential[inside],
+                              np.interp([stop], time, differential)))
+    peak = samples[np.argmax(np.abs(samples))]
+    return charge, peak
+
+
 def wake(folder):
-    """Wake and ready times of the macro's wake deck, printed and returned in seconds."""
+    """Wake and ready times of the macro's wake deck, printed and returned in seconds, and the glitch before them."""
     vterm = float(os.environ["SIGNOFF_VTERM"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    ck, sync = "v(xdut.xcore.ck)", "v(xdut.xcore.xmodes.sync_q)"
-    data = measure.read_wrdata(folder / "wake.txt", ["v(outp)", "v(ready)", ck, sync])
+    ck, sync, bias_en = "v(xdut.xcore.ck)", "v(xdut.xcore.xmodes.sync_q)", "v(xdut.bias_en)"
+    data = measure.read_wrdata(folder / "wake.txt", ["v(outp)", "v(outn)", "v(ready)", bias_en, ck, sync])
     edge, release, clock_stop = read_numbers(folder / "timing.txt", 3)
     if data["time"][-1] - FINAL_WINDOW < release + TAIL_AFTER_RELEASE - 1e-12:
         fail(f"the final window starts {(data['time'][-1] - FINAL_WINDOW - release) * 1e9:.0f} ns after the release, "
              f"less than {TAIL_AFTER_RELEASE * 1e9:.0f} ns")
     schedule(data, vdd, edge, edge, 0, ck, sync)
-    positive = (vterm - data["v(outp)"]) / LOAD
+    positive, negative = output_currents(data, vterm)
     settle, final, band = measure.wake_settle(data["time"], positive, release, FINAL_WINDOW, SAMPLE, LSB_COUNT)
     print(f"final full scale {final * 1e3:.4f} mA, band {band * 1e6:.2f} uA", flush=True)
     ready = measure.crossings(data["time"], data["v(ready)"], vdd / 2)
@@ -113,6 +138,20 @@ def wake(folder):
     report("wake_ns", settle * 1e9)
     report("ready_ns", (ready[0] - release) * 1e9)
     report("ready_margin_ns", (ready[0] - release - settle) * 1e9)
+
+    # glitch before the array's current appears
+    bias = measure.crossings(data["time"], data[bias_en], vdd / 2)
+    bias = bias[bias > release]
+    if len(bias) == 0:
+        fail("bias_en never rose after the release")
+    stop = bias[0] + GLITCH_GUARD
+    if ready[0] < stop:
+        fail(f"ready rose at {ready[0] * 1e9:.1f} ns, inside the glitch window that ends at {stop * 1e9:.1f} ns")
+    charge, peak = wake_glitch(data["time"], positive - negative, positive + negative, release, bias[0], final)
+    print(f"glitch window from the release to {(stop - release) * 1e9:.1f} ns after it, "
+          f"bias_en {(bias[0] - release) * 1e9:.1f} ns after it", flush=True)
+    report("glitch_charge_pc", charge * 1e12)
+    report("glitch_peak_ma", peak * 1e3)
     return settle, ready[0] - release
 
 

@@ -9,48 +9,33 @@ half's first one, so each half runs a quarter sample further to hold that sample
 import math
 import os
 import resource
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-import tone_sources
+import core_records
 import measure
 import model_compare
 import spice_run
 from bench_post import LOAD, cpu_seconds
 from measure import fail, report
 
-ROOT = spice_run.ROOT
-SAMPLE = 2.5e-9
-RECORD_SAMPLES = 128
+SAMPLE = core_records.SAMPLE
+RECORD_SAMPLES = core_records.RECORD_SAMPLES
 # A make target outside CI runs the NRZ record alone at another tone, set by these two variables.
 CYCLES = int(os.environ.get("MMDAC6_TONE_CYCLES", "15"))
 SAMPLE_RATE = 1 / SAMPLE
 TONE = CYCLES * SAMPLE_RATE / RECORD_SAMPLES
-MODES = {mode: pins for mode, pins in {"nrz": (0, 0), "rc": (1, 0), "rcr": (0, 1)}.items()
+MODES = {mode: pins for mode, pins in core_records.PINS.items()
          if mode in os.environ.get("MMDAC6_MODES", "nrz rc rcr").split()}
 HARMONICS = {"nrz": CYCLES, "rc": RECORD_SAMPLES - CYCLES, "rcr": 2 * RECORD_SAMPLES - CYCLES}
 # Two halves, so that no ngspice process holds more than half the record.
 HALVES = ("first", "second")
 HALF_SAMPLES = RECORD_SAMPLES // len(HALVES)
-# Eight samples of lead: after four, the first three samples still differ by up to 0.09 LSB from a run
-# that has been playing for long, in the part of each sample where the gates switch.
-LEAD_SAMPLES = 8
-EDGE_TOLERANCE = 0.2 * SAMPLE
+LEAD_SAMPLES = core_records.LEAD_SAMPLES
+EDGE_TOLERANCE = core_records.EDGE_TOLERANCE
 # The joined halves must agree at the seam sample within a tenth of an LSB.
 SEAM_TOLERANCE_LSB = 0.1
-
-
-def tone_data(start, writer):
-    """Data sources of the tone from the given sample on, as a record that repeats.
-
-    The deck launches the first of them on the first sample edge, so that a lead of LEAD_SAMPLES
-    plays the samples that precede its record."""
-    codes = np.roll(measure.tone_codes(RECORD_SAMPLES, CYCLES), -start)
-    text = [f"* mmdac6 tone data from sample {start % RECORD_SAMPLES}, written by {writer}"]
-    text += [tone_sources.source_line(name, levels) for name, levels in tone_sources.bit_streams(codes).items()]
-    return "\n".join(text) + "\n"
 
 
 def half_start(half):
@@ -58,90 +43,32 @@ def half_start(half):
     return HALVES.index(half) * HALF_SAMPLES - LEAD_SAMPLES
 
 
-def core_deck(title, mode, header, netlist, samples, record, extra=""):
-    """The core as transistors behind a lead of LEAD_SAMPLES, then samples of the tone in one mode.
-
-    The enables are high from the start, so the reference and bias lines start settled. record is
-    the wrdata line, into record.txt, and extra any elements the bench adds."""
-    mode0, mode1 = MODES[mode]
-    return f"""mmdac6 {title}, {mode} mode
-.include {header}
-.include {netlist}
-.include {ROOT}/cells/mmdac6_core.spice
-.include {ROOT}/benches/core_fixture.spice
-.include tone_data.spice
-
-.param tsample=2.5n clock_pulses=0
-.param tfirst={{tedge0 + {LEAD_SAMPLES}*tsample}}
-.param tlaunch={{tedge0 - 0.5*tsample}}
-.csparam tfirst={{tfirst}}
-
-vmode0 mode0_src 0 {{{mode0}*vdd}}
-vmode1 mode1_src 0 {{{mode1}*vdd}}
-vref_en ref_en_src 0 {{vdd}}
-vbias_en bias_en_src 0 {{vdd}}
-vprebias prebias_src 0 0
-{extra}
-.tran 10p {{tfirst + {samples}*tsample}} 0 50p
-.control
-set wr_singlescale
-set wr_vecnames
-run
-echo "$&tedge0 $&tfirst" > timing.txt
-wrdata record.txt {record}
-rusage everything
-.endc
-.end
-"""
-
-
 def deck(mode, header, netlist):
     """Half of the record, and a quarter sample past the seam sample."""
-    return core_deck("images, half of the record", mode, header, netlist, HALF_SAMPLES + 1.25,
+    return core_records.core_deck("images, half of the record", mode, header, netlist, HALF_SAMPLES + 1.25,
                      "v(outp) v(outn) v(xdut.ck) v(xdut.xmodes.sync_q)")
 
 
-def run_half(job):
-    """One half as one ngspice process; returns what went wrong, or None."""
-    work, text = job
-    try:
-        spice_run.run(work, "run.sp", text)
-    except measure.MeasureError as error:
-        return f"{work.parent.name} {work.name} half: {error}"
-    return None
-
-
 def simulate(folder, header, netlist):
-    """Run the six halves, three ngspice processes of one thread at a time: first halves first."""
+    """Run the six halves, first halves first, as many at a time as the machine has free cores."""
     jobs = []
     for half in HALVES:
         for mode in MODES:
             work = folder / mode / half
             work.mkdir(parents=True, exist_ok=True)
-            (work / "tone_data.spice").write_text(tone_data(half_start(half), "scripts/images_bench.py"))
-            jobs.append((work, deck(mode, header, netlist)))
-    with ThreadPoolExecutor(max_workers=len(MODES)) as pool:
-        failed = [problem for problem in pool.map(run_half, jobs) if problem]
+            (work / "tone_data.spice").write_text(
+                core_records.tone_data(half_start(half), "scripts/images_bench.py", RECORD_SAMPLES, CYCLES))
+            jobs.append((work, "run.sp", deck(mode, header, netlist)))
+    failed = spice_run.run_all(jobs)
     if failed:
         fail("; ".join(failed))
-
-
-def timing(work):
-    path = work / "timing.txt"
-    if not path.is_file():
-        fail(f"{path}: missing")
-    try:
-        edge, first = (float(word) for word in path.read_text().split()[:2])
-    except ValueError:
-        fail(f"{path}: two numbers expected")
-    return edge, first
 
 
 def half_record(work, vdd):
     """Differential output current of one half from its first sample edge, with its schedule checked."""
     ck, sync = "v(xdut.ck)", "v(xdut.xmodes.sync_q)"
     data = measure.read_wrdata(work / "record.txt", ["v(outp)", "v(outn)", ck, sync])
-    edge, first = timing(work)
+    edge, first = core_records.timing(work)
     release, first_edge, worst = measure.sample_schedule(data["time"], data[ck], data[sync], vdd, edge, first,
                                                          SAMPLE, HALF_SAMPLES + 1, EDGE_TOLERANCE)
     print(f"{work.parent.name} {work.name} half: reset released at {release * 1e9:.3f} ns, first sample edge at "

@@ -1,7 +1,9 @@
 """Waveform measurements for the mmdac6 benches."""
 
 import math
+import os
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -297,9 +299,14 @@ def report(name, value):
 
 
 def main_guard(function):
-    """Run a bench script, turning a measurement failure into a non-zero exit."""
+    """Run a bench script, turning a measurement failure into a non-zero exit.
+
+    A run under signoff (SIGNOFF_DIR set) that succeeds ends by printing its own wall time as wall_s."""
+    begun = time.monotonic()
     try:
         function()
     except MeasureError as error:
         print(f"measurement failed: {error}", file=sys.stderr, flush=True)
         sys.exit(1)
+    if os.environ.get("SIGNOFF_DIR"):
+        report("wall_s", time.monotonic() - begun)

@@ -2,17 +2,16 @@
 
 import measure
 import model_runs
-import wake_bench
 from measure import report
 
 
 def main():
     folder, header, netlist, vdd, vterm, corner = model_runs.environment()
     model_runs.run_block_runs(folder, header, netlist)
-    settle, ready = wake_bench.run_model(folder, vdd, vterm, corner)
+    settle, ready = model_runs.run_model(folder, vdd, vterm, corner)
     report("model_wake_ns", settle * 1e9)
     report("model_ready_ns", ready * 1e9)
-    wake_bench.cpu_report()
+    model_runs.cpu_report()
 
 
 if __name__ == "__main__":

@@ -139,7 +139,7 @@ def mismatch_record(nominal_folder, sample_header, work):
             # mismatch sections exactly as a signoff sample does
             (folder / "header.spice").write_text(seed_header(header_text, seed))
             deck = model_runs.array_deck(folder / "header.spice", netlist)
-            running.append((seed, folder, model_runs.start(folder, "array", deck)))
+            running.append((seed, folder, spice_run.start(folder / "array", "array.sp", deck)))
 
         # finish the oldest run and put its cells through the model
         seed, folder, started = running.popleft()

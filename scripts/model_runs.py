@@ -2,17 +2,23 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
 import numpy as np
 
+import bench_post
 import gate_timing
 import measure
 import spice_run
-from measure import fail
+from measure import fail, report
 
 ROOT = Path(__file__).resolve().parents[1]
+WAKE_DECK = ROOT / "benches/wake.sp"
+# The model's wake runs 10 us past the release, and pd's edge takes 50 ps.
+MODEL_TAIL = 10e-6
+PD_EDGE = 50e-12
 SAMPLE = 2.5e-9
 LOAD = 50.0
 LSB_COUNT = 63
@@ -40,7 +46,7 @@ STEERING_KINDS = ("data swap", "rising-edge mode swap", "falling-edge mode swap"
 SWAP_KINDS = (0, 1, 2)
 # The spread that the swaps' output delays may have, and the search for the output's steps
 DELAY_SPREAD = 20e-12
-STEP_ITERATIONS = 6
+STEP_ITERATIONS = 20
 STEP_SETTLED = 0.1e-12
 
 # Array run: the outputs held by their switches at two termination levels
@@ -144,23 +150,16 @@ rusage everything
 """
 
 
-def start(folder, name, text):
-    """Write a block run's deck into its own folder and start ngspice on it."""
-    return spice_run.start(folder / name, f"{name}.sp", text)
-
-
 def run_block_runs(folder, header, netlist, names=("bias", "array", "cells")):
-    """Run the named block runs one after another.
-
-    They run in turn, not side by side, because signoff already fills every core with bench runs, and more
-    processes than cores slow every run on the machine.
-    """
+    """Run the named block runs side by side, as many at a time as the machine has free cores."""
     decks = {"bias": lambda: bias_deck(header, netlist), "array": lambda: array_deck(header, netlist),
              "cells": lambda: gate_timing.deck(header, netlist, CELLS_SCHEDULE, record="cells.txt")}
     for name in names:
         if name not in decks:
             fail(f"no block run named {name}")
-        spice_run.finish(start(folder, name, decks[name]()))
+    failed = spice_run.run_all([(folder / name, f"{name}.sp", decks[name]()) for name in names])
+    if failed:
+        fail("; ".join(failed))
 
 
 def array_parameters(folder):
@@ -356,7 +355,7 @@ def output_steps(time, current, bounds, guesses):
     """Instant of the output's step at every boundary with a change, after its boundary, from first guesses.
 
     Each step's charge is taken from the middle of the stretch before it to the middle of the stretch after it,
-    and each stretch's level from its second half, so the search repeats until no instant moves. The first
+    and each stretch's level from the median of its second half, so the search repeats until no instant moves. The first
     and last stretches reach two quarters beyond their steps."""
     order = sorted(guesses)
     instants = dict(guesses)
@@ -367,8 +366,11 @@ def output_steps(time, current, bounds, guesses):
         ends = np.concatenate(([steps[0] - 2 * gate_timing.QUARTER], steps,
                                [min(steps[-1] + 2 * gate_timing.QUARTER, time[-1])]))
 
+        # Take each stretch's level as the median of its second half, because at ss_cold a cell that leaves
+        # both-on with a data change first shows its old data for about 150 ps, and a mean would take that in.
         def level(first, last):
-            return measure.time_average(time, current, first + 0.5 * (last - first), last - 0.1 * (last - first))
+            grid = np.linspace(first + 0.5 * (last - first), last - 0.1 * (last - first), 101)
+            return float(np.median(np.interp(grid, time, current)))
 
         found = {}
         for index, boundary in enumerate(order, 1):
@@ -612,3 +614,31 @@ def environment():
             fail(f"{name} is not set")
     return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
             float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VTERM"]), os.environ["SIGNOFF_CORNER"])
+
+
+def wake_schedule():
+    """pd release and clock stop of the wake deck, read from the deck itself."""
+    text = WAKE_DECK.read_text()
+    release = re.search(r"^\.param tpd=([0-9.]+)n\s*$", text, re.MULTILINE)
+    running = re.search(r"^\.param tclock_stop=\{tpd \+ ([0-9.]+)n\}\s*$", text, re.MULTILINE)
+    if not release or not running:
+        fail(f"{WAKE_DECK}: tpd or tclock_stop not found")
+    return float(release.group(1)) * 1e-9, float(running.group(1)) * 1e-9
+
+
+def run_model(folder, vdd, vterm, corner):
+    """Model parameters from the finished block runs, then the model's wake and ready times."""
+    parameters = block_parameters(folder, vdd, vterm)
+    write_parameters(folder / "mmdac6_model_parameters.svh", parameters, corner)
+    release, clock_run = wake_schedule()
+    record = run_model_wake(folder, release + PD_EDGE / 2, release + clock_run, release + MODEL_TAIL)
+    settle, ready, final = model_wake(record, release, bench_post.FINAL_WINDOW, bench_post.SAMPLE)
+    print(f"model: final full scale {final * 1e3:.4f} mA", flush=True)
+    return settle, ready
+
+
+def cpu_report():
+    """CPU time of the bench's own process and of every process it started."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    report("cpu_s", children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime)

@@ -7,7 +7,6 @@ import numpy as np
 import measure
 import model_compare
 import model_runs
-import wake_bench
 from measure import fail, report
 
 RECORD = 4096
@@ -154,7 +153,7 @@ def main():
     report("error_sfdr_dbc", errors)
     report("inl_lsb", inl)
     report("dnl_lsb", dnl)
-    wake_bench.cpu_report()
+    model_runs.cpu_report()
 
 
 if __name__ == "__main__":

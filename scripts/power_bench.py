@@ -4,6 +4,7 @@ The macro is the core and the sequencer on one supply. The core runs as transist
 high from the start, so that no wake comes before its record, and with the sequencer on a rail of its
 own whose clock pins load the core's dclk line as in the macro. The sequencer's own supply current is
 taken in a run of its own, clocked, woken and ready. The macro's power is the sum of the two.
+CI runs the core in RC mode only, and POWER_MODES="nrz rcr" (make power-modes) adds the other two.
 """
 
 import os
@@ -11,15 +12,17 @@ import resource
 from pathlib import Path
 
 import bench_post
-import images_bench
+import core_records
 import measure
 import spice_run
 from measure import fail, report
 
-SAMPLE = images_bench.SAMPLE
+SAMPLE = core_records.SAMPLE
 RECORD_SAMPLES = 24
-LEAD_SAMPLES = images_bench.LEAD_SAMPLES
+LEAD_SAMPLES = core_records.LEAD_SAMPLES
 MODES = ("rc", "nrz", "rcr")
+# modes added to RC, the locked row's mode
+EXTRA_MODES_VARIABLE = "POWER_MODES"
 # The sequencer run: pd released at 10 ns, and its record starts a lead after ready rises.
 PD_RELEASE = 10e-9
 SEQUENCER_STOP = 270e-9
@@ -35,7 +38,7 @@ xsequencer sequencer_vdd 0 dclk rst_n sequencer_pd sequencer_ref_en sequencer_pr
 
 
 def core_deck(mode, header, netlist):
-    return images_bench.core_deck("power", mode, header, netlist, RECORD_SAMPLES + 1,
+    return core_records.core_deck("power", mode, header, netlist, RECORD_SAMPLES + 1,
                                   "i(vsupply) i(vtermination) v(xdut.ck) v(xdut.xmodes.sync_q)", SEQUENCER_LOAD)
 
 
@@ -73,9 +76,9 @@ def core_power(work, vdd, vterm):
     """Power from the macro supply and from the termination rail over the record, with its schedule checked."""
     ck, sync = "v(xdut.ck)", "v(xdut.xmodes.sync_q)"
     data = measure.read_wrdata(work / "record.txt", ["i(vsupply)", "i(vtermination)", ck, sync])
-    edge, first = images_bench.timing(work)
+    edge, first = core_records.timing(work)
     _, _, worst = measure.sample_schedule(data["time"], data[ck], data[sync], vdd, edge, first, SAMPLE,
-                                          RECORD_SAMPLES, images_bench.EDGE_TOLERANCE)
+                                          RECORD_SAMPLES, core_records.EDGE_TOLERANCE)
     stop = first + RECORD_SAMPLES * SAMPLE
     supply = measure.average_power(data["time"], [(vdd, data["i(vsupply)"])], first, stop)
     termination = measure.average_power(data["time"], [(vterm, data["i(vtermination)"])], first, stop)
@@ -103,21 +106,33 @@ def sequencer_power(work, vdd):
     return power
 
 
-def simulate(folder, header, netlist):
-    """The sequencer run, then each mode's core run, one ngspice process at a time."""
-    spice_run.run(folder / "sequencer", "run.sp", sequencer_deck(header, netlist))
-    for mode in MODES:
+def modes(environment=os.environ):
+    """RC, and the modes that POWER_MODES adds."""
+    extra = environment.get(EXTRA_MODES_VARIABLE, "").replace(",", " ").split()
+    unknown = [mode for mode in extra if mode not in MODES]
+    if unknown:
+        fail(f"{EXTRA_MODES_VARIABLE} names unknown modes: {' '.join(unknown)}")
+    return tuple(mode for mode in MODES if mode == "rc" or mode in extra)
+
+
+def simulate(folder, header, netlist, runs):
+    """The sequencer run and each mode's core run, side by side while the machine has free cores."""
+    jobs = [(folder / "sequencer", "run.sp", sequencer_deck(header, netlist))]
+    for mode in runs:
         work = folder / mode
         work.mkdir(parents=True, exist_ok=True)
-        (work / "tone_data.spice").write_text(images_bench.tone_data(-LEAD_SAMPLES, "scripts/power_bench.py"))
-        spice_run.run(work, "run.sp", core_deck(mode, header, netlist))
+        (work / "tone_data.spice").write_text(core_records.tone_data(-LEAD_SAMPLES, "scripts/power_bench.py"))
+        jobs.append((work, "run.sp", core_deck(mode, header, netlist)))
+    failed = spice_run.run_all(jobs)
+    if failed:
+        fail("; ".join(failed))
 
 
-def figures(folder, vdd, vterm):
+def figures(folder, vdd, vterm, runs=("rc",)):
     """Report each mode's power, the macro's power in RC and its supply's share."""
     sequencer = sequencer_power(folder / "sequencer", vdd)
     report("sequencer_uw", sequencer * 1e6)
-    for mode in MODES:
+    for mode in runs:
         supply, termination = core_power(folder / mode, vdd, vterm)
         if mode == "rc":
             report("power_mw", (supply + termination + sequencer) * 1e3)
@@ -133,9 +148,11 @@ def main():
         if not os.environ.get(name):
             fail(f"{name} is not set")
     folder = Path(os.environ["SIGNOFF_DIR"])
-    simulate(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-    figures(folder, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VTERM"]))
-    for run in ("sequencer",) + MODES:
+    runs = modes()
+    print(f"power in {', '.join(runs)} mode", flush=True)
+    simulate(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], runs)
+    figures(folder, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VTERM"]), runs)
+    for run in ("sequencer",) + runs:
         report(f"{run}_cpu_s", bench_post.cpu_seconds(folder / run / "run.log"))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     report("cpu_s", usage.ru_utime + usage.ru_stime)

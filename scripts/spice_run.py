@@ -3,13 +3,15 @@
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
-from measure import fail
+from measure import MeasureError, fail
 
 ROOT = Path(__file__).resolve().parents[1]
 # Wall-time limit of one ngspice process.
 TIME_LIMIT = 30 * 60
+POLL_SECONDS = 2.0
 
 
 def spiceinit():
@@ -55,3 +57,56 @@ def finish(started, time_limit=TIME_LIMIT):
 def run(work, deck_name, text, log_name=None, time_limit=TIME_LIMIT):
     """Start a run and wait for it."""
     finish(start(work, deck_name, text, log_name), time_limit)
+
+
+def ngspice_count(proc=Path("/proc")):
+    """ngspice processes running on the machine, zombies left out."""
+    count = 0
+    for entry in proc.iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            stat = (entry / "stat").read_text()
+        except OSError:
+            continue
+        name = stat[stat.find("(") + 1:stat.rfind(")")]
+        state = stat[stat.rfind(")") + 2:stat.rfind(")") + 3]
+        if name == "ngspice" and state != "Z":
+            count += 1
+    return count
+
+
+def run_all(jobs, cores=None, count=ngspice_count, launch=start, time_limit=TIME_LIMIT, poll=POLL_SECONDS):
+    """Run decks given as (work, deck_name, text), never more ngspice processes on the machine than cores.
+
+    The first run starts at once, because signoff counted the bench as one slot. Each further one
+    starts only while fewer ngspice processes than cores run on the machine, whoever started them.
+    Returns what went wrong, one line a failed run."""
+    cores = cores or os.cpu_count()
+    waiting = list(jobs)
+    running = []
+    problems = []
+    while waiting or running:
+        # collect finished runs
+        for job in list(running):
+            started, begun, work = job
+            process = started[0]
+            if process.poll() is None and time.monotonic() - begun > time_limit:
+                process.kill()
+            if process.poll() is None:
+                continue
+            running.remove(job)
+            try:
+                finish(started, time_limit)
+            except MeasureError as error:
+                problems.append(f"{work}: {error}")
+
+        # start one more while a core is free
+        if waiting and (not running or count() < cores):
+            work, deck_name, text = waiting.pop(0)
+            running.append((launch(work, deck_name, text), time.monotonic(), work))
+            print(f"{len(running)} of this bench's ngspice runs going, {len(waiting)} waiting", flush=True)
+            continue
+        if running:
+            time.sleep(poll)
+    return problems

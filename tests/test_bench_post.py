@@ -160,25 +160,119 @@ def test_linearity_missing_timing(tmp_path, monkeypatch):
 
 # wake
 
-def wake_waveform(release, tau, final=4e-3, stop=1.2e-6, vterm=1.2, ready_at=170e-9):
-    time = np.arange(0, stop, 0.1e-9)
-    current = np.where(time < release, 0.0, final * (1 - np.exp(-(time - release) / tau)))
+def pulse(time, at, charge, width=0.1e-9):
+    """A Gaussian current pulse of the given charge."""
+    return charge / (width * np.sqrt(2 * np.pi)) * np.exp(-0.5 * ((time - at) / width) ** 2)
+
+
+def wake_waveform(release, tau, final=4e-3, stop=1.2e-6, vterm=1.2, ready_at=170e-9, bias_at=0.0, onset=0.0,
+                  glitch_p=(), glitch_n=()):
+    """Full scale on outp from onset after bias_en, with (time, charge) pulses added to either output."""
+    at = [pulse_at for pulse_at, _ in list(glitch_p) + list(glitch_n)]
+    fine = [np.arange(pulse_at - 1e-9, pulse_at + 1e-9, 0.01e-9) for pulse_at in at]
+    time = np.union1d(np.arange(0, stop, 0.1e-9), np.concatenate([[0.0]] + fine))
+    start = release + bias_at + onset
+    current = np.where(time < start, 0.0, final * (1 - np.exp(-(time - start) / tau)))
+    positive = current + sum(pulse(time, pulse_at, charge) for pulse_at, charge in glitch_p)
+    negative = np.zeros_like(time) + sum(pulse(time, pulse_at, charge) for pulse_at, charge in glitch_n)
     ready = np.where(time > release + ready_at, 1.2, 0.0)
-    columns = {"time": time, "v(outp)": vterm - 50 * current, "v(outn)": np.full_like(time, vterm),
-               "v(ready)": ready}
+    bias_en = np.where(time > release + bias_at, 1.2, 0.0)
+    columns = {"time": time, "v(outp)": vterm - 50 * positive, "v(outn)": vterm - 50 * negative,
+               "v(ready)": ready, "v(xdut.bias_en)": bias_en}
     columns.update(clock_columns(time, 6.75e-9, prefix="xdut.xcore"))
     return columns
 
 
+def glitch_waveform(tau=10e-9, bias_at=80e-9, onset=15e-9, **options):
+    """A wake whose bias_en rises 80 ns after the release at 20 ns and whose current starts 15 ns later."""
+    return wake_waveform(20e-9, tau, bias_at=bias_at, onset=onset, **options)
+
 def test_wake_known_time_constant(tmp_path, monkeypatch, capsys):
-    write_wrdata(tmp_path / "wake.txt", wake_waveform(20e-9, 25e-9))
+    write_wrdata(tmp_path / "wake.txt", glitch_waveform())
     (tmp_path / "timing.txt").write_text("6.75e-9 2e-8 2.1e-7\n")
     run_post(tmp_path, monkeypatch, "wake")
     result = figures(capsys.readouterr().out)
-    assert result["wake_ns"] == pytest.approx(25 * np.log(126) + 1.25, abs=2)
+    assert result["wake_ns"] == pytest.approx(95 + 10 * np.log(126) + 1.25, abs=2)
     assert result["ready_ns"] == pytest.approx(170, abs=1)
-    assert result["ready_margin_ns"] == pytest.approx(170 - 25 * np.log(126) - 1.25, abs=2)
+    assert result["ready_margin_ns"] == pytest.approx(75 - 10 * np.log(126) - 1.25, abs=2)
     assert result["first_edge_ns"] == pytest.approx(6.75, abs=0.05)
+    assert result["glitch_charge_pc"] == pytest.approx(0, abs=1e-6)
+    assert result["glitch_peak_ma"] == pytest.approx(0, abs=1e-6)
+
+
+def test_wake_glitch_on_outp(tmp_path, monkeypatch, capsys):
+    write_wrdata(tmp_path / "wake.txt", glitch_waveform(glitch_p=[(29e-9, 1.1e-12)]))
+    (tmp_path / "timing.txt").write_text("6.75e-9 2e-8 2.1e-7\n")
+    run_post(tmp_path, monkeypatch, "wake")
+    result = figures(capsys.readouterr().out)
+    assert result["glitch_charge_pc"] == pytest.approx(1.1, rel=0.01)
+    assert result["glitch_peak_ma"] == pytest.approx(1.1e-12 / (0.1e-9 * np.sqrt(2 * np.pi)) * 1e3, rel=0.01)
+
+
+def test_wake_glitch_on_outn_is_negative(tmp_path, monkeypatch, capsys):
+    write_wrdata(tmp_path / "wake.txt", glitch_waveform(glitch_n=[(29e-9, 0.4e-12)]))
+    (tmp_path / "timing.txt").write_text("6.75e-9 2e-8 2.1e-7\n")
+    run_post(tmp_path, monkeypatch, "wake")
+    result = figures(capsys.readouterr().out)
+    assert result["glitch_charge_pc"] == pytest.approx(-0.4, rel=0.01)
+    assert result["glitch_peak_ma"] == pytest.approx(-0.4e-12 / (0.1e-9 * np.sqrt(2 * np.pi)) * 1e3, rel=0.01)
+
+
+def test_wake_common_glitch_cancels(tmp_path, monkeypatch, capsys):
+    glitch = [(29e-9, 1.1e-12)]
+    write_wrdata(tmp_path / "wake.txt", glitch_waveform(glitch_p=glitch, glitch_n=glitch))
+    (tmp_path / "timing.txt").write_text("6.75e-9 2e-8 2.1e-7\n")
+    run_post(tmp_path, monkeypatch, "wake")
+    result = figures(capsys.readouterr().out)
+    assert result["glitch_charge_pc"] == pytest.approx(0, abs=1e-6)
+    assert result["glitch_peak_ma"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second, worst", [(0.3e-12, -0.5e-12, -0.5e-12), (0.5e-12, -0.3e-12, 0.5e-12)])
+def test_wake_glitch_peak_takes_the_larger_lobe(tmp_path, monkeypatch, capsys, first, second, worst):
+    glitch_p = [(at, charge) for at, charge in [(30e-9, first), (60e-9, second)] if charge > 0]
+    glitch_n = [(at, -charge) for at, charge in [(30e-9, first), (60e-9, second)] if charge < 0]
+    write_wrdata(tmp_path / "wake.txt", glitch_waveform(glitch_p=glitch_p, glitch_n=glitch_n))
+    (tmp_path / "timing.txt").write_text("6.75e-9 2e-8 2.1e-7\n")
+    run_post(tmp_path, monkeypatch, "wake")
+    result = figures(capsys.readouterr().out)
+    assert result["glitch_charge_pc"] == pytest.approx((first + second) * 1e12, abs=0.002)
+    assert result["glitch_peak_ma"] == pytest.approx(worst / (0.1e-9 * np.sqrt(2 * np.pi)) * 1e3, rel=0.01)
+
+
+def test_wake_glitch_window_edges(tmp_path, monkeypatch, capsys):
+    # before the release, within the guard after bias_en, and after the guard
+    glitch = [(15e-9, 1e-12), (100.5e-9, 0.2e-12), (102e-9, 3e-12)]
+    write_wrdata(tmp_path / "wake.txt", glitch_waveform(glitch_n=glitch))
+    (tmp_path / "timing.txt").write_text("6.75e-9 2e-8 2.1e-7\n")
+    run_post(tmp_path, monkeypatch, "wake")
+    result = figures(capsys.readouterr().out)
+    assert result["glitch_charge_pc"] == pytest.approx(-0.2, rel=0.01)
+
+
+def test_wake_glitch_window_with_current_fails(tmp_path, monkeypatch):
+    write_wrdata(tmp_path / "wake.txt", glitch_waveform(onset=-5e-9))
+    (tmp_path / "timing.txt").write_text("6.75e-9 2e-8 2.1e-7\n")
+    with pytest.raises(MeasureError, match="array's current has begun"):
+        run_post(tmp_path, monkeypatch, "wake")
+
+
+def test_wake_without_bias_en_fails(tmp_path, monkeypatch):
+    columns = glitch_waveform()
+    del columns["v(xdut.bias_en)"]
+    write_wrdata(tmp_path / "wake.txt", columns)
+    (tmp_path / "timing.txt").write_text("6.75e-9 2e-8 2.1e-7\n")
+    with pytest.raises(MeasureError, match="no column"):
+        run_post(tmp_path, monkeypatch, "wake")
+
+
+def test_wake_bias_en_never_rises_fails(tmp_path, monkeypatch):
+    columns = glitch_waveform()
+    columns["v(xdut.bias_en)"] = np.zeros_like(columns["time"])
+    write_wrdata(tmp_path / "wake.txt", columns)
+    (tmp_path / "timing.txt").write_text("6.75e-9 2e-8 2.1e-7\n")
+    with pytest.raises(MeasureError, match="bias_en never rose"):
+        run_post(tmp_path, monkeypatch, "wake")
 
 
 def test_wake_not_settled_fails(tmp_path, monkeypatch):

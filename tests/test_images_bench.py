@@ -5,6 +5,7 @@ import re
 import numpy as np
 import pytest
 
+import core_records
 import images_bench
 import measure
 from test_plots import write_mode
@@ -51,7 +52,7 @@ def codes_of(text, times):
 def test_tone_data_leads_each_half_with_the_samples_before_it(half, start):
     lead = images_bench.LEAD_SAMPLES
     codes = np.roll(measure.tone_codes(), lead - start)
-    text = images_bench.tone_data(images_bench.half_start(half), "test")
+    text = core_records.tone_data(images_bench.half_start(half), "test")
     samples = (np.arange(lead + 4) + 0.5) * 2.5e-9
     # the lead's samples, then the half's own
     assert list(codes_of(text, samples)) == list(codes[:lead + 4])

@@ -1,6 +1,7 @@
 """Tests of the waveform measurements."""
 
 import math
+import time
 
 import numpy as np
 import pytest
@@ -325,3 +326,27 @@ def test_wake_settle_half_lsb_band(tau):
     assert band == pytest.approx(0.5 * final / 63, rel=1e-6)
     # within half an LSB of 63 after ln(126) time constants, less the one-sample smoothing's lag
     assert settle == pytest.approx(tau * math.log(126), abs=2.5e-9)
+
+
+# bench wall time
+
+def test_main_guard_prints_the_wall_time_of_a_run(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", "/tmp")
+    measure.main_guard(lambda: time.sleep(0.3))
+    printed = capsys.readouterr().out
+    seconds = float(printed.split("wall_s = ")[1])
+    assert 0.3 <= seconds < 0.6
+
+
+def test_main_guard_failure_exits_without_a_wall_time(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", "/tmp")
+    with pytest.raises(SystemExit) as exit_info:
+        measure.main_guard(lambda: measure.fail("no waveform"))
+    assert exit_info.value.code == 1
+    assert "wall_s" not in capsys.readouterr().out
+
+
+def test_main_guard_outside_signoff_prints_no_wall_time(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    measure.main_guard(lambda: None)
+    assert "wall_s" not in capsys.readouterr().out

@@ -6,7 +6,6 @@ import pytest
 import measure
 import model_runs
 import model_sfdr
-import wake_bench
 
 
 def tone(cycles, samples=4096, spur_bin=None, spur_level=0.0):
@@ -183,7 +182,7 @@ def test_loop_fit_recovers_its_own_response(monkeypatch):
 
 
 def test_wake_schedule_comes_from_the_deck():
-    release, clock_run = wake_bench.schedule()
+    release, clock_run = model_runs.wake_schedule()
     assert release == pytest.approx(10e-9)
     assert clock_run == pytest.approx(200e-9)
 

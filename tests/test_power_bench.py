@@ -67,7 +67,7 @@ def test_figures_add_the_sequencer_to_each_mode(tmp_path, capsys):
     write_sequencer(tmp_path / "sequencer", 50.0)
     for mode, supply in (("rc", 3.0), ("nrz", 2.0), ("rcr", 3.5)):
         write_core(tmp_path / mode, supply, 4.0)
-    power_bench.figures(tmp_path, 1.2, 1.2)
+    power_bench.figures(tmp_path, 1.2, 1.2, power_bench.MODES)
     result = figures(capsys.readouterr().out)
     assert result["sequencer_uw"] == pytest.approx(60.0, rel=1e-6)
     assert result["power_mw"] == pytest.approx(1.2 * 7.0 + 0.06, rel=1e-6)
@@ -82,7 +82,9 @@ def test_missing_core_record_fails(tmp_path):
     write_sequencer(tmp_path / "sequencer", 50.0)
     write_core(tmp_path / "rc", 3.0, 4.0)
     with pytest.raises(MeasureError, match="missing"):
-        power_bench.figures(tmp_path, 1.2, 1.2)
+        power_bench.figures(tmp_path, 1.2, 1.2, power_bench.MODES)
+    with pytest.raises(MeasureError, match="missing"):
+        power_bench.figures(tmp_path / "empty", 1.2, 1.2)
 
 
 def test_decks_hold_the_sequencer_and_the_mode():
@@ -92,3 +94,24 @@ def test_decks_hold_the_sequencer_and_the_mode():
     assert "wrdata record.txt i(vsupply) i(vtermination)" in core
     sequencer = power_bench.sequencer_deck("header.spice", "cells.spice")
     assert "xsequencer vdd 0 dclk rst_n pd ref_en prebias bias_en ready mmdac6_sequencer" in sequencer
+
+
+def test_ci_figures_need_the_rc_run_alone(tmp_path, capsys):
+    write_sequencer(tmp_path / "sequencer", 50.0)
+    write_core(tmp_path / "rc", 3.0, 4.0)
+    power_bench.figures(tmp_path, 1.2, 1.2)
+    result = figures(capsys.readouterr().out)
+    assert result["power_mw"] == pytest.approx(1.2 * 7.0 + 0.06, rel=1e-6)
+    assert "nrz_power_mw" not in result and "rcr_power_mw" not in result
+
+
+@pytest.mark.parametrize("setting, runs", [(None, ("rc",)), ("", ("rc",)), ("nrz rcr", ("rc", "nrz", "rcr")),
+                                           ("rcr,nrz", ("rc", "nrz", "rcr")), ("rcr", ("rc", "rcr"))])
+def test_modes_add_what_power_modes_names(setting, runs):
+    environment = {} if setting is None else {"POWER_MODES": setting}
+    assert power_bench.modes(environment) == runs
+
+
+def test_unknown_power_mode_fails():
+    with pytest.raises(MeasureError, match="unknown modes: rz"):
+        power_bench.modes({"POWER_MODES": "nrz rz"})

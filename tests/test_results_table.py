@@ -99,3 +99,38 @@ def test_datasheet_table_between_markers(tmp_path, monkeypatch):
     text = sheet.read_text()
     assert "stale table" not in text and text.startswith("before") and text.endswith("after\n")
     assert "| wake_time |" in text and "137.2 ns | ff_hot | 73% |" in text
+
+
+def write_log(folder, bench, corner, name, text):
+    path = folder / bench / corner
+    path.mkdir(parents=True, exist_ok=True)
+    (path / name).write_text(text)
+
+
+def test_cpu_table_sets_wall_time_beside_time_out(tmp_path):
+    write_log(tmp_path, "images", "tt", "command.log", "nrz_first_cpu_s = 600\ncpu_s = 1990\nwall_s = 1700\n")
+    write_log(tmp_path, "images", "ss_cold", "command.log", "nrz_first_cpu_s = 540\ncpu_s = 1800\nwall_s = 1500\n")
+    write_log(tmp_path, "power", "tt", "command.log", "rc_cpu_s = 480\ncpu_s = 700\nwall_s = 1500\n")
+    write_log(tmp_path, "linearity", "tt", "run.log", "Total analysis time (seconds) = 300\nTotal elapsed time (seconds) = 330\n")
+    write_log(tmp_path, "linearity", "tt", "post.log", "inl_lsb = 0.01\ncpu_s = 300\nwall_s = 1\n")
+    table = results_table.cpu_table([tmp_path], {"images": 45, "power": 30, "linearity": 30})
+    assert "| images nrz_first | 2 | ss_cold 9.0, tt 10.0 | 19.0 | 10.0 | 28.3 (tt) | 45 |" in table
+    assert "| power rc | 1 | tt 8.0 | 8.0 | 8.0 | 25.0 (tt), over two thirds | 30 |" in table
+    assert "| linearity | 1 | tt 5.0 | 5.0 | 5.0 | 5.5 (tt) | 30 |" in table
+
+
+def test_cpu_table_without_wall_time_leaves_it_blank(tmp_path):
+    write_log(tmp_path, "stability", "tt", "post.log", "cpu_s = 6\n")
+    table = results_table.cpu_table([tmp_path], {})
+    assert "| stability | 1 | tt 0.1 | 0.1 | 0.1 |  | 30 |" in table
+
+
+def test_time_outs_take_minutes_or_the_default(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[bench]]\nname = "wake"\nminutes = 45\ncommand = "x"\n\n[[bench]]\nname = "supply"\ndeck = "y"\n')
+    assert results_table.time_outs([config]) == {"wake": 45.0, "supply": 30.0}
+    with pytest.raises(MeasureError, match="missing"):
+        results_table.time_outs([tmp_path / "absent.toml"])
+    (tmp_path / "empty.toml").write_text("")
+    with pytest.raises(MeasureError, match="no benches"):
+        results_table.time_outs([tmp_path / "empty.toml"])

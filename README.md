@@ -85,7 +85,7 @@ Every figure of the specification's transistor rows comes from ngspice with ever
 
 | bench | circuit | what it does | figures |
 |---|---|---|---|
-| wake | macro, then the block runs and the model | releases pd at 10 ns with a static full-scale NRZ code, stops the clock 200 ns later and runs to 1.11 us; the model repeats the release from its own block runs | wake_ns, ready_ns, ready_margin_ns, model_wake_ns, model_error_pct |
+| wake | macro, then the block runs and the model | releases pd at 10 ns with a static full-scale NRZ code, stops the clock 200 ns later and runs to 1.11 us; the model repeats the release from its own block runs; the differential charge and peak current from the release to 1 ns after bias_en give the click at burst start | wake_ns, ready_ns, ready_margin_ns, glitch_charge_pc, glitch_peak_ma, model_wake_ns, model_error_pct |
 | model | block runs and the model | the model's wake alone, the bench on which a circuit fault that slows the wake is judged | model_wake_ns, model_ready_ns |
 | model_sfdr | block runs and the model, with mismatch | a 64-code ramp and four full-scale tones across the first Nyquist zone through the model, each seed's unit currents from its own array run | sfdr_dbc, ideal_sfdr_dbc, inl_lsb, dnl_lsb |
 | sequencer | model, Icarus | self-checking testbench of the sequencer RTL inside the model | failures, unknown_outputs |
@@ -97,13 +97,15 @@ Every figure of the specification's transistor rows comes from ngspice with ever
 | stability | reference and bias | Middlebrook loop break at the sense resistor, the margin read from the principal phase at the crossover, and the OTA's tail current at the operating point | phase_margin_deg, ota_tail_ua |
 | fullscale | reference, bias and array | operating point of the full-scale current, with mismatch | ifs_ma, offset_mv |
 | linearity | core | 64-code ramp at 400 MS/s in NRZ mode | ifs_ma, inl_lsb, dnl_lsb |
-| images | core | 128-sample tone in NRZ, RC and RCR, each mode's record as two runs of 64 samples joined, three runs at a time | rc_image_error_db, rcr_image_error_db, seam_lsb |
-| timing | mode generator and switch cells | steps data and the mode pins through every mode | edge_spread_ps, cell_skew_ps |
+| images | core, then the array and cells block runs and the model | 128-sample tone in NRZ, RC and RCR, each mode's record as two runs of 64 samples joined; the NRZ record's spectrum over the first Nyquist zone; the model through the same tone with parameters from its own block runs | rc_image_error_db, rcr_image_error_db, nrz_sfdr_dbc, nrz_hd2_dbc, nrz_hd3_dbc, ideal_sfdr_dbc, model_image_difference_db, model_sfdr_difference_db, seam_lsb |
+| timing | mode generator and switch cells | steps data and the mode pins through every mode | edge_spread_ps, cell_skew_ps, steer_spread_ps, steer_direction_ps |
 | array | drawn array with the schematic reference and bias | operating point of the 17 outputs, each held by its switch pair | inl_lsb, dnl_lsb, ifs_ma |
 
 ifs_ma is half the change of the differential output current from code 0 to code 63. The wake time is measured on the outp current smoothed over one sample, from the pd release to the last time it leaves a band of 0.5 LSB around its final value. The final value is the mean of the last 100 ns, which start 1 us after the release, and the post script fails if that window still drifts. Every bench prints the CPU time of its ngspice runs as cpu_s, and the images and power benches print each run's apart.
 
 The transient benches check their own schedule. Each finds the release of the reset synchroniser and the ck edges in its waveforms, prints them as sync_release_ns and first_edge_ns, and fails when the first sample edge or any edge of its record lies more than 500 ps (a fifth of a sample) from where the bench put it. The linearity bench also fails when a code moves by more than 0.1 LSB between the two halves of its window, and the supply bench when the full-scale current does.
+
+The images bench takes the NRZ SFDR from the amplitudes of the joined NRZ record's first 64 harmonics, the first Nyquist zone, and prints the second and third harmonics at the bins where they alias. The tone's own 6-bit codes, held for a sample each, give 47.7 dBc with the second harmonic at -66.7 dBc, and the bench prints that floor as ideal_sfdr_dbc beside the measured figure. The timing bench gives each swap of a cell (its current moving whole from one switch to the other) a steering instant, where gate_p and gate_n cross, and the both-on quarters of RCR are left out of that figure because there the gates sit together. steer_spread_ps is half the range of those instants about the clk pin's edges over every swap of every cell, and steer_direction_ps is the mean instant of p-to-n swaps less that of n-to-p swaps. A difference d between the two directions puts a second harmonic near d x 2 pi f0 x 0.21 of the fundamental on the output.
 
 ### Bench windows
 
@@ -118,7 +120,7 @@ Every window is as short as its figure allows, because a transient of the core w
 
 ## The real-number model
 
-`model/mmdac6_model.sv` is a real-number SystemVerilog model of the macro that contains the sequencer RTL itself. Its divider is reset as the circuit's is, on the first falling clk edge after rst_n rises, and it gives dclk, ready and the two output currents. The reference is a prebias step to a level found in the block run, followed by a slewing loop whose integrator is the OTA's internal node and whose pass stage follows that node with a time constant of its own. The bias lines vbc and vbn are capacitors charged by four times the reference current, less what their diode and replica units take. Each of the 17 cells is a square-law source in vbn with its own current and output conductance, steered by the mode table with its own rising and falling gate delays.
+`model/mmdac6_model.sv` is a real-number SystemVerilog model of the macro that contains the sequencer RTL itself. Its divider is reset as the circuit's is, on the first falling clk edge after rst_n rises, and it gives dclk, ready and the two output currents. The reference is a prebias step to a level found in the block run, followed by a slewing loop whose integrator is the OTA's internal node and whose pass stage follows that node with a time constant of its own. The bias lines vbc and vbn are capacitors charged by four times the reference current, less what their diode and replica units take. Each of the 17 cells is a square-law source in vbn with its own current and output conductance. The mode table steers it, and each change moves the cell's whole current at the instant that the cells block run measured for that cell, that kind of change and that direction. The kinds are a data swap, a mode swap on a rising or a falling clk edge, entry into RCR's both-on quarters, and exit from them with or without a data change. A swap steers where the gates cross. Entering or leaving both-on moves half the current while one gate alone moves, so those instants come from the output's step in the cells run, less the output's delay after the gates' crossing at the swaps. While both gates are on the current splits evenly.
 
 Every parameter comes from three short ngspice runs at the same corner, which the wake, model and model_sfdr benches run one after another (`scripts/model_runs.py`).
 
@@ -126,13 +128,15 @@ Every parameter comes from three short ngspice runs at the same corner, which th
 |---|---|---|
 | bias | reference, bias and the extracted array, prebias held for the sequencer's count, bias_en 140 ns after the release so that the reference settles first | prebias level and time constant, loop and node time constants, slew, hand-over level of the internal node, vbc and vbn capacitances, replica threshold |
 | array | reference, bias and the extracted array at its operating point, each output held by its switch pair, at two termination levels | reference current, vbn and vbc levels, each cell's current and output conductance |
-| cells | the timing bench's deck with a four-sample schedule (NRZ 0, NRZ 1, RCR 1, NRZ 0), which gives every gate a rising and a falling edge on both clk edges | each cell's rising and falling gate delay, the dclk delay |
+| cells | the timing bench's deck with an eight-sample schedule (NRZ 0, NRZ 1, RC 0, RCR 0, RCR 0, RCR 1, RCR 1, NRZ 0), which holds every kind of change in both directions on both clk edges | each cell's steering instant for every kind of change and direction, its rising and falling gate delays for changes to and from both gates off, the dclk delay |
 
-The loop parameters are fitted by integrating the model's own equations over a grid of values and keeping the set closest to the record (the bench fails if the fit misses by more than 5% of the reference current rms). The parameter file names the run that made each value. The model leaves out glitches (its gates switch instantly at their mean delays), clock jitter and noise. vbc is charged as a line of its own but does not limit the units, because in the bias runs it settles within about 50 ns of ref_en, long before bias_en.
+The loop parameters are fitted by integrating the model's own equations over a grid of values and keeping the set closest to the record (the bench fails if the fit misses by more than 5% of the reference current rms). The parameter file names the run that made each value. The model leaves out the shape of each transition (every change is a step at its measured instant, so glitches and overshoot are gone), clock jitter and noise. vbc is charged as a line of its own but does not limit the units, because in the bias runs it settles within about 50 ns of ref_en, long before bias_en.
 
-Records too long for transistors run on the model as make targets, and their results are committed. `make records RUN="..."` writes `doc/model_records.md`: INL and DNL over 1,000 fixed-seed mismatch samples, each seed's cell currents from its own array run, and the images and SFDR of 13 tones across the first Nyquist zone in all three modes. On a clean clone of 151cd87, whose model and block runs give the same parameters as the final commit's, every one of the 1,000 seeds met both limits (worst INL 0.19 LSB, worst DNL 0.11 LSB), the NRZ SFDR stayed within 0.3 dB of what the 6-bit codes allow, and near 47 MHz the model's RC and RCR images came out 0.39 and 0.99 dB below their ideal levels, where the transistors at tt give +0.03 and -0.04 dB (CI run of 973ca97). The model's images are low because it splits a cell's current evenly for the whole time that both of its gates are on. `make crossings RUN="..."` runs the shortest bench of each block once at four crossings of the specification's ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, and slow transistors against fast passives and the reverse), from `signoff/crossings/mmdac6_crossings.toml`, which adds those corners to the macro's configuration, and writes `doc/crossings.md`. On a clean clone of 973ca97 every row that those benches hold was met at the four crossings except gate_timing (73.5 to 103.9 ps, in the pending list), with the least margins in phase (62.8 degrees at ff_hot_low) and supply sensitivity (0.70% with slow transistors against fast passives).
+Records too long for transistors run on the model as make targets, and their results are committed. The records in `doc/model_records.md` were made with the model before it steered at measured instants, and `make records` was not run again on the steered model, so they describe the earlier model. `make records RUN="..."` writes `doc/model_records.md`: INL and DNL over 1,000 fixed-seed mismatch samples, each seed's cell currents from its own array run, and the images and SFDR of 13 tones across the first Nyquist zone in all three modes. On a clean clone of 151cd87, whose model and block runs give the same parameters as the final commit's, every one of the 1,000 seeds met both limits (worst INL 0.19 LSB, worst DNL 0.11 LSB), the NRZ SFDR stayed within 0.3 dB of what the 6-bit codes allow, and near 47 MHz the model's RC and RCR images came out 0.39 and 0.99 dB below their ideal levels, where the transistors at tt give +0.03 and -0.04 dB (CI run of 973ca97). The model's images are low because it splits a cell's current evenly for the whole time that both of its gates are on. `make crossings RUN="..."` runs the shortest bench of each block once at four crossings of the specification's ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, and slow transistors against fast passives and the reverse), from `signoff/crossings/mmdac6_crossings.toml`, which adds those corners to the macro's configuration, and writes `doc/crossings.md`. On a clean clone of 973ca97 every row that those benches hold was met at the four crossings except gate_timing (73.5 to 103.9 ps, in the pending list), with the least margins in phase (62.8 degrees at ff_hot_low) and supply sensitivity (0.70% with slow transistors against fast passives).
 
-The NRZ SFDR of the stretch row is taken from the model's per-sample output, each sample's window opened at the cells' mean gate delay, with each bin weighted by the NRZ hold's sinc. An ideal 6-bit code stream gives 48.3 to 53.3 dBc over the four tones, so the quantisation of the code sets a floor near 48 dBc that the bench prints as ideal_sfdr_dbc beside the model's figure. It also prints error_sfdr_dbc, the fundamental against the spurs of the output less its best straight line in the codes, which leaves the quantisation out and shows the array's own errors.
+The NRZ SFDR of the stretch row is taken from the spectrum of the model's output as it steps, read exactly over each 4096-sample record. An ideal 6-bit code stream gives 48.3 to 53.3 dBc over the four tones, so the quantisation of the code sets a floor near 48 dBc that the bench prints as ideal_sfdr_dbc beside the model's figure. It also prints error_sfdr_dbc, the fundamental against the spurs of the output less its best straight line in the codes, which leaves the quantisation out and shows the array's own errors.
+
+`make high-tone` runs the images bench's NRZ record alone at 184.4 MHz (59 cycles in 128 samples) at tt and ss_cold, with the model through the same tone beside it, where the second harmonic aliases to 31.25 MHz. On a clean clone of 3d8941b, which has the final switch cell but not yet the shorter msp and msn chain or the wake's precharge devices and both-on term (the chain does not act in NRZ, and the other two are idle once the macro is awake), the transistors gave an NRZ SFDR of 44.21 dBc at tt and 44.25 dBc at ss_cold, with the second harmonic at -58.7 and -60.9 dBc, where the tone's 6-bit codes give 44.18 dBc and -62.9 dBc. The model gave 44.18 dBc at both corners, with the second harmonic at -66.1 and -66.7 dBc. With the earlier slave latch the same record gave 38.6 and 32.4 dBc (design review, R18).
 
 ## Planted faults
 

@@ -70,6 +70,8 @@ Each note records a design failure met on the way, with its cause and its fix. T
 
 **Extracted array four times the devices.** Magic extracts every finger as its own device, and the dummy ring as 216 devices with every terminal on vss, so the drawn array came out as 609 devices against 132 in the schematic. `scripts/reduce_extraction.py` drops the devices whose four terminals share one net, which is exact, and joins parallel fingers into one device with the sum of their junctions on each net, as the schematic draws them. Every capacitor of the extraction is kept. A 64-code ramp at tt gave 4.024 mA of full scale and an INL of 0.006 LSB on both netlists. It took 678 CPU-seconds on Magic's netlist, with about twelve other simulations on the machine, and 371 CPU-seconds on the reduced one, with about three (linearity bench, hand runs). The macro benches simulate the reduced netlist, and the array's own configuration simulates Magic's netlist as it is.
 
+**Static linearity from operating points.** A mismatch sample's INL and DNL are DC figures, but the 64-code ramp spent 333 CPU-seconds on them (seed 1 at tt, hand run). Operating points of the core with its data held are cheap only if the cells' slave latches, which hold with ck low, can be set without a new parse. `.nodeset` on q and qb did not hold them: the operating points went through gmin stepping, and every cell came out at q = 1 whatever its data. Stepping the code inside one DC sweep kept the latches but failed to converge at most code changes, and the gmin stepping that followed made a 64-code sweep cost 424 s. The bench now pulls each qb to the complement of its data through a current of 1 mS times (1 - release), sweeps release from 0 to 1, and reads codes 0 and 63 at release = 1, where every gate is checked at its rail. Each cell's current is read from its switch pair, and the 64 levels are the sums of the cells that a code turns on. On seed 1 this gave an INL of 0.0578 LSB at code 41 and a DNL of 0.0429 LSB at step 55, the 64-code sweep 0.0578 and 0.0429, and the ramp 0.0574 and 0.0434 at the same code and step, for 13 CPU-seconds.
+
 ## Switch cell
 
 **Switch cell too costly to simulate.** The first switch cell used 82 transistors, with local buffers on ck, msp and msn, a split complementary pull-up network behind the Gilbert quad and a cross-coupled NAND gate driver. The 17 cells held three quarters of the core's devices, and a 64-code ramp cost 22 CPU-minutes at tt. The cell was redrawn with 34 transistors: a static transmission-gate flop, the Gilbert quad as a differential cascode voltage switch with weak cross-coupled PMOS loads, and one skewed inverter on each switch gate. Together with dropping the array's dummy ring from the simulated netlist, the same ramp costs 9.3 CPU-minutes (linearity bench, tt). In RCR both steer lines are pulled low against the weak loads, so both switches are on for the reset half, as intended.
@@ -130,3 +132,5 @@ With the mode pair now within about 25 ps of the data, a cell leaving RCR's both
 **Quarter means hid the steered model's images.** Quarter windows that open at one mean instant cut through changes that steer up to 150 ps apart, so the tone records read the RCR image 1.9 dB low at 47 MHz and their quarter checks failed by 7 LSB. The model's figures are now read from its output as it steps, exactly integrated, as the images bench reads the transistors'.
 
 **dclk missed its edge at ss_cold.** The cells run matched each dclk edge to the clk edge just before it, and at ss_cold the dclk pin lags by 0.66 ns, more than a quarter, so no edge matched and the model bench stopped. Each dclk edge is now matched to the last rising clk edge.
+
+**One-sided charge at every wake (R14).** In power-down both switches of every pair are off, and the array's outputs and the cells' source nodes leak down to 11 mV. When ref_en rose, the switch that the data selected turned on first and recharged them from its own output: with the wake bench's full-scale code, outp sank 1.39 pC with a 5.5 mA peak 9 ns after the release of pd and outn nothing (tt, hand run of the wake deck with the nodes saved). The mode generator now holds msp and msn high from ref_en to bias_en, so both switches are on while the bias comes up, and the slow part of the recharge (65%) is shared exactly. The fast part still went through whichever gate rose first, because the source node follows the higher gate, and 20 ps of lead gave 0.28 pC net. The array's outputs are therefore pulled to vdd while prebias is high, by one small PMOS on each, and the differential charge from the release to 1 ns after bias_en fell to -0.18 pC with a -1.6 mA peak. What is left is the overlap capacitance of the switches whose gates fall when the cells leave both-on, which any wake from both-off into a full-scale code must move.
