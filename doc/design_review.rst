@@ -154,3 +154,86 @@ named in the README unless a cell names a hand run.
        The wake bench prints that margin, and a project row holds it above zero
        (row ready_after_settling).
      - The wake bench (rows wake_time and ready_after_settling). Wake 136.4, 136.6 and 137.3 ns and ready 168.4, 168.9 and 168.1 ns after the release at tt, ss_cold and ff_hot, a margin of 31 to 32 ns (CI run of a02cac2).
+
+Review of the drawn array's macro
+=================================
+
+The macro with the unit array drawn, the model, the sequencer's bench and flow
+and the datasheet was read as netlists, benches and layout, run again on clean
+clones and in part on scratch copies. Every locked row was met. The findings
+below were repaired in the next pass. Figures in the last column come from the
+CI run named in the README unless a cell names a hand run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run, with its figure
+   * - R14
+     - A one-sided charge pulse at every wake. With the wake bench's static
+       full-scale code, outp alone sank 5.5 mA about 9 ns after the release of
+       pd, 1.39 pC up to bias_en at tt, while outn saw nothing.
+     - moderate
+     - The cause was confirmed in a hand run at tt: the array outputs sit at
+       11 mV in power-down, and the switch that the data selects recharged them
+       from outp when ref_en rose. Both switches of every pair are now held on
+       from ref_en to bias_en by the mode generator, and the array outputs are
+       pulled to vdd while prebias is high, so the recharge is common mode and
+       comes from the supply. The wake bench prints the net differential charge
+       and the peak from the release to 1 ns after bias_en, against a project
+       row of 0.16 pC (one LSB for one sample), set before the first run.
+     - The wake bench (row wake_glitch). @R14@
+   * - R15
+     - gate_timing mixes the intended overlap of the rising and falling gate
+       edges with the timing error that moves the images.
+     - moderate
+     - The timing bench also prints the steering instant of every swap of
+       every cell, where gate_p and gate_n cross: half their range about the
+       clk pin's edges, and the mean p-to-n instant less the mean n-to-p one,
+       held by project rows of 20 ps and 10 ps. gate_timing stays pending as
+       it is.
+     - The timing bench (rows steer_spread and steer_direction). @R15@
+   * - R16
+     - The model's images lay 0.39 and 0.99 dB below their ideal levels near
+       47 MHz at tt, where the transistors gave +0.02 and -0.04 dB, because the
+       model split a cell's current evenly between a gate's mean rise and the
+       other's mean fall.
+     - moderate
+     - The model steers each cell's whole current at the instant that the cells
+       block run measures for that cell, kind of change and direction, and its
+       figures are read from its output as it steps. The images bench runs the
+       model through the same tone at each corner from its own array and cells
+       runs and prints the differences, held by project rows of 0.2 dB on the
+       images and 2 dB on the NRZ SFDR.
+     - The images bench (rows model_image_difference and model_sfdr_difference). @R16@
+   * - R17
+     - CI had too little headroom on a slower machine: 46.6 minutes and
+       337 CPU-minutes alone, and a power bench at 26.0 of its 30 minutes.
+     - serious
+     - The linearity bench reads each mismatch seed from two operating points
+       of the core with the cells' latches set to codes 0 and 63, because
+       static INL and DNL are DC figures, and keeps the ramp for the nominal
+       runs. The power bench runs only its RC core run and the sequencer in CI,
+       side by side, and `make power-modes` adds NRZ and RCR. A command bench
+       starts a further ngspice process only while fewer than the machine's
+       cores run, and every command bench prints its wall time, which the
+       README's CPU table shows beside its time-out.
+     - The CPU table of the CI run and the side-by-side table in the README. @R17@
+   * - R18
+     - The transistors' NRZ output carried a second harmonic of -46.1 dBc at
+       tt and -41.3 dBc at ss_cold at 46.875 MHz, where the codes give
+       -66.7 dBc, because every cell steered 56 ps (tt) and 117 ps (ss_cold)
+       later on a 1-to-0 data change than on a 0-to-1 change.
+     - serious
+     - A probe of one cell confirmed the mechanism: qb came from the slave's
+       storage node and q an inverter later, so on a 1-to-0 change q still held
+       the released steer line low. q and qb now come from twin clocked
+       inverters, both fed by inverter outputs, with clocked keepers, and the
+       msp and msn chain is two stages shorter to match the faster data path
+       (design notes, switch cell). The images bench prints the NRZ SFDR and
+       the second and third harmonics, held by a project row of 45 dBc.
+     - The images bench (row nrz_sfdr). @R18@

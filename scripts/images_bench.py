@@ -1,9 +1,9 @@
-"""Images of the RC and RCR modes against the NRZ fundamental, core as transistors.
+"""Images of the RC and RCR modes against the NRZ fundamental, and the NRZ distortion, core as transistors.
 
-Each mode's 128-sample tone record runs as two ngspice processes of 64 samples, each behind a lead
-that plays the LEAD_SAMPLES (eight) samples before it, and the two halves are joined before the
-record's harmonic is taken. The first half runs one sample past its end, and that sample must agree with the second
-half's first one, so each half runs a quarter sample further to hold that sample whole.
+The NRZ 128-sample tone record runs as two ngspice processes of 64 samples, each behind a lead that
+plays the LEAD_SAMPLES (eight) samples before it, and the two halves are joined. The first half runs
+one sample past its end, and that sample must agree with the second half's first one, so each half
+runs a quarter sample further to hold that sample whole. RC and RCR run their first half alone.
 """
 
 import math
@@ -32,6 +32,12 @@ HARMONICS = {"nrz": CYCLES, "rc": RECORD_SAMPLES - CYCLES, "rcr": 2 * RECORD_SAM
 # Two halves, so that no ngspice process holds more than half the record.
 HALVES = ("first", "second")
 HALF_SAMPLES = RECORD_SAMPLES // len(HALVES)
+# The tone's second half plays the complement of its first, so RC and RCR run their first half alone and
+# their image bins, which are odd, come from it with the second half taken as its negative. NRZ runs both
+# halves, because its even bins show the difference between the two switching directions, and its
+# fundamental checks that the first half alone gives the whole record's odd bins within ANTISYMMETRY_DB.
+RUN_HALVES = {"nrz": HALVES, "rc": HALVES[:1], "rcr": HALVES[:1]}
+ANTISYMMETRY_DB = 0.05
 LEAD_SAMPLES = core_records.LEAD_SAMPLES
 EDGE_TOLERANCE = core_records.EDGE_TOLERANCE
 # The joined halves must agree at the seam sample within a tenth of an LSB.
@@ -50,10 +56,10 @@ def deck(mode, header, netlist):
 
 
 def simulate(folder, header, netlist):
-    """Run the six halves, first halves first, as many at a time as the machine has free cores."""
+    """Run the halves, first halves first, as many at a time as the machine has free cores."""
     jobs = []
     for half in HALVES:
-        for mode in MODES:
+        for mode in [mode for mode in MODES if half in RUN_HALVES[mode]]:
             work = folder / mode / half
             work.mkdir(parents=True, exist_ok=True)
             (work / "tone_data.spice").write_text(
@@ -97,6 +103,44 @@ def stitched_record(folder, mode, vdd):
     return time, value, overlap - joined
 
 
+def antisymmetric_record(folder, mode, vdd):
+    """The whole record of a mode from its first half, the second half taken as the first one's negative.
+
+    Returns the time, the differential current and None for the seam, which this record does not have."""
+    span = HALF_SAMPLES * SAMPLE
+    time, value, _, _ = half_record(folder / mode / HALVES[0], vdd)
+    if time[-1] < span:
+        fail(f"{mode}: the first half ends before sample {HALF_SAMPLES}")
+    inside = time < span
+    end = np.interp(span, time, value)
+    time = np.concatenate((time[inside], [span]))
+    value = np.concatenate((value[inside], [end]))
+    return np.concatenate((time[:-1], time + span)), np.concatenate((value[:-1], -value)), None
+
+
+def mode_record(folder, mode, vdd):
+    """The whole record of a mode, from the halves that it runs."""
+    if RUN_HALVES[mode] == HALVES:
+        return stitched_record(folder, mode, vdd)
+    return antisymmetric_record(folder, mode, vdd)
+
+
+def check_antisymmetric_codes():
+    """The tone's second half must be the complement of its first, or antisymmetric_record does not hold.
+
+    One sample may differ by one LSB, where the sine passes mid-scale and rounding takes both halves up:
+    sample 64 of the 15-cycle tone is code 32, where the complement of sample 0 is 31."""
+    codes = measure.tone_codes(RECORD_SAMPLES, CYCLES)
+    top = int(codes.max() + codes.min())
+    if RECORD_SAMPLES % 2 or CYCLES % 2 == 0:
+        fail(f"a tone of {CYCLES} cycles in {RECORD_SAMPLES} samples does not repeat as its complement")
+    difference = codes[HALF_SAMPLES:] - (top - codes[:HALF_SAMPLES])
+    if np.count_nonzero(difference) > 1 or np.max(np.abs(difference)) > 1:
+        fail(f"a tone of {CYCLES} cycles in {RECORD_SAMPLES} samples does not repeat as its complement")
+    print(f"the tone's second half is the complement of its first in {np.count_nonzero(difference == 0)} of "
+          f"{HALF_SAMPLES} samples, and one LSB off in the others", flush=True)
+
+
 def lsb_current(time, value):
     """LSB of the differential NRZ current, from the settled sample means against the tone's codes."""
     codes = measure.tone_codes(RECORD_SAMPLES, CYCLES)
@@ -111,9 +155,13 @@ def amplitude(folder, mode, vdd, lsb=None, record=None):
     """Amplitude of the mode's harmonic over the joined record; also returns the seam in LSB.
 
     record is the mode's joined record where the caller has read it already."""
-    time, value, seam = record if record is not None else stitched_record(folder, mode, vdd)
+    time, value, seam = record if record is not None else mode_record(folder, mode, vdd)
     if lsb is None:
         lsb = lsb_current(time, value)
+    if seam is None:
+        level = measure.bin_amplitude(time, value, 0.0, RECORD_SAMPLES * SAMPLE, HARMONICS[mode])
+        print(f"{mode}: bin {HARMONICS[mode]} amplitude {level * 1e3:.4f} mA from the first half", flush=True)
+        return level, lsb, None
     seam_lsb = seam / lsb
     print(f"{mode}: halves differ by {seam_lsb:+.4f} LSB at the seam", flush=True)
     if abs(seam_lsb) > SEAM_TOLERANCE_LSB:
@@ -149,19 +197,25 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     print(f"tone of {CYCLES} cycles in {RECORD_SAMPLES} samples, {TONE / 1e6:.3f} MHz, modes {' '.join(MODES)}",
           flush=True)
+    check_antisymmetric_codes()
     nrz_record = stitched_record(folder, "nrz", vdd)
     fundamental, lsb, seam = amplitude(folder, "nrz", vdd, record=nrz_record)
+
+    # check that the first half alone gives the odd bins
+    half_fundamental, _, _ = amplitude(folder, "nrz", vdd, lsb, antisymmetric_record(folder, "nrz", vdd))
+    antisymmetry = 20 * math.log10(half_fundamental / fundamental)
+    report("antisymmetry_error_db", antisymmetry)
+    if abs(antisymmetry) > ANTISYMMETRY_DB:
+        fail(f"the NRZ fundamental from the first half alone is {antisymmetry:+.3f} dB off the whole record's")
     _, _, first_release, first_edge = half_record(folder / "nrz" / HALVES[0], vdd)
     report("sync_release_ns", first_release * 1e9)
     report("first_edge_ns", first_edge * 1e9)
-    seams = [seam]
     image_errors = {}
     for mode in ("rc", "rcr"):
         if mode not in MODES:
             print(f"{mode}: not run, so its image error is not measured", flush=True)
             continue
-        image, _, seam = amplitude(folder, mode, vdd, lsb)
-        seams.append(seam)
+        image, _, _ = amplitude(folder, mode, vdd, lsb)
         image_errors[mode] = measure.image_error_db(fundamental, image, mode, TONE, SAMPLE_RATE)
         report(f"{mode}_image_error_db", image_errors[mode])
     report("fundamental_ma", fundamental * 1e3)
@@ -192,9 +246,9 @@ def main():
         report("model_rcr_image_error_db", model["rcr_image_error_db"])
         report("model_image_difference_db", image_difference)
         report("model_sfdr_difference_db", sfdr_difference)
-    report("seam_lsb", max(seams, key=abs))
+    report("seam_lsb", seam)
     for mode in MODES:
-        for half in HALVES:
+        for half in RUN_HALVES[mode]:
             report(f"{mode}_{half}_cpu_s", cpu_seconds(folder / mode / half / "run.log"))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     report("cpu_s", usage.ru_utime + usage.ru_stime)

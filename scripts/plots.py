@@ -12,6 +12,7 @@ import numpy as np
 
 import bench_post
 import images_bench
+import linearity_bench
 import measure
 from measure import fail
 
@@ -152,7 +153,7 @@ def plot_wake(rundir, run, path):
 def mode_spectrum(folder, mode, bins):
     """Differential output amplitude of each bin over the tone record, its halves joined and checked."""
     levels = deck_parameters(folder / mode)
-    time, value, _ = images_bench.stitched_record(folder, mode, levels["vdd"])
+    time, value, _ = images_bench.mode_record(folder, mode, levels["vdd"])
     record = images_bench.RECORD_SAMPLES * images_bench.SAMPLE
     return np.array([measure.bin_amplitude(time, value, 0.0, record, index) for index in bins])
 
@@ -209,6 +210,26 @@ def sample_number(folder):
     return int(match.group(1))
 
 
+def sample_errors(folder):
+    """INL and DNL of every code of one mismatch sample, from its two operating points or from its ramp."""
+    if not (folder / "code_0.txt").is_file():
+        return ramp_errors(folder)
+    levels = deck_parameters(folder)
+    points = [linearity_bench.held_point(folder / f"code_{code}.txt") for code in (0, linearity_bench.CODES - 1)]
+    codes = linearity_bench.static_levels(*points, levels["vdd"], levels["vterm"])
+    return code_errors(folder, codes)
+
+
+def code_errors(folder, codes):
+    """INL and DNL of every code, checked against measure.inl_dnl."""
+    worst_inl, worst_dnl, lsb, _, _ = measure.inl_dnl(codes)
+    inl = (codes - codes[0]) / lsb - np.arange(len(codes))
+    dnl = np.diff(codes) / lsb - 1
+    if not np.isclose(np.max(np.abs(inl)), worst_inl) or not np.isclose(np.max(np.abs(dnl)), worst_dnl):
+        fail(f"{folder}: INL or DNL disagrees with measure.inl_dnl")
+    return inl, dnl
+
+
 def ramp_errors(folder):
     """INL and DNL of every code of one ramp, read as the linearity bench reads it."""
     levels = deck_parameters(folder)
@@ -220,12 +241,7 @@ def ramp_errors(folder):
     positive, negative = bench_post.output_currents(data, levels["vterm"])
     codes = measure.sample_means(data["time"], positive - negative, first, bench_post.SAMPLE, 64,
                                  **bench_post.CODE_WINDOW)
-    worst_inl, worst_dnl, lsb, _, _ = measure.inl_dnl(codes)
-    inl = (codes - codes[0]) / lsb - np.arange(len(codes))
-    dnl = np.diff(codes) / lsb - 1
-    if not np.isclose(np.max(np.abs(inl)), worst_inl) or not np.isclose(np.max(np.abs(dnl)), worst_dnl):
-        fail(f"{folder}: INL or DNL disagrees with measure.inl_dnl")
-    return inl, dnl
+    return code_errors(folder, codes)
 
 
 def plot_linearity(rundir, run, path):
@@ -236,7 +252,7 @@ def plot_linearity(rundir, run, path):
     colours = plt.cm.viridis(np.linspace(0, 0.9, len(folders)))
     worst_inl = worst_dnl = 0.0
     for colour, folder in zip(colours, folders):
-        inl, dnl = ramp_errors(folder)
+        inl, dnl = sample_errors(folder)
         check_against_run(folder, "inl_lsb", np.max(np.abs(inl)))
         check_against_run(folder, "dnl_lsb", np.max(np.abs(dnl)))
         worst_inl = max(worst_inl, np.max(np.abs(inl)))
@@ -253,11 +269,11 @@ def plot_linearity(rundir, run, path):
         axis.set_ylabel(f"{name} (LSB)")
         axis.grid(True, lw=0.3)
     inl_axis.legend(title="sample", ncol=len(folders), fontsize=6, title_fontsize=7, loc="lower center")
-    inl_axis.set_title(f"INL and DNL at tt over {len(folders)} mismatch samples, NRZ ramp at 400 MS/s "
+    inl_axis.set_title(f"INL and DNL at tt over {len(folders)} mismatch samples, static levels of the core "
                        f"(worst {worst_inl:.3f} and {worst_dnl:.3f} LSB, limits {INL_LIMIT} and {DNL_LIMIT} LSB)",
                        fontsize=8)
     dnl_axis.set_xlabel("code (DNL at the step into the code)")
-    footer(figure, run, "spec/linearity/tt_sample_*/linearity.txt, transistors with the extracted array")
+    footer(figure, run, "spec/linearity/tt_sample_*/code_*.txt, transistors with the extracted array")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, path, run)
 

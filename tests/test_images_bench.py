@@ -156,3 +156,35 @@ def test_distortion_of_a_short_record_fails():
     time, value = tone_with_harmonic(0.01)
     with pytest.raises(measure.MeasureError, match="outside the waveform"):
         images_bench.distortion(time[: len(time) // 2], value[: len(value) // 2])
+
+
+# RC and RCR from their first half
+
+def test_first_half_alone_gives_the_odd_image_bin(tmp_path):
+    write_mode(tmp_path / "rcr", 1.5e-3, images_bench.HARMONICS["rcr"])
+    (tmp_path / "rcr" / "second" / "record.txt").unlink()
+    level, _, seam = images_bench.amplitude(tmp_path, "rcr", 1.2, lsb=4e-3 / 31.5)
+    assert level == pytest.approx(1.5e-3, rel=2e-3)
+    assert seam is None
+
+
+def test_first_half_of_an_even_bin_gives_nothing(tmp_path):
+    # a record that repeats each half unchanged has no odd bins, so taking the second half as the
+    # negative of the first must not find the tone
+    write_mode(tmp_path / "rc", 1.5e-3, 2 * images_bench.CYCLES)
+    time, value, _ = images_bench.antisymmetric_record(tmp_path, "rc", 1.2)
+    level = measure.bin_amplitude(time, value, 0.0, images_bench.RECORD_SAMPLES * images_bench.SAMPLE,
+                                  2 * images_bench.CYCLES)
+    assert level < 1e-3 * 1.5e-3
+
+
+def test_tone_codes_repeat_as_their_complement(monkeypatch):
+    images_bench.check_antisymmetric_codes()
+    monkeypatch.setattr(images_bench, "CYCLES", 16)
+    with pytest.raises(measure.MeasureError, match="complement"):
+        images_bench.check_antisymmetric_codes()
+
+
+def test_only_nrz_runs_its_second_half():
+    assert images_bench.RUN_HALVES["nrz"] == images_bench.HALVES
+    assert images_bench.RUN_HALVES["rc"] == images_bench.RUN_HALVES["rcr"] == ("first",)

@@ -140,7 +140,7 @@ def test_spectra_swapped_image_errors_fail(tmp_path):
 
 def test_spectra_missing_mode_fails(tmp_path):
     folder = write_images(tmp_path, 0.5, -1.0)
-    (folder / "rcr" / "second" / "record.txt").unlink()
+    (folder / "rcr" / "first" / "record.txt").unlink()
     with pytest.raises(MeasureError, match="missing"):
         plots.plot_spectra(tmp_path, "test run", tmp_path / "spectra.png")
 

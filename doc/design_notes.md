@@ -87,9 +87,11 @@ Each note records a design failure met on the way, with its cause and its fix. T
 1. q and qb from twin clocked inverters on the master's two nodes, with a weak static keeper. Data swaps then steered within 1.2 to 1.8 ps of each other in both directions, but the mode pair, delayed by a chain matched to the old flop, steered 80 to 170 ps after the data, so the steering instants spread +-53.1, +-85.0 and +-39.3 ps at tt, ss_cold and ff_hot.
 2. The same with the msp and msn chain two inverters shorter. The spread fell to +-18.1, +-32.7 and +-15.1 ps. The swaps at quarter 2 still came 50 to 60 ps late at ss_cold, because ck falls at that boundary and leaves q and qb held by the weak keeper alone, while the quad's gate charge pulls on them.
 3. Clocked keepers as strong as the clocked inverters. The spread was +-19.1 ps at tt and +-10.7 ps at ff_hot, but at ss_cold every cell glitched at the falling ck edge. qb's clocked inverter read master_in, which the opening master changes before ck_b closes the slave's pull-up.
-4. qb's clocked inverter reads master_b, an inverter after master, so both inputs of the slave change at least an inverter after master_in, and the clocked keepers are 0.6 and 0.4 um. This was kept (46 transistors). The steering instants spread +-8.8, +-16.4 and +-6.8 ps, p-to-n swaps steer -3.1, -6.3 and -1.4 ps after n-to-p ones, and the data swaps alone differ by 0.2, 0.3 and 0.1 ps.
+4. qb's clocked inverter reads master_b, an inverter after master, so both inputs of the slave change at least an inverter after master_in, and the clocked keepers are 0.6 and 0.4 um. This cell was kept (46 transistors). The steering instants spread +-8.8, +-16.4 and +-6.8 ps, p-to-n swaps steer -3.1, -6.3 and -1.4 ps after n-to-p ones, and the data swaps alone differ by 0.2, 0.3 and 0.1 ps.
 
-With the mode pair now within about 25 ps of the data, a cell leaving RCR's both-on quarters with a data change shows its old data for a moment, so the timing bench's overshoot figure (no row) rose from 15% to 36% of full scale at tt, in a dip about 100 ps wide.
+With the wake's both-on term added to the mode generator's output gates (note on the one-sided charge at every wake, under Model), the timing deck's operating point at ss_cold no longer converged (gmin and source stepping failed, and the transient operating point stopped on a step too small). With ref_en on the gate's device next to the output and bias_en_b below it, it converges. The first stage after the NAND in the msp and msn chain is now half width, which moves the mode pair 10 to 15 ps later. The kept circuit gives +-9.8, +-17.3 and +-9.4 ps of steering spread and -0.6, -3.2 and +0.5 ps of direction at tt, ss_cold and ff_hot (hand runs of the timing bench).
+
+With the mode pair now close to the data, a cell that leaves RCR's both-on quarters with a data change shows its old data for a moment, because leaving both-on releases a steer line at once, while a swap must first pull the other line down. In the timing bench's record the output dips by 0.9 mA at tt and 3.3 mA at ss_cold for about 150 ps before it steps (hand runs). The old chain, which brought the mode pair 80 to 170 ps after the data, had no such dip, but missed the steering rows by far. Output drivers for msp and msn with a strong PMOS and a weak NMOS (2 and 10 um), so that the pair rises early and falls late, removed the dip at tt, but the steering spread rose to +-19.9 ps at tt and +-37.2 ps at ss_cold, so they were not kept. The model takes the dip in, because it takes the instant of each exit from both-on from the output's step in its cells run, and the images rows judge what the dip does to the spectrum.
 
 **Termination leakage in power-down.** One switch of each pair stayed on in power-down, so the termination rail sent 3.55 uA at ff_hot through it into the off array, on top of 1.52 uA from vdd. msp and msn are now both held low while ref_en is low, and two 0.3 um PMOS in each cell pull both steer lines high, so both switches are off. The sum at ff_hot fell to 2.51 uA (1.66 uA from vdd, 0.84 uA from the termination, hand runs of the powerdown bench).
 
@@ -134,3 +136,6 @@ With the mode pair now within about 25 ps of the data, a cell leaving RCR's both
 **dclk missed its edge at ss_cold.** The cells run matched each dclk edge to the clk edge just before it, and at ss_cold the dclk pin lags by 0.66 ns, more than a quarter, so no edge matched and the model bench stopped. Each dclk edge is now matched to the last rising clk edge.
 
 **One-sided charge at every wake (R14).** In power-down both switches of every pair are off, and the array's outputs and the cells' source nodes leak down to 11 mV. When ref_en rose, the switch that the data selected turned on first and recharged them from its own output: with the wake bench's full-scale code, outp sank 1.39 pC with a 5.5 mA peak 9 ns after the release of pd and outn nothing (tt, hand run of the wake deck with the nodes saved). The mode generator now holds msp and msn high from ref_en to bias_en, so both switches are on while the bias comes up, and the slow part of the recharge (65%) is shared exactly. The fast part still went through whichever gate rose first, because the source node follows the higher gate, and 20 ps of lead gave 0.28 pC net. The array's outputs are therefore pulled to vdd while prebias is high, by one small PMOS on each, and the differential charge from the release to 1 ns after bias_en fell to -0.18 pC with a -1.6 mA peak. What is left is the overlap capacitance of the switches whose gates fall when the cells leave both-on, which any wake from both-off into a full-scale code must move.
+
+**The cells run stopped at ss_cold on the exit dip.** The search for the output's steps took each stretch's level as the mean of its second half, and at ss_cold the dip of a cell leaving both-on with a data change (note on the second harmonic, under Switch cell) fell inside the both-on stretch before it, which then read -0.53 mA for 0 mA. The step check failed, and the wake bench stopped at ss_cold. The level is now the median of the second half, and the search converged at tt and ss_cold on the same records (hand runs of the parameter step). It also needed up to 12 passes at tt where 6 were allowed, so 20 are allowed.
+
