@@ -92,8 +92,24 @@ def ramp(folder, header, netlist):
     bench_post.linearity(folder)
 
 
+def operating_point_failed(log):
+    """Whether ngspice gave up on the operating point, and on nothing else."""
+    text = Path(log).read_text() if Path(log).is_file() else ""
+    return "operating point could not be simulated" in text or "Transient op failed" in text
+
+
 def static(folder, header, netlist, vdd, vterm):
-    spice_run.run(folder, "run.sp", with_circuit(STATIC_DECK, header, netlist))
+    # Play the ramp where the operating points do not converge, because a sample must give its figure either way.
+    try:
+        spice_run.run(folder, "run.sp", with_circuit(STATIC_DECK, header, netlist))
+    except measure.MeasureError:
+        if not operating_point_failed(folder / "run.log"):
+            raise
+        print("the operating points did not converge, so this sample plays the 64-code ramp", flush=True)
+        (folder / "run.log").rename(folder / "static.log")
+        (folder / "run.sp").rename(folder / "static.sp")
+        ramp(folder, header, netlist)
+        return
     levels = static_levels(held_point(folder / "code_0.txt"), held_point(folder / f"code_{CODES - 1}.txt"), vdd, vterm)
     inl, dnl, _, inl_code, dnl_code = measure.inl_dnl(levels)
     print(f"operating points of codes 0 and {CODES - 1}: worst INL at code {inl_code}, worst DNL at step {dnl_code}",

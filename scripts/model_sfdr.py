@@ -138,8 +138,9 @@ def evaluate(currents, codes, slices, changes, edges):
 
 def main():
     folder, header, netlist, vdd, vterm, corner = model_runs.environment()
-    model_runs.run_block_runs(folder, header, netlist)
-    parameters = model_runs.block_parameters(folder, vdd, vterm)
+    # Skip the bias run, because the stream starts long after the model has woken.
+    model_runs.run_block_runs(folder, header, netlist, model_compare.BLOCK_RUNS)
+    parameters = model_compare.parameters(folder, vdd, vterm)
     model_runs.write_parameters(folder / "mmdac6_model_parameters.svh", parameters, corner)
     codes, slices = stream()
     wave = folder / "model_sfdr_wave.txt"

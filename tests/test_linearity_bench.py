@@ -140,3 +140,31 @@ def test_the_seed_chooses_the_method(tmp_path, monkeypatch, capsys, seed, branch
     linearity_bench.main()
     assert called == [branch]
     assert "cpu_s" in figures(capsys.readouterr().out)
+
+
+# operating points that do not converge
+
+def failing_run(message):
+    """A ngspice run that fails, leaving its deck and a log with message."""
+    def run(work, deck_name, text):
+        (work / "run.sp").write_text(text)
+        (work / "run.log").write_text(message)
+        raise MeasureError("ngspice failed (1)")
+    return run
+
+
+def test_a_failed_operating_point_plays_the_ramp(tmp_path, monkeypatch):
+    played = []
+    monkeypatch.setattr(linearity_bench.spice_run, "run",
+                        failing_run("Error: The operating point could not be simulated successfully.\n"))
+    monkeypatch.setattr(linearity_bench, "ramp", lambda folder, header, netlist: played.append(folder))
+    linearity_bench.static(tmp_path, "header.spice", "cells.spice", 1.2, 1.2)
+    assert played == [tmp_path]
+    assert (tmp_path / "static.log").is_file() and not (tmp_path / "run.log").exists()
+
+
+def test_another_ngspice_failure_still_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(linearity_bench.spice_run, "run", failing_run("Error: no such vector v(outp)\n"))
+    monkeypatch.setattr(linearity_bench, "ramp", lambda folder, header, netlist: pytest.fail("the ramp must not run"))
+    with pytest.raises(MeasureError, match="ngspice failed"):
+        linearity_bench.static(tmp_path, "header.spice", "cells.spice", 1.2, 1.2)

@@ -144,7 +144,15 @@ The worst INL over the 10 samples is 0.082 LSB and the worst DNL is 0.057 LSB, a
 
 ![Spectra of NRZ, RC and RCR](spectra.png)
 
-With a 46.875 MHz full-scale tone, the RC image at fs - f0 and the RCR image at 2fs - f0 lie within 0.03 dB of their ideal levels at tt, and the worst error over the corners is -0.73 dB for the RCR image at ss_cold, against a limit of 2 dB (images bench, CI run of 5bc70d8). Each mode's 128-sample record is simulated as two halves of 64 samples, each led in by the 8 tone samples before it, and the halves are joined before the spectrum is taken; the bench fails if the two halves differ by more than 0.1 LSB over the sample where they meet (at most 0.021 LSB in that run). The ideal levels, relative to the NRZ fundamental, are sinc(f/2fs)·sin(πf/2fs)/sinc(f0/fs) for RC (-2.94 dB) and 0.5·sinc(f/4fs)·sin(πf/4fs)/sinc(f0/fs) for RCR (-9.30 dB), with f the image frequency. The spectra have the resolution of the 128-sample record, 3.125 MHz. The NRZ SFDR over the first Nyquist zone comes from the real-number model, in the section on the model below.
+With a 46.875 MHz full-scale tone, the RC image at fs - f0 lies within @RC@ of its ideal level at every corner, and the RCR image at 2fs - f0 lies @RCRTT@ from its ideal level at tt and @RCRSS@ at ss_cold, against a limit of 2 dB (images bench, @RUN@). The RCR image is low at ss_cold because a cell leaves the both-on quarters by releasing a steer line at once, while a swap must first pull the other line down, so the exits from both-on come early against the other changes (design notes, switch cell). The ideal levels, relative to the NRZ fundamental, are sinc(f/2fs)·sin(πf/2fs)/sinc(f0/fs) for RC (-2.94 dB) and 0.5·sinc(f/4fs)·sin(πf/4fs)/sinc(f0/fs) for RCR (-9.30 dB), with f the image frequency. The spectra have the resolution of the 128-sample record, 3.125 MHz.
+
+The NRZ record is simulated as two halves of 64 samples, each led in by the 8 tone samples before it, and the halves are joined before the spectrum is taken; the bench fails if the two halves differ by more than 0.1 LSB over the sample where they meet. The tone's second half plays the complement of its first, so RC and RCR are simulated for their first half only, and their image bins, which are odd, are taken with the second half as the negative of the first. Every run checks this on its own NRZ record, whose fundamental from the first half alone must agree with the whole record's within 0.05 dB (at most @ANTI@ dB in that run).
+
+| corner | NRZ SFDR, first Nyquist zone | second harmonic | third harmonic |
+|---|---|---|---|
+@SFDRTABLE@
+
+The tone's own 6-bit codes give 47.69 dBc, with the second harmonic at -66.72 dBc, so the NRZ output is within 0.1 dB of what its codes allow at every corner (images bench, @RUN@). Before the switch cell's slave latch was changed, the same record gave 46.1 dBc at tt and 41.3 dBc at ss_cold, each set by the second harmonic (design review, R18). At 184.4 MHz (59 cycles in 128 samples), where the second harmonic aliases to 31.25 MHz, the NRZ SFDR is 44.21 dBc at tt and 44.25 dBc at ss_cold against 44.18 dBc for the codes, with the second harmonic at -58.7 and -60.9 dBc (`make high-tone` on a clean clone of 3d8941b, which has the final switch cell; the mode pair does not act in NRZ).
 
 ## Wake and ready
 
@@ -195,18 +203,18 @@ Full scale here is a sine with a differential peak of 4 mA, so 0 dBFS is (4 mA)�
 
 You can simulate the macro in a system testbench with `model/mmdac6_model.sv`, which contains the sequencer RTL `rtl/mmdac6_sequencer.sv` itself. The model has the macro's logic pins, and its outputs outp_current and outn_current are reals in amperes, the current that each output pin sinks from its load. It needs SystemVerilog real ports (Icarus Verilog 13 serves) and a parameter file `mmdac6_model_parameters.svh` on its include path. `make model-parameters CORNER=tt` writes that file for one corner from three short transistor runs of the reference, bias, extracted array and switch cells, and each line of it names the run that made it.
 
-The model wakes as the circuit does, from the same sequencer, and its wake time agrees with the transistors within the figures of the model_agreement row above. Its cells switch at their mean rise and fall delays with no glitch, and it has no clock jitter and no noise, so its spectra show static and timing errors only.
+The model wakes as the circuit does, from the same sequencer, and its wake time agrees with the transistors within the figures of the model_agreement row above. Each cell moves its whole current at the instant that the cells block run measured for that cell, that kind of change (a data swap, a mode swap on either clk edge, entering or leaving RCR's both-on quarters) and that direction, and splits it evenly while both gates are on. It leaves out the shape of each transition, clock jitter and noise, so its spectra show static and timing errors only.
 
 | figure | value | source |
 |---|---|---|
-| wake, model against transistors | 130.2 against 136.4 ns at tt, 131.0 against 136.6 ns at ss_cold, 127.4 against 137.3 ns at ff_hot (error 4.5, 4.1 and 7.2%) | wake bench, CI run of 5bc70d8 |
-| ready after the pd release, model | 165.5 ns at tt, 165.7 ns at ss_cold, 165.4 ns at ff_hot | wake bench, CI run of 5bc70d8 |
-| NRZ SFDR over four tones from 12 to 180 MHz, worst tone | 48.0 to 48.2 dBc over 20 mismatch samples at tt, worst at 180.4 MHz, against 48.3 dBc for ideal 6-bit codes | model_sfdr bench, CI run of 5bc70d8 |
-| the same without the code's quantisation | 55.6 to 69.1 dBc | model_sfdr bench, CI run of 5bc70d8 |
-| INL and DNL of the model's ramp | at most 0.090 and 0.085 LSB over the same 20 samples | model_sfdr bench, CI run of 5bc70d8 |
-| INL and DNL over 1,000 mismatch samples | every seed within 0.5 and 0.3 LSB, worst 0.19 and 0.11 LSB | `make records` on a clean clone of 151cd87 ([model records](model_records.md)) |
-| NRZ SFDR of 13 tones from 8 to 192 MHz, nominal | 49.3 to 52.5 dBc, within 0.3 dB of the 6-bit codes' own | same run |
-| RC and RCR image errors across the zone, nominal | -0.47 to -0.02 dB and -1.00 to -0.87 dB, lower than the transistors' because the model splits a cell's current evenly while both gates are on | same run |
+| wake, model against transistors | @WAKE@ | wake bench, @RUN@ |
+| ready after the pd release, model | @READY@ | wake bench, @RUN@ |
+| RC and RCR image errors at 46.875 MHz, model against transistors | @IMAGES@ | images bench, @RUN@ |
+| NRZ SFDR at 46.875 MHz, model against transistors | @MSFDR@ | images bench, @RUN@ |
+| NRZ SFDR over four tones from 12 to 180 MHz, worst tone | @SFDR@ | model_sfdr bench, @RUN@ |
+| the same without the code's quantisation | @ERRSFDR@ | model_sfdr bench, @RUN@ |
+| INL and DNL of the model's ramp | @MINL@ | model_sfdr bench, @RUN@ |
+| INL and DNL over 1,000 mismatch samples, the model before it steered at measured instants | every seed within 0.5 and 0.3 LSB, worst 0.19 and 0.11 LSB | `make records` on a clean clone of 151cd87 ([model records](model_records.md)), not run again |
 
 ## Sequencer
 
