@@ -5,7 +5,7 @@ OLD ?= 7e597c2
 
 .PHONY: cpu-compare
 
-# run images, linearity (nominal and one seed) and power at tt in clones of OLD and HEAD, all six side by side
+# run images, linearity (nominal and two seeds) and power at tt in clones of OLD and HEAD, all six side by side
 # The old clone's images bench starts three ngspice processes of its own, so the two clones together keep
 # about as many processes as the machine has cores. The table goes to build/cpu_compare/cpu_compare.md.
 cpu-compare: $(SETUP)

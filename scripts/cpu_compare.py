@@ -10,8 +10,9 @@ import measure
 from measure import fail
 
 CONFIG = "signoff/mmdac6.toml"
-# Each bench with the samples that its rows take at tt: the linearity bench runs its nominal ramp and one seed.
-BENCHES = {"images": 0, "linearity": 1, "power": 0}
+# Each bench with the samples that it runs at tt: the linearity bench runs its nominal ramp and two seeds,
+# because signoff sim takes no single sample.
+BENCHES = {"images": 0, "linearity": 2, "power": 0}
 
 
 def start(tree, bench, samples, out):
