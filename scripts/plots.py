@@ -198,7 +198,8 @@ def plot_spectra(rundir, run, path, corner="tt"):
                       f"dB against the NRZ fundamental; orange: expected image level and its 2 dB limits", fontsize=9)
     axes[-1].set_xlabel("frequency (MHz)")
     axes[-1].set_xlim(0, SPECTRUM_TOP / 1e6)
-    footer(figure, run, f"spec/images/{corner}/<mode>/<half>/record.txt, transistors, the halves joined")
+    footer(figure, run, f"spec/images/{corner}/<mode>/<half>/record.txt, transistors, NRZ halves joined, RC and RCR "
+                        f"from their first half with the second as its negative (even bins empty)")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, path, run)
 
@@ -212,7 +213,8 @@ def sample_number(folder):
 
 def sample_errors(folder):
     """INL and DNL of every code of one mismatch sample, from its two operating points or from its ramp."""
-    if not (folder / "code_0.txt").is_file():
+    # A sample whose operating points did not converge played the ramp instead.
+    if (folder / "linearity.txt").is_file():
         return ramp_errors(folder)
     levels = deck_parameters(folder)
     points = [linearity_bench.held_point(folder / f"code_{code}.txt") for code in (0, linearity_bench.CODES - 1)]
