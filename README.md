@@ -135,7 +135,7 @@ Every parameter comes from three short ngspice runs at the same corner, which th
 
 The loop parameters are fitted by integrating the model's own equations over a grid of values and keeping the set closest to the record (the bench fails if the fit misses by more than 5% of the reference current rms). The parameter file names the run that made each value. The model leaves out the shape of each transition (every change is a step at its measured instant, so glitches and overshoot are gone), clock jitter and noise. vbc is charged as a line of its own but does not limit the units, because in the bias runs it settles within about 50 ns of ref_en, long before bias_en.
 
-Records too long for transistors run on the model as make targets, and their results are committed. The records in `doc/model_records.md` were made with the model before it steered at measured instants, and `make records` was not run again on the steered model, so they describe the earlier model. `make records RUN="..."` writes `doc/model_records.md`: INL and DNL over 1,000 fixed-seed mismatch samples, each seed's cell currents from its own array run, and the images and SFDR of 13 tones across the first Nyquist zone in all three modes. On a clean clone of 151cd87, whose model and block runs give the same parameters as the final commit's, every one of the 1,000 seeds met both limits (worst INL 0.19 LSB, worst DNL 0.11 LSB), the NRZ SFDR stayed within 0.3 dB of what the 6-bit codes allow, and near 47 MHz the model's RC and RCR images came out 0.39 and 0.99 dB below their ideal levels, where the transistors at tt give +0.03 and -0.04 dB (CI run of 973ca97). The model's images are low because it splits a cell's current evenly for the whole time that both of its gates are on. `make crossings RUN="..."` runs the shortest bench of each block once at four crossings of the specification's ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, and slow transistors against fast passives and the reverse), from `signoff/crossings/mmdac6_crossings.toml`, which adds those corners to the macro's configuration, and writes `doc/crossings.md`. On a clean clone of 973ca97 every row that those benches hold was met at the four crossings except gate_timing (73.5 to 103.9 ps, in the pending list), with the least margins in phase (62.8 degrees at ff_hot_low) and supply sensitivity (0.70% with slow transistors against fast passives).
+Records too long for transistors run on the model as make targets, and their results are committed. The records in `doc/model_records.md` were made with the model before it steered at measured instants, and `make records` was not run again on the steered model, so they describe the earlier model. `make records RUN="..."` writes `doc/model_records.md`: INL and DNL over 1,000 fixed-seed mismatch samples, each seed's cell currents from its own array run, and the images and SFDR of 13 tones across the first Nyquist zone in all three modes. On a clean clone of 151cd87, whose model and block runs give the same parameters as the final commit's, every one of the 1,000 seeds met both limits (worst INL 0.19 LSB, worst DNL 0.11 LSB), the NRZ SFDR stayed within 0.3 dB of what the 6-bit codes allow, and near 47 MHz the model's RC and RCR images came out 0.39 and 0.99 dB below their ideal levels, where the transistors at tt give +0.03 and -0.04 dB (CI run of 973ca97). The model's images are low because it splits a cell's current evenly for the whole time that both of its gates are on. `make crossings RUN="..."` runs the shortest bench of each block once at four crossings of the specification's ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, and slow transistors against fast passives and the reverse), from `signoff/crossings/mmdac6_crossings.toml`, which adds those corners to the macro's configuration, and writes `doc/crossings.md`. On a clean clone of 973ca97 every row that those benches hold was met at the four crossings except gate_timing (73.5 to 103.9 ps, in the pending list), with the least margins in phase (62.8 degrees at ff_hot_low) and supply sensitivity (0.70% with slow transistors against fast passives). `make crossings` was not run again after the switch cell's twin slave latch, the shorter msp and msn chain and the wake's both-on term, so `doc/crossings.md` describes the earlier circuit.
 
 The NRZ SFDR of the stretch row is taken from the spectrum of the model's output as it steps, read exactly over each 4096-sample record. An ideal 6-bit code stream gives 48.3 to 53.3 dBc over the four tones, so the quantisation of the code sets a floor near 48 dBc that the bench prints as ideal_sfdr_dbc beside the model's figure. It also prints error_sfdr_dbc, the fundamental against the spurs of the output less its best straight line in the codes, which leaves the quantisation out and shows the array's own errors.
 
@@ -179,9 +179,16 @@ make bench BENCH=linearity CORNER=ss_cold
 
 The CI run of da76058 took 41.3 minutes of wall time on this 8-core machine, 11.3 minutes over the specification's aim of 30 and within the 45 allowed, and `time` over the whole of `.ci/run` counted 260.5 CPU-minutes (258.2 user and 2.3 system) for every process it started. The clean-clone CI run of 7e597c2 took 46.6 minutes and 337 CPU-minutes on a machine of this kind (design review, R17). No bench's wall time came near two thirds of its time-out (CPU table above: images at most 19.3 of 45 minutes, wake 14.3 of 45, power 8.8 of 30), and the longest run took 14.2 CPU-minutes (the wake bench at ff_hot). The macro's configuration took 40.2 minutes of it (37.2 for its rows and 3.0 for its faults), and the array's configuration ran beside it.
 
-The heaviest benches at tt, run in clones of 7e597c2 and of the new head side by side in one run (`make cpu-compare OLD=7e597c2`, @CPURUN@), counted by getrusage over each `signoff sim` and every process it started:
+The heaviest benches at tt, run in clones of 7e597c2 and of the new head side by side in one run (`make cpu-compare OLD=7e597c2`, new head d7f00f6, the circuit and benches of da76058, 2026-12-22 from 02:35 to 02:54 UTC), counted by getrusage over each `signoff sim` and every process it started:
 
-@CPUTABLE@
+| bench | old CPU minutes | new CPU minutes | new / old |
+|---|---|---|---|
+| images | 40.7 | 31.2 | 0.77 |
+| linearity | 17.4 | 10.0 | 0.57 |
+| power | 17.4 | 7.9 | 0.46 |
+| sum | 75.6 | 49.2 | 0.65 |
+
+The new head's heaviest benches cost 0.65 of the old ones' CPU.
 
 The linearity rows take two seeds, the fewest that `signoff sim` runs. The cuts are the static linearity of the mismatch seeds, power's NRZ and RCR runs moved to `make power-modes`, and RC and RCR run from their first half; the switch cell's twin slave latch adds about 15% to every core run, and the images bench now also runs the model beside the transistors.
 

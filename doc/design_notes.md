@@ -72,6 +72,8 @@ Each note records a design failure met on the way, with its cause and its fix. T
 
 **Static linearity from operating points.** A mismatch sample's INL and DNL are DC figures, but the 64-code ramp spent 333 CPU-seconds on them (seed 1 at tt, hand run). Operating points of the core with its data held are cheap only if the cells' slave latches, which hold with ck low, can be set without a new parse. `.nodeset` on q and qb did not hold them: the operating points went through gmin stepping, and every cell came out at q = 1 whatever its data. Stepping the code inside one DC sweep kept the latches but failed to converge at most code changes, and the gmin stepping that followed made a 64-code sweep cost 424 s. The bench now pulls each qb to the complement of its data through a current of 1 mS times (1 - release), sweeps release from 0 to 1, and reads codes 0 and 63 at release = 1, where every gate is checked at its rail. Each cell's current is read from its switch pair, and the 64 levels are the sums of the cells that a code turns on. On seed 1 this gave an INL of 0.0578 LSB at code 41 and a DNL of 0.0429 LSB at step 55, the 64-code sweep 0.0578 and 0.0429, and the ramp 0.0574 and 0.0434 at the same code and step, for 13 CPU-seconds.
 
+**A mismatch sample's operating points did not converge.** In the CI run of 73387ff, sample 9 of the linearity bench stopped at its operating points (gmin and source stepping failed, and the transient operating point stopped on a step too small), so the inl and dnl rows had no value there. A sample whose operating points do not converge now plays the 64-code ramp instead, and any other ngspice failure still fails. In the CI run of da76058 sample 9 took the ramp (7.5 CPU-minutes with the failed attempt, INL 0.076 LSB) and the other nine took 0.4 to 1.4 CPU-minutes.
+
 **The switch cell's fix cost a sixth more CPU.** The twin slave adds 10 transistors to each of the 17 cells, about 15% of the core's 1,191 transistors, and every core bench pays for it. No simulator setting cut the images halves without moving their figures: trtol 14 moved the sample means by 0.058 LSB, and longer maximum steps were slower (hand runs of a 12-sample slice at tt). The tone's second half plays the complement of its first, so RC and RCR now run only their first half, and their odd bins, where the images lie, are taken with the second half as the negative of the first. NRZ still runs both halves and checks the assumption in every run (README, bench windows). That takes two of the six images runs of each corner away.
 
 ## Switch cell
