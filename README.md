@@ -177,7 +177,7 @@ make bench BENCH=linearity CORNER=ss_cold
 
 ## CI time
 
-The CI run of da76058 took 41.3 minutes of wall time on this 8-core machine, 11.3 minutes over the specification's aim of 30 and within the 45 allowed, and `time` over the whole of `.ci/run` counted 260.5 CPU-minutes (258.2 user and 2.3 system) for every process it started. The clean-clone CI run of 7e597c2 took 46.6 minutes and 337 CPU-minutes on a machine of this kind (design review, R17). No bench's wall time came near two thirds of its time-out (CPU table above: images at most 19.3 of 45 minutes, wake 14.3 of 45, power 8.8 of 30), and the longest run took 14.2 CPU-minutes (the wake bench at ff_hot). The macro's configuration took 40.2 minutes of it (37.2 for its rows and 3.0 for its faults), and the array's configuration ran beside it.
+The CI run of da76058 took 41.3 minutes of wall time on this 8-core machine, 11.3 minutes over the specification's aim of 30 and within the 45 allowed, and `time` over the whole of `.ci/run` counted 260.5 CPU-minutes (258.2 user and 2.3 system) for every process it started. The clean-clone CI run of 7e597c2 took 46.6 minutes and 337 CPU-minutes on a machine of this kind (design review, R17). No bench's wall time came near two thirds of its time-out (CPU table above: images at most 19.3 of 45 minutes, wake 14.3 of 45, power 8.8 of 30), and the longest run took 14.2 CPU-minutes (the wake bench at ff_hot). The macro's configuration took 40.2 minutes of it (37.2 for its rows and 3.0 for its faults), and the array's configuration ran beside it. A second clean-clone CI run, of 6facf23 (2026-12-22 from 02:56 to 03:38 UTC), which changes only the documents, the plots' script and the comparison target, took 41.6 minutes and 264.8 CPU-minutes, ended with exit status 0 and gave the same values.csv figures.
 
 The heaviest benches at tt, run in clones of 7e597c2 and of the new head side by side in one run (`make cpu-compare OLD=7e597c2`, new head d7f00f6, the circuit and benches of da76058, 2026-12-22 from 02:35 to 02:54 UTC), counted by getrusage over each `signoff sim` and every process it started:
 
