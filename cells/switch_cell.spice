@@ -73,6 +73,17 @@ xswitch_n outn gate_n src vss sg13_lv_nmos w=5u l=0.13u ng=2 m={weight} ; 5 um p
 xdummy_p src gate_p src vss sg13_lv_nmos w={5e-6*(4-weight)+0.5e-6} l=0.13u ng=2 ; gate load of the missing slices
 xdummy_n src gate_n src vss sg13_lv_nmos w={5e-6*(4-weight)+0.5e-6} l=0.13u ng=2 ; gate load of the missing slices
 
+* cancel the switches' drain overlap charge
+* A falling gate pulls its overlap charge out of its own output, so a wake that left both-on into a full-scale code
+* put -0.18 pC on the differential output at tt. Each gate also drives an always-off device on the other output: its
+* source and drain both sit at the output, so no channel forms and it is overlap alone, which tracks the switch's.
+* Three eighths of the switch width (three quarters of its drain overlap) balances the wake at the three corners,
+* because full width overshot (+0.04 pC at tt) and loaded the gates enough for 19.8 ps of steering spread at ss_cold.
+xneutral_p outn gate_p outn vss sg13_lv_nmos w={1.875e-6*weight} l=0.13u ; source and drain overlaps, 3/8 of the switch width
+xneutral_n outp gate_n outp vss sg13_lv_nmos w={1.875e-6*weight} l=0.13u ; source and drain overlaps, 3/8 of the switch width
+xneutral_dummy_p vdd gate_p vdd vss sg13_lv_nmos w={1.875e-6*(4-weight)+0.15e-6} l=0.13u ; overlap load of the missing slices
+xneutral_dummy_n vdd gate_n vdd vss sg13_lv_nmos w={1.875e-6*(4-weight)+0.15e-6} l=0.13u ; overlap load of the missing slices
+
 * local wires
 cwire_gate_p gate_p vss 8f ; gate_p route across the switch fingers
 cwire_gate_n gate_n vss 8f ; gate_n route across the switch fingers

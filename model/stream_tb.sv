@@ -103,15 +103,24 @@ module stream_tb #(
 
     // Write every change of the differential output and every sample edge with its code, if asked
     // Changes below 0.1 nA, the bias lines' last steps toward their levels, are left out to keep the file short.
-    // An unknown output is always written.
-    real written_level = 0.0;
+    // An unknown output is always written. A gate that lands as a step response ends moves the output twice in
+    // one time step, so the value is written once, as it stands at the end of the step.
+    real written_level = 0.0, written_at = -1.0;
+    real difference;
+
+    assign difference = outp_current - outn_current;
 
     always @(outp_current or outn_current)
-        if (wave_file != 0 && launched >= 0 && (outp_current - outn_current - written_level > 1e-10 ||
-                                                written_level - (outp_current - outn_current) > 1e-10 ||
-                                                outp_current != outp_current || outn_current != outn_current)) begin
-            written_level = outp_current - outn_current;
-            $fdisplay(wave_file, "out %.6f %.12e", $realtime, written_level);
+        if (wave_file != 0 && launched >= 0) begin
+            if ($realtime == written_at) begin
+                written_level = outp_current - outn_current;
+            end else if (outp_current - outn_current - written_level > 1e-10 ||
+                         written_level - (outp_current - outn_current) > 1e-10 ||
+                         outp_current != outp_current || outn_current != outn_current) begin
+                written_level = outp_current - outn_current;
+                written_at    = $realtime;
+                $fstrobe(wave_file, "out %.6f %.12e", $realtime, difference);
+            end
         end
 
     always @(posedge clk) begin

@@ -191,6 +191,21 @@ def check_ck(time, ck, bounds, vdd):
     print(f"ck follows the quarter boundaries by {min(delays) * 1e12:.1f} to {max(delays) * 1e12:.1f} ps", flush=True)
 
 
+def match_edges(found, wanted, bounds, what):
+    """Offset of each found (instant, sense) from the boundary of its wanted (boundary, sense), in order.
+
+    Counts, senses and latencies must all agree, or the run does not follow its schedule."""
+    if len(found) != len(wanted):
+        fail(f"{what}: {len(found)} edges found, {len(wanted)} expected")
+    offsets = []
+    for (when, sense), (boundary, expected) in zip(found, wanted):
+        offset = when - bounds[boundary]
+        if sense != expected or not 0 < offset < LATENCY:
+            fail(f"{what}: edge at {when * 1e9:.3f} ns does not match boundary {boundary}")
+        offsets.append((boundary, offset, expected))
+    return offsets
+
+
 def gate_offsets(time, waves, bounds, vdd, levels):
     """Offset of every expected gate edge of every cell from its quarter boundary, keyed by (cell, boundary, gate)."""
     last = len(bounds) - 1
@@ -202,12 +217,7 @@ def gate_offsets(time, waves, bounds, vdd, levels):
         for gate in GATES:
             found = [edge for edge in crossings(time, waves[cell][gate], vdd / 2) if start <= edge[0] <= stop]
             mine = [(boundary, step) for boundary, name, step in wanted if name == gate]
-            if len(found) != len(mine):
-                fail(f"{cell} {gate}: {len(found)} edges found, {len(mine)} expected")
-            for (when, direction), (boundary, step) in zip(found, mine):
-                offset = when - bounds[boundary]
-                if direction != step or not 0 < offset < LATENCY:
-                    fail(f"{cell} {gate}: edge at {when * 1e9:.3f} ns does not match boundary {boundary}")
+            for boundary, offset, step in match_edges(found, mine, bounds, f"{cell} {gate}"):
                 offsets[(cell, boundary, gate)] = (offset, step)
     return offsets
 
@@ -284,13 +294,9 @@ def steering_offsets(time, waves, bounds, levels, vdd):
     stop = bounds[-1] + LATENCY
     offsets = {}
     for cell in waves:
-        found = [edge for edge in swap_crossings(time, waves[cell]["gate_p"], waves[cell]["gate_n"], vdd) if start <= edge[0] <= stop]
-        if len(found) != len(wanted):
-            fail(f"{cell}: {len(found)} gate crossings found, {len(wanted)} swaps expected")
-        for (when, sense), (boundary, direction) in zip(found, wanted):
-            offset = when - bounds[boundary]
-            if sense != direction or not 0 < offset < LATENCY:
-                fail(f"{cell}: gate crossing at {when * 1e9:.3f} ns does not match the swap at boundary {boundary}")
+        found = swap_crossings(time, waves[cell]["gate_p"], waves[cell]["gate_n"], vdd)
+        found = [edge for edge in found if start <= edge[0] <= stop]
+        for boundary, offset, direction in match_edges(found, wanted, bounds, f"{cell} gate crossing"):
             offsets[(cell, boundary)] = (offset, direction)
     return offsets
 

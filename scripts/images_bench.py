@@ -86,13 +86,13 @@ def half_record(work, vdd):
     return time, value, release, first_edge
 
 
-def stitched_record(folder, mode, vdd):
-    """The whole record of a mode, its halves joined, time from the first sample edge.
+def joined_halves(first, second):
+    """The whole record from the two half records of half_record, time from the first sample edge.
 
     Returns the time, the differential current and the seam difference in amperes."""
     span = HALF_SAMPLES * SAMPLE
-    first_time, first_value, _, _ = half_record(folder / mode / HALVES[0], vdd)
-    second_time, second_value, _, _ = half_record(folder / mode / HALVES[1], vdd)
+    first_time, first_value = first[:2]
+    second_time, second_value = second[:2]
     # whole samples, so that a picosecond between the runs' gate edges moves the mean by little
     overlap, = measure.sample_means(first_time, first_value, span, SAMPLE, 1, skip=0.0, width=1.0)
     joined, = measure.sample_means(second_time, second_value, 0.0, SAMPLE, 1, skip=0.0, width=1.0)
@@ -103,12 +103,12 @@ def stitched_record(folder, mode, vdd):
     return time, value, overlap - joined
 
 
-def antisymmetric_record(folder, mode, vdd):
-    """The whole record of a mode from its first half, the second half taken as the first one's negative.
+def mirrored_half(first, mode):
+    """The whole record from the first half record, the second half taken as the first one's negative.
 
     Returns the time, the differential current and None for the seam, which this record does not have."""
     span = HALF_SAMPLES * SAMPLE
-    time, value, _, _ = half_record(folder / mode / HALVES[0], vdd)
+    time, value = first[:2]
     if time[-1] < span:
         fail(f"{mode}: the first half ends before sample {HALF_SAMPLES}")
     inside = time < span
@@ -116,6 +116,16 @@ def antisymmetric_record(folder, mode, vdd):
     time = np.concatenate((time[inside], [span]))
     value = np.concatenate((value[inside], [end]))
     return np.concatenate((time[:-1], time + span)), np.concatenate((value[:-1], -value)), None
+
+
+def stitched_record(folder, mode, vdd):
+    """The whole record of a mode, its halves joined."""
+    return joined_halves(half_record(folder / mode / HALVES[0], vdd), half_record(folder / mode / HALVES[1], vdd))
+
+
+def antisymmetric_record(folder, mode, vdd):
+    """The whole record of a mode from its first half and that half's negative."""
+    return mirrored_half(half_record(folder / mode / HALVES[0], vdd), mode)
 
 
 def mode_record(folder, mode, vdd):
@@ -158,17 +168,16 @@ def amplitude(folder, mode, vdd, lsb=None, record=None):
     time, value, seam = record if record is not None else mode_record(folder, mode, vdd)
     if lsb is None:
         lsb = lsb_current(time, value)
-    if seam is None:
-        level = measure.bin_amplitude(time, value, 0.0, RECORD_SAMPLES * SAMPLE, HARMONICS[mode])
-        print(f"{mode}: bin {HARMONICS[mode]} amplitude {level * 1e3:.4f} mA from the first half", flush=True)
-        return level, lsb, None
-    seam_lsb = seam / lsb
-    print(f"{mode}: halves differ by {seam_lsb:+.4f} LSB at the seam", flush=True)
-    if abs(seam_lsb) > SEAM_TOLERANCE_LSB:
-        fail(f"{mode}: the halves differ by {seam_lsb:.3f} LSB at sample {HALF_SAMPLES}, "
-             f"more than {SEAM_TOLERANCE_LSB}: the second half's lead has not settled")
+    seam_lsb = None
+    if seam is not None:
+        seam_lsb = seam / lsb
+        print(f"{mode}: halves differ by {seam_lsb:+.4f} LSB at the seam", flush=True)
+        if abs(seam_lsb) > SEAM_TOLERANCE_LSB:
+            fail(f"{mode}: the halves differ by {seam_lsb:.3f} LSB at sample {HALF_SAMPLES}, "
+                 f"more than {SEAM_TOLERANCE_LSB}: the second half's lead has not settled")
     level = measure.bin_amplitude(time, value, 0.0, RECORD_SAMPLES * SAMPLE, HARMONICS[mode])
-    print(f"{mode}: bin {HARMONICS[mode]} amplitude {level * 1e3:.4f} mA", flush=True)
+    source = "" if seam is not None else " from the first half"
+    print(f"{mode}: bin {HARMONICS[mode]} amplitude {level * 1e3:.4f} mA{source}", flush=True)
     return level, lsb, seam_lsb
 
 
@@ -198,16 +207,17 @@ def main():
     print(f"tone of {CYCLES} cycles in {RECORD_SAMPLES} samples, {TONE / 1e6:.3f} MHz, modes {' '.join(MODES)}",
           flush=True)
     check_antisymmetric_codes()
-    nrz_record = stitched_record(folder, "nrz", vdd)
+    nrz_first = half_record(folder / "nrz" / HALVES[0], vdd)
+    nrz_record = joined_halves(nrz_first, half_record(folder / "nrz" / HALVES[1], vdd))
     fundamental, lsb, seam = amplitude(folder, "nrz", vdd, record=nrz_record)
 
     # check that the first half alone gives the odd bins
-    half_fundamental, _, _ = amplitude(folder, "nrz", vdd, lsb, antisymmetric_record(folder, "nrz", vdd))
+    half_fundamental, _, _ = amplitude(folder, "nrz", vdd, lsb, mirrored_half(nrz_first, "nrz"))
     antisymmetry = 20 * math.log10(half_fundamental / fundamental)
     report("antisymmetry_error_db", antisymmetry)
     if abs(antisymmetry) > ANTISYMMETRY_DB:
         fail(f"the NRZ fundamental from the first half alone is {antisymmetry:+.3f} dB off the whole record's")
-    _, _, first_release, first_edge = half_record(folder / "nrz" / HALVES[0], vdd)
+    _, _, first_release, first_edge = nrz_first
     report("sync_release_ns", first_release * 1e9)
     report("first_edge_ns", first_edge * 1e9)
     image_errors = {}

@@ -153,13 +153,9 @@ def tone_codes(samples=128, cycles=15, bits=6):
 
 def bin_amplitude(time, value, start, period, harmonic, points=16384):
     """Amplitude of one harmonic of a waveform over exactly one period."""
-    if start < time[0] - 1e-15 or start + period > time[-1] + 1e-15:
-        fail(f"record {start:.4g}..{start + period:.4g} s outside the waveform")
     if not 0 < harmonic < points // 2:
         fail(f"harmonic {harmonic} outside 1..{points // 2 - 1}")
-    grid = start + period * np.arange(points) / points
-    spectrum = np.fft.rfft(np.interp(grid, time, value))
-    return 2 * abs(spectrum[harmonic]) / points
+    return record_spectrum(time, value, start, period, harmonic, points)[harmonic]
 
 
 def record_spectrum(time, value, start, period, bins, points=16384):

@@ -25,6 +25,10 @@ GRID = 0.3e-12
 MODEL_TIME_LIMIT = 300
 # Steps summed at once in an exact spectrum, which holds its memory near 100 MB for 2048 harmonics
 CHUNK = 1024
+# Steps on whole picoseconds from the record's start, the model's time step, are summed by FFTs on a grid of
+# HELD_FOLD ps, one for each remainder, and the rest one by one.
+HELD_RESOLUTION = 1e-12
+HELD_FOLD = 5
 # The record repeats its lead within this share of an LSB, or the model has not settled.
 PERIODIC_TOLERANCE_LSB = 0.001
 
@@ -94,22 +98,36 @@ def read_wave(path):
     lines = path.read_text().split("\n")
     if lines[0].split() != ["kind", "time", "value"]:
         fail(f"{path}: unexpected header {lines[0]!r}")
-    changes, edges = [], []
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 3 or words[0] not in ("out", "edge"):
-            fail(f"{path}:{number}: unreadable line {line!r}")
-        try:
-            when = float(words[1]) * 1e-9
-            value = float(words[2]) if words[0] == "out" else int(words[2])
-        except ValueError:
-            fail(f"{path}:{number}: not a number in {line!r}")
-        (changes if words[0] == "out" else edges).append((when, value))
-    if not changes or not edges:
+
+    # read the whole file at once, and line by line only to name a garbled line
+    body = [line for line in lines[1:] if line.strip()]
+    words = " ".join(body).split()
+    kinds = np.array(words[0::3])
+    try:
+        if len(words) != 3 * len(body) or not np.all(np.isin(kinds, ("out", "edge"))):
+            raise ValueError
+        times = np.array(words[1::3], dtype=float) * 1e-9
+        values = np.array(words[2::3], dtype=float)
+        if np.any(values[kinds == "edge"] != np.round(values[kinds == "edge"])):
+            raise ValueError
+    except ValueError:
+        for number, line in enumerate(lines[1:], 2):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 3 or words[0] not in ("out", "edge"):
+                fail(f"{path}:{number}: unreadable line {line!r}")
+            try:
+                float(words[1])
+                float(words[2]) if words[0] == "out" else int(words[2])
+            except ValueError:
+                fail(f"{path}:{number}: not a number in {line!r}")
+        fail(f"{path}: unreadable")
+    out = kinds == "out"
+    changes = np.column_stack((times[out], values[out]))
+    edges = np.column_stack((times[~out], values[~out]))
+    if not len(changes) or not len(edges):
         fail(f"{path}: no output changes or no sample edges")
-    changes, edges = np.array(changes), np.array(edges)
     if not np.all(np.isfinite(changes[:, 1])):
         fail(f"{path}: an output value is not finite")
     if np.any(np.diff(changes[:, 0]) < 0) or np.any(np.diff(edges[:, 0]) <= 0):
@@ -190,7 +208,7 @@ def held_bins(changes, start, period, harmonics):
     """Amplitudes of the given harmonics of the output held between its changes, over start..start+period.
 
     They are the exact integrals of the steps, as measure.record_spectrum gives them on an endless grid, for
-    records too long for a grid fine enough."""
+    records too long for a grid fine enough. Each step adds its size times its phase."""
     times, values = changes[:, 0], changes[:, 1]
     if times[0] > start:
         fail(f"the output starts at {times[0] * 1e9:.3f} ns, after the record at {start * 1e9:.3f} ns")
@@ -203,12 +221,28 @@ def held_bins(changes, start, period, harmonics):
     levels = np.concatenate(([values[first]], values[inside]))
     total = np.zeros(len(harmonics), dtype=complex)
     moving = harmonics > 0
-    for chunk in range(0, len(levels), CHUNK):
-        edges = bounds[chunk:chunk + CHUNK + 1]
-        phases = np.exp(-2j * np.pi * harmonics[moving, None] * edges[None, :])
-        total[moving] += np.sum(levels[chunk:chunk + CHUNK] * (phases[:, :-1] - phases[:, 1:]), axis=1)
-    total[moving] /= 2j * np.pi * harmonics[moving]
     total[~moving] = np.sum(levels * np.diff(bounds))
+
+    # the levels at both ends, then every step inside
+    total[moving] = levels[0] - levels[-1]
+    wanted = harmonics[moving]
+    steps, where = np.diff(levels), bounds[1:-1]
+    points = int(round(period / HELD_RESOLUTION))
+    position = where * points
+    whole = np.abs(position - np.round(position)) < 1e-6
+    if points % HELD_FOLD or abs(points * HELD_RESOLUTION - period) > 1e-6 * HELD_RESOLUTION or \
+            np.max(harmonics) >= points // HELD_FOLD // 2:
+        whole[:] = False
+    coarse, remainder = np.divmod(np.round(position[whole]).astype(int), HELD_FOLD)
+    for offset in np.unique(remainder):
+        mine = remainder == offset
+        grid = np.bincount(coarse[mine], weights=steps[whole][mine], minlength=points // HELD_FOLD)
+        total[moving] += np.fft.rfft(grid)[wanted] * np.exp(-2j * np.pi * wanted * offset / points)
+    rest, sizes = where[~whole], steps[~whole]
+    for chunk in range(0, len(rest), CHUNK):
+        phases = np.exp(-2j * np.pi * wanted[:, None] * rest[None, chunk:chunk + CHUNK])
+        total[moving] += phases @ sizes[chunk:chunk + CHUNK]
+    total[moving] /= 2j * np.pi * wanted
     return 2 * np.abs(total)
 
 

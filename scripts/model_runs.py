@@ -48,6 +48,21 @@ SWAP_KINDS = (0, 1, 2)
 DELAY_SPREAD = 20e-12
 STEP_ITERATIONS = 20
 STEP_SETTLED = 0.1e-12
+# Share of a step by which the output may still stand off its level where the step's window starts or ends.
+# At ss_cold a swap overshoots by a fifth and still stands 10.5% above its level where the window of the both-on
+# entry a quarter later opens, while an edge still moving stands about half a step off.
+STEP_WINDOW_SHARE = 0.2
+
+# Output shapes: each kind of change plays the output's step response from the cells run, normalised to its
+# step and tabulated on a grid of SHAPE_STEP, reaching at most SHAPE_REACH either side of the step. The model
+# holds SHAPE_POINTS points a table.
+SHAPE_STEP = 10e-12
+SHAPE_REACH = 600e-12
+SHAPE_POINTS = 128
+# A change's output step must come within this share of the step that its kind moves at full scale.
+STEP_TOLERANCE = 0.25
+# A table starts where its response first leaves 0 and ends where it last leaves 1 by more than this share.
+SHAPE_SETTLED = 1e-3
 
 # Array run: the outputs held by their switches at two termination levels
 TERMINATION_STEP = 0.2
@@ -339,26 +354,58 @@ def steering_changes(schedule, first, last):
 def step_instant(time, current, start, stop, before, after):
     """Instant of the ideal step from before to after that carries the same charge over start..stop.
 
-    The current must be within a tenth of the step of its old and new levels at the window's ends, so that the
-    whole step lies inside it."""
+    The current must be within STEP_WINDOW_SHARE of the step of its old and new levels at the window's ends, so
+    that the whole step lies inside it."""
     step = after - before
     if not abs(step) > 0:
         fail("no step between the two levels")
     for when, level in ((start, before), (stop, after)):
-        if abs(np.interp(when, time, current) - level) > 0.1 * abs(step):
+        if abs(np.interp(when, time, current) - level) > STEP_WINDOW_SHARE * abs(step):
             fail(f"the output at {when * 1e9:.3f} ns is not settled for a step from {before:.4g} to {after:.4g}")
     charge = measure.time_average(time, current, start, stop) * (stop - start)
     return (charge - after * stop + before * start) / (before - after)
 
 
-def output_steps(time, current, bounds, guesses):
+def side_levels(time, current, bounds, guesses, expected):
+    """The output's level on each side, keyed by +1 and -1, from the longest run of quarters at that level.
+
+    The run's output lies between the steps that the gates' crossings place at its ends, and its level is the
+    median of that stretch's second half."""
+    levels = {}
+    for sign in (1, -1):
+        runs, start = [], None
+        for quarter in range(gate_timing.FIRST_BOUNDARY, len(bounds) - 1):
+            inside = expected[quarter] == sign
+            if inside and start is None:
+                start = quarter
+            if start is not None and (not inside or quarter == len(bounds) - 2):
+                runs.append((start, quarter if not inside else quarter + 1))
+                start = None
+        runs = [(first, last) for first, last in runs if first in guesses and last in guesses]
+        if not runs:
+            fail(f"the schedule holds no stretch at {sign:+d} of full scale between two steps")
+        first, last = max(runs, key=lambda run: run[1] - run[0])
+        begin, end = bounds[first] + guesses[first], bounds[last] + guesses[last]
+        grid = np.linspace(begin + 0.5 * (end - begin), end - 0.1 * (end - begin), 101)
+        levels[sign] = float(np.median(np.interp(grid, time, current)))
+        if not sign * levels[sign] > 0:
+            fail(f"the output sits at {levels[sign] * 1e3:.3f} mA where the schedule puts {sign:+d} of full scale")
+    return levels
+
+
+def output_steps(time, current, bounds, guesses, expected=None):
     """Instant of the output's step at every boundary with a change, after its boundary, from first guesses.
 
     Each step's charge is taken from the middle of the stretch before it to the middle of the stretch after it,
-    and each stretch's level from the median of its second half, so the search repeats until no instant moves. The first
-    and last stretches reach two quarters beyond their steps."""
+    so the search repeats until no instant moves. The first and last stretches reach two quarters beyond their
+    steps. With expected, the schedule's output level of every quarter in units of full scale, each stretch's
+    level is that times the side's level from side_levels; without it, the median of the stretch's second half.
+    The stretches between RCR's changes are a quarter long, and at ss_cold their second half already holds the
+    next change's start, so the macro's own runs give expected."""
     order = sorted(guesses)
     instants = dict(guesses)
+    if expected is not None:
+        sides = side_levels(time, current, bounds, guesses, expected)
     for _ in range(STEP_ITERATIONS):
         steps = np.array([bounds[boundary] + instants[boundary] for boundary in order])
         if np.any(np.diff(steps) <= 0):
@@ -375,8 +422,13 @@ def output_steps(time, current, bounds, guesses):
         found = {}
         for index, boundary in enumerate(order, 1):
             before, this, after = ends[index - 1], ends[index], ends[index + 1]
+            if expected is None:
+                old, new = level(before, this), level(this, after)
+            else:
+                old, new = (abs(expected[quarter]) * sides[1 if expected[quarter] > 0 else -1]
+                            for quarter in (boundary - 1, boundary))
             found[boundary] = step_instant(time, current, (before + this) / 2, (this + after) / 2,
-                                           level(before, this), level(this, after)) - bounds[boundary]
+                                           old, new) - bounds[boundary]
         moved = max(abs(found[boundary] - instants[boundary]) for boundary in order)
         instants = found
     if moved > STEP_SETTLED:
@@ -411,7 +463,7 @@ def steering_instants(time, current, waves, bounds, vdd, schedule):
         gates[boundary] = float(np.mean([found[0] for found in moving[boundary].values()]))
 
     # output steps, and the output's delay after the gates cross at the swaps
-    steps = output_steps(time, current, bounds, gates)
+    steps = output_steps(time, current, bounds, gates, gate_timing.output_levels(levels))
     delays = [steps[boundary] - gates[boundary] for boundary, (kind, _) in changes.items() if kind in SWAP_KINDS]
     if not delays:
         fail("the schedule has no swap")
@@ -430,7 +482,96 @@ def steering_instants(time, current, waves, bounds, vdd, schedule):
             else:
                 instants[(cell, boundary)] = (steps[boundary] - delay + moving[boundary][cell][0] - gates[boundary],
                                               kind, side)
-    return instants
+    return instants, steps, delay
+
+
+def output_shapes(time, current, bounds, schedule, steps, delay):
+    """Mean step response of the output for each kind of change and side, keyed by (kind, side).
+
+    Each value is (start, values): the response normalised to its step on a grid of SHAPE_STEP, 0 at its first
+    point and 1 at its last, and the first point's time from the response's charge-equivalent instant. Each
+    change's window runs from the middle of the stretch before its step to the middle of the stretch after it,
+    at most SHAPE_REACH from the step, and its levels are the output at the window's ends, so that the
+    windows of neighbouring changes meet."""
+    changes = steering_changes(schedule, gate_timing.FIRST_BOUNDARY, len(bounds) - 2)
+    if set(changes) != set(steps):
+        fail("the output's steps do not match the schedule's changes")
+    expected = gate_timing.output_levels(gate_timing.gate_levels(schedule))
+    order = sorted(changes)
+    instants = np.array([bounds[boundary] + steps[boundary] for boundary in order])
+    grid = SHAPE_STEP * np.arange(-int(round(SHAPE_REACH / SHAPE_STEP)) - 1, int(round(SHAPE_REACH / SHAPE_STEP)) + 2)
+
+    # each change's window and levels
+    # The model plays every change delay ahead of the output, from its clk edge on, so a window opens no earlier
+    # than the edge plus delay and two grid steps.
+    found = []
+    for index, (boundary, instant) in enumerate(zip(order, instants)):
+        start = max(instant - SHAPE_REACH, bounds[boundary] + delay + 2 * SHAPE_STEP)
+        if index > 0:
+            start = max(start, (instants[index - 1] + instant) / 2)
+        stop = min(instant + SHAPE_REACH, time[-1])
+        if index + 1 < len(order):
+            stop = min(stop, (instant + instants[index + 1]) / 2)
+        if not start < instant < stop:
+            fail(f"boundary {boundary}: the output's step at {instant * 1e9:.3f} ns has no window")
+        before, after = np.interp([start, stop], time, current)
+        found.append((boundary, instant, start - instant, stop - instant, before, after))
+
+    # full scale from the median step, against which every step is checked
+    wanted = {boundary: expected[boundary] - expected[boundary - 1] for boundary in order}
+    full_scale = np.median([(after - before) / wanted[boundary] for boundary, _, _, _, before, after in found])
+    if not full_scale > 0:
+        fail("the output does not follow the schedule's levels")
+
+    groups = {}
+    for boundary, instant, start, stop, before, after in found:
+        kind, side = changes[boundary]
+        step = after - before
+        if abs(step / (wanted[boundary] * full_scale) - 1) > STEP_TOLERANCE:
+            fail(f"boundary {boundary}: the output steps by {step * 1e3:.3f} mA, "
+                 f"{wanted[boundary] * full_scale * 1e3:.3f} mA expected")
+        inside = (grid > start) & (grid < stop)
+        shape = np.where(grid >= stop, 1.0, 0.0)
+        shape[inside] = (np.interp(instant + grid[inside], time, current) - before) / step
+        groups.setdefault((kind, side), []).append(shape)
+
+    shapes = {}
+    for key, members in sorted(groups.items()):
+        mean = np.mean(members, axis=0)
+        first = max(int(np.nonzero(np.abs(mean) > SHAPE_SETTLED)[0][0]) - 1, 0)
+        last = min(int(np.nonzero(np.abs(mean - 1) > SHAPE_SETTLED)[0][-1]) + 1, len(grid) - 1)
+        values = mean[first:last + 1].copy()
+        values[0], values[-1] = 0.0, 1.0
+        if len(values) > SHAPE_POINTS:
+            fail(f"a step response of {len(values)} points, more than {SHAPE_POINTS}")
+        # the charge-equivalent instant of the piecewise-linear table
+        span = (len(values) - 1) * SHAPE_STEP
+        area = SHAPE_STEP * (np.sum(values) - (values[0] + values[-1]) / 2)
+        start = -(span - area)
+        if not start < 0 < start + span:
+            fail(f"the step response of {STEERING_KINDS[key[0]]} has its charge outside its window")
+        shapes[key] = (start, values)
+    return shapes
+
+
+def shape_parameters(shapes):
+    """The model's parameters of the output's step responses, by kind of change and side."""
+    parameters = {"shape_step_ns": (SHAPE_STEP * 1e9, "cells run, grid of the output's step responses")}
+    for side, name in ((1, "p"), (-1, "n")):
+        for kind, title in enumerate(STEERING_KINDS):
+            if (kind, side) not in shapes:
+                fail(f"the cells run has no {title} toward out{name}")
+            start, values = shapes[(kind, side)]
+            source = f"cells run, {title} toward out{name}"
+            parameters[f"shape_to_{name}_start_ns[{kind}]"] = (
+                start * 1e9, f"{source}, first point from the charge-equivalent instant")
+            parameters[f"shape_to_{name}_points[{kind}]"] = (len(values), f"{source}, points")
+            for index, value in enumerate(values):
+                parameters[f"shape_to_{name}[{kind}][{index}]"] = (float(value), f"{source}, normalised output")
+            print(f"shape: {title} toward out{name} from {start * 1e12:.0f} to "
+                  f"{(start + (len(values) - 1) * SHAPE_STEP) * 1e12:.0f} ps, {values.min():+.3f} to "
+                  f"{values.max():+.3f} of its step", flush=True)
+    return parameters
 
 
 def cells_parameters(folder, vdd):
@@ -456,7 +597,7 @@ def cells_parameters(folder, vdd):
 
     # steering instants by kind and side
     current = (data["v(outn)"] - data["v(outp)"]) / LOAD
-    instants = steering_instants(time, current, waves, bounds, vdd, CELLS_SCHEDULE)
+    instants, steps, delay = steering_instants(time, current, waves, bounds, vdd, CELLS_SCHEDULE)
     for side, name in ((1, "p"), (-1, "n")):
         for kind, title in enumerate(STEERING_KINDS):
             found = []
@@ -485,6 +626,9 @@ def cells_parameters(folder, vdd):
         fail("no dclk edge follows a clk edge")
     parameters["dclk_delay_ns"] = (float(np.mean(delays)) * 1e9, f"cells run, dclk pin after the clk pin, "
                                                                    f"{len(delays)} edges")
+
+    # the output's step response of each kind of change
+    parameters.update(shape_parameters(output_shapes(time, current, bounds, CELLS_SCHEDULE, steps, delay)))
     return parameters
 
 

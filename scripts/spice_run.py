@@ -93,6 +93,11 @@ def run_all(jobs, cores=None, count=ngspice_count, launch=start, time_limit=TIME
             process = started[0]
             if process.poll() is None and time.monotonic() - begun > time_limit:
                 process.kill()
+                process.wait()
+                started[1].close()
+                running.remove(job)
+                problems.append(f"{work}: ngspice passed its time limit of {time_limit:.0f} s and was stopped")
+                continue
             if process.poll() is None:
                 continue
             running.remove(job)

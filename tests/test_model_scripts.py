@@ -1,5 +1,7 @@
 """Tests of the model's block-run and record scripts."""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -219,9 +221,120 @@ def test_output_steps_find_each_step_from_rough_guesses(overshoot):
         assert found[boundary] == pytest.approx(offset - overshoot * 50e-12, abs=0.2e-12)
 
 
+def test_output_steps_take_levels_from_the_schedule_where_stretches_are_short():
+    # slow edges a quarter apart: the stretch at 0 never settles in its second half
+    steps = [(4, 0.84e-9, 4e-3), (8, 0.90e-9, -4e-3), (12, 0.88e-9, 0.0), (13, 0.92e-9, 4e-3)]
+    time, current = stepped_output(steps, width=480e-12)
+    bounds = 0.625e-9 * np.arange(18)
+    expected = [-1.0] * 4 + [1.0] * 4 + [-1.0] * 4 + [0.0] + [1.0] * 5
+    guesses = {boundary: offset + 20e-12 for boundary, offset, _ in steps}
+    found = model_runs.output_steps(time, current, bounds, guesses, expected)
+    for boundary, offset, _ in steps:
+        assert found[boundary] == pytest.approx(offset, abs=0.5e-12)
+
+
+def test_side_levels_fail_on_an_output_of_the_wrong_sign():
+    steps = [(4, 0.84e-9, -4e-3), (8, 0.90e-9, 4e-3)]
+    time, current = stepped_output(steps)
+    bounds = 0.625e-9 * np.arange(18)
+    expected = [-1.0] * 4 + [1.0] * 4 + [-1.0] * 10
+    with pytest.raises(measure.MeasureError, match="where the schedule puts"):
+        model_runs.side_levels(time, current, bounds, {4: 0.84e-9, 8: 0.90e-9}, expected)
+
+
 def test_output_steps_fail_on_steps_out_of_order():
     steps = [(4, 0.84e-9, 4e-3), (8, 0.90e-9, -4e-3)]
     time, current = stepped_output(steps)
     bounds = 0.625e-9 * np.arange(18)
     with pytest.raises(measure.MeasureError, match="out of order"):
         model_runs.output_steps(time, current, bounds, {4: 0.84e-9, 8: -2.0e-9})
+
+
+# step responses of the cells run
+
+SCHEDULE = model_runs.CELLS_SCHEDULE
+# when each kind's output step starts after its boundary, and its overshoot toward outp and toward outn
+TIMING = {0: 0.85e-9, 1: 0.87e-9, 2: 0.86e-9, 3: 0.90e-9, 4: 0.82e-9, 5: 0.71e-9}
+OVERSHOOT = {(0, 1): 0.10, (0, -1): 0.06, (1, 1): 0.09, (1, -1): 0.05, (2, 1): 0.07, (2, -1): 0.11,
+             (3, 1): 0.0, (3, -1): 0.02, (4, 1): 0.04, (4, -1): 0.08, (5, 1): 0.03, (5, -1): 0.12}
+FULL_SCALE = 4e-3
+RAMP = 60e-12
+PULSE = 50e-12
+
+
+def cells_output(scale=None):
+    """The cells run's differential output: a 60 ps ramp at each step, then its kind's overshoot for 50 ps.
+
+    Returns time, current, quarter boundaries and each step's charge-equivalent instant after its boundary.
+    scale, as (boundary, share), makes that boundary's step that share of its size."""
+    bounds = 3.75e-9 + 0.625e-9 * np.arange(4 * len(SCHEDULE) + 1)
+    time = np.arange(0, bounds[-1] + 2e-9, 1e-12)
+    levels = FULL_SCALE * np.array(model_runs.gate_timing.output_levels(model_runs.gate_timing.gate_levels(SCHEDULE)))
+    changes = model_runs.steering_changes(SCHEDULE, 4, len(bounds) - 2)
+    current = np.full(len(time), levels[3])
+    instants = {}
+    for boundary, (kind, side) in sorted(changes.items()):
+        step = levels[boundary] - levels[boundary - 1]
+        if scale and scale[0] == boundary:
+            step *= scale[1]
+        middle = bounds[boundary] + TIMING[kind]
+        overshoot = OVERSHOOT[(kind, side)]
+        current += step * np.clip((time - middle) / RAMP + 0.5, 0, 1)
+        current += overshoot * step * ((time > middle) & (time <= middle + PULSE))
+        instants[boundary] = TIMING[kind] - overshoot * PULSE
+    return time, current, bounds, instants
+
+
+def test_output_shapes_give_each_kind_and_side_its_own_response():
+    time, current, bounds, instants = cells_output()
+    shapes = model_runs.output_shapes(time, current, bounds, SCHEDULE, instants, 50e-12)
+    assert set(shapes) == set(OVERSHOOT)
+    for (kind, side), (start, values) in shapes.items():
+        step = model_runs.SHAPE_STEP
+        grid = start + step * np.arange(len(values))
+        assert values[0] == 0.0 and values[-1] == 1.0
+        # its charge lands on its instant, and its middle lies the overshoot's charge after it
+        area = step * (np.sum(values) - (values[0] + values[-1]) / 2)
+        assert area == pytest.approx(grid[-1], abs=1e-16)
+        overshoot = OVERSHOOT[(kind, side)]
+        middle = overshoot * PULSE
+        wanted = np.clip((grid - middle) / RAMP + 0.5, 0, 1) + overshoot * ((grid > middle) & (grid <= middle + PULSE))
+        # the pulse's edges fall between the run's 1 ps points
+        clear = (np.abs(grid - middle) > 2e-12) & (np.abs(grid - middle - PULSE) > 2e-12)
+        assert values[clear] == pytest.approx(wanted[clear], abs=1e-9)
+        assert np.max(values) == pytest.approx(1 + overshoot, abs=1e-9)
+
+
+def test_output_shapes_fail_on_a_step_of_the_wrong_size():
+    time, current, bounds, instants = cells_output(scale=(20, 0.5))
+    with pytest.raises(measure.MeasureError, match="boundary 20: the output steps by"):
+        model_runs.output_shapes(time, current, bounds, SCHEDULE, instants, 50e-12)
+
+
+def test_output_shapes_fail_on_steps_that_miss_the_schedule():
+    time, current, bounds, instants = cells_output()
+    del instants[13]
+    with pytest.raises(measure.MeasureError, match="do not match"):
+        model_runs.output_shapes(time, current, bounds, SCHEDULE, instants, 50e-12)
+
+
+def test_shape_parameters_name_every_point_and_fail_on_a_missing_kind():
+    time, current, bounds, instants = cells_output()
+    shapes = model_runs.output_shapes(time, current, bounds, SCHEDULE, instants, 50e-12)
+    parameters = model_runs.shape_parameters(shapes)
+    start, values = shapes[(4, -1)]
+    assert parameters["shape_to_n_start_ns[4]"][0] == pytest.approx(start * 1e9)
+    assert parameters["shape_to_n_points[4]"][0] == len(values)
+    assert parameters[f"shape_to_n[4][{len(values) - 1}]"][0] == 1.0
+    assert f"shape_to_n[4][{len(values)}]" not in parameters
+    del shapes[(3, 1)]
+    with pytest.raises(measure.MeasureError, match="no both-on entry toward outp"):
+        model_runs.shape_parameters(shapes)
+
+
+def test_shape_tables_fit_the_model():
+    text = (model_runs.ROOT / "model/mmdac6_model.sv").read_text()
+    found = re.search(r"localparam int SHAPE_POINTS = (\d+);", text)
+    assert found and int(found.group(1)) == model_runs.SHAPE_POINTS
+    # the widest table the extraction can make
+    assert 2 * model_runs.SHAPE_REACH / model_runs.SHAPE_STEP + 3 <= model_runs.SHAPE_POINTS

@@ -80,7 +80,7 @@ def test_pool_kills_a_run_past_its_time_limit(tmp_path):
     machine = Machine(0, polls=10**9)
     problems = spice_run.run_all(jobs(tmp_path, "a"), cores=8, count=machine.count, launch=machine.launch,
                                  time_limit=0.0, poll=0)
-    assert len(problems) == 1 and "-9" in problems[0]
+    assert len(problems) == 1 and "time limit" in problems[0] and problems[0].startswith(str(tmp_path / "a"))
 
 
 def test_count_reads_ngspice_from_proc(tmp_path):

@@ -123,7 +123,7 @@ Every window is as short as its figure allows, because a transient of the core w
 
 ## The real-number model
 
-`model/mmdac6_model.sv` is a real-number SystemVerilog model of the macro that contains the sequencer RTL itself. Its divider is reset as the circuit's is, on the first falling clk edge after rst_n rises, and it gives dclk, ready and the two output currents. The reference is a prebias step to a level found in the block run, followed by a slewing loop whose integrator is the OTA's internal node and whose pass stage follows that node with a time constant of its own. The bias lines vbc and vbn are capacitors charged by four times the reference current, less what their diode and replica units take. Each of the 17 cells is a square-law source in vbn with its own current and output conductance. The mode table steers it, and each change moves the cell's whole current at the instant that the cells block run measured for that cell, that kind of change and that direction. The kinds are a data swap, a mode swap on a rising or a falling clk edge, entry into RCR's both-on quarters, and exit from them with or without a data change. A swap steers where the gates cross. Entering or leaving both-on moves half the current while one gate alone moves, so those instants come from the output's step in the cells run, less the output's delay after the gates' crossing at the swaps. While both gates are on the current splits evenly.
+`model/mmdac6_model.sv` is a real-number SystemVerilog model of the macro that contains the sequencer RTL itself. Its divider is reset as the circuit's is, on the first falling clk edge after rst_n rises, and it gives dclk, ready and the two output currents. The reference is a prebias step to a level found in the block run, followed by a slewing loop whose integrator is the OTA's internal node and whose pass stage follows that node with a time constant of its own. The bias lines vbc and vbn are capacitors charged by four times the reference current, less what their diode and replica units take. Each of the 17 cells is a square-law source in vbn with its own current and output conductance. The mode table steers it, and each change moves the cell's whole current with the output's step response that the cells block run measured for that kind of change and that direction, its charge placed at the instant measured for that cell. The kinds are a data swap, a mode swap on a rising or a falling clk edge, entry into RCR's both-on quarters, and exit from them with or without a data change. A swap steers where the gates cross. Entering or leaving both-on moves half the current while one gate alone moves, so those instants come from the output's step in the cells run, less the output's delay after the gates' crossing at the swaps. While both gates are on the current splits evenly.
 
 Every parameter comes from three short ngspice runs at the same corner, which the wake, model and model_sfdr benches run one after another (`scripts/model_runs.py`).
 
@@ -131,15 +131,15 @@ Every parameter comes from three short ngspice runs at the same corner, which th
 |---|---|---|
 | bias | reference, bias and the extracted array, prebias held for the sequencer's count, bias_en 140 ns after the release so that the reference settles first | prebias level and time constant, loop and node time constants, slew, hand-over level of the internal node, vbc and vbn capacitances, replica threshold |
 | array | reference, bias and the extracted array at its operating point, each output held by its switch pair, at two termination levels | reference current, vbn and vbc levels, each cell's current and output conductance |
-| cells | the timing bench's deck with an eight-sample schedule (NRZ 0, NRZ 1, RC 0, RCR 0, RCR 0, RCR 1, RCR 1, NRZ 0), which holds every kind of change in both directions on both clk edges | each cell's steering instant for every kind of change and direction, its rising and falling gate delays for changes to and from both gates off, the dclk delay |
+| cells | the timing bench's deck with an eight-sample schedule (NRZ 0, NRZ 1, RC 0, RCR 0, RCR 0, RCR 1, RCR 1, NRZ 0), which holds every kind of change in both directions on both clk edges | each cell's steering instant for every kind of change and direction, the output's step response of each kind and direction, its rising and falling gate delays for changes to and from both gates off, the dclk delay |
 
-The loop parameters are fitted by integrating the model's own equations over a grid of values and keeping the set closest to the record (the bench fails if the fit misses by more than 5% of the reference current rms). The parameter file names the run that made each value. The model leaves out the shape of each transition (every change is a step at its measured instant, so glitches and overshoot are gone), clock jitter and noise. vbc is charged as a line of its own but does not limit the units, because in the bias runs it settles within about 50 ns of ref_en, long before bias_en.
+The loop parameters are fitted by integrating the model's own equations over a grid of values and keeping the set closest to the record (the bench fails if the fit misses by more than 5% of the reference current rms). The parameter file names the run that made each value. Each response is tabulated on a 10 ps grid from the cells run, where all 17 cells change together, so it carries their overshoot and the dip of an exit from both-on with a data change as they are when every cell changes at once. The model leaves out clock jitter and noise. vbc is charged as a line of its own but does not limit the units, because in the bias runs it settles within about 50 ns of ref_en, long before bias_en.
 
-Records too long for transistors run on the model as make targets, and their results are committed. The records in `doc/model_records.md` were made with the model before it steered at measured instants, and `make records` was not run again on the steered model, so they describe the earlier model. `make records RUN="..."` writes `doc/model_records.md`: INL and DNL over 1,000 fixed-seed mismatch samples, each seed's cell currents from its own array run, and the images and SFDR of 13 tones across the first Nyquist zone in all three modes. On a clean clone of 151cd87, whose model and block runs give the same parameters as the final commit's, every one of the 1,000 seeds met both limits (worst INL 0.19 LSB, worst DNL 0.11 LSB), the NRZ SFDR stayed within 0.3 dB of what the 6-bit codes allow, and near 47 MHz the model's RC and RCR images came out 0.39 and 0.99 dB below their ideal levels, where the transistors at tt give +0.03 and -0.04 dB (CI run of 973ca97). The model's images are low because it splits a cell's current evenly for the whole time that both of its gates are on. `make crossings RUN="..."` runs the shortest bench of each block once at four crossings of the specification's ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, and slow transistors against fast passives and the reverse), from `signoff/crossings/mmdac6_crossings.toml`, which adds those corners to the macro's configuration, and writes `doc/crossings.md`. On a clean clone of 973ca97 every row that those benches hold was met at the four crossings except gate_timing (73.5 to 103.9 ps, in the pending list), with the least margins in phase (62.8 degrees at ff_hot_low) and supply sensitivity (0.70% with slow transistors against fast passives). `make crossings` was not run again after the switch cell's twin slave latch, the shorter msp and msn chain and the wake's both-on term, so `doc/crossings.md` describes the earlier circuit.
+Records too long for transistors run on the model as make targets, and their results are committed. The records in `doc/model_records.md` were made with the model before it steered at measured instants, and `make records` was not run again on the steered model, so they describe the earlier model. `make records RUN="..."` writes `doc/model_records.md`: INL and DNL over 1,000 fixed-seed mismatch samples, each seed's cell currents from its own array run, and the images and SFDR of 13 tones across the first Nyquist zone in all three modes. On a clean clone of 151cd87, whose model and block runs give the same parameters as the final commit's, every one of the 1,000 seeds met both limits (worst INL 0.19 LSB, worst DNL 0.11 LSB), the NRZ SFDR stayed within 0.3 dB of what the 6-bit codes allow, and near 47 MHz the model's RC and RCR images came out 0.39 and 0.99 dB below their ideal levels, where the transistors at tt give +0.03 and -0.04 dB (CI run of 973ca97). The model's images are low because it splits a cell's current evenly for the whole time that both of its gates are on. `make crossings RUN="..."` runs the shortest bench of each block once at four crossings of the specification's ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, and slow transistors against fast passives and the reverse), from `signoff/crossings/mmdac6_crossings.toml`, which adds those corners to the macro's configuration, and writes `doc/crossings.md`. On a clean clone of 973ca97 every row that those benches hold was met at the four crossings except gate_timing (73.5 to 103.9 ps, in the pending list), with the least margins in phase (62.8 degrees at ff_hot_low) and supply sensitivity (0.70% with slow transistors against fast passives). `make crossings` was not run again after the switch cell's twin slave latch and overlap cancellers, the shorter msp and msn chain and the wake's both-on term, so `doc/crossings.md` describes the earlier circuit.
 
 The NRZ SFDR of the stretch row is taken from the spectrum of the model's output as it steps, read exactly over each 4096-sample record. An ideal 6-bit code stream gives 48.3 to 53.3 dBc over the four tones, so the quantisation of the code sets a floor near 48 dBc that the bench prints as ideal_sfdr_dbc beside the model's figure. It also prints error_sfdr_dbc, the fundamental against the spurs of the output less its best straight line in the codes, which leaves the quantisation out and shows the array's own errors.
 
-`make high-tone` runs the images bench's NRZ record alone at 184.4 MHz (59 cycles in 128 samples) at tt and ss_cold, with the model through the same tone beside it, where the second harmonic aliases to 31.25 MHz. On a clean clone of 3d8941b, which has the final switch cell but not yet the shorter msp and msn chain or the wake's precharge devices and both-on term (the chain does not act in NRZ, and the other two are idle once the macro is awake), the transistors gave an NRZ SFDR of 44.21 dBc at tt and 44.25 dBc at ss_cold, with the second harmonic at -58.7 and -60.9 dBc, where the tone's 6-bit codes give 44.18 dBc and -62.9 dBc. The model gave 44.18 dBc at both corners, with the second harmonic at -66.1 and -66.7 dBc. With the earlier slave latch the same record gave 38.6 and 32.4 dBc (design review, R18).
+`make high-tone` runs the images bench's NRZ record alone at 184.4 MHz (59 cycles in 128 samples) at tt and ss_cold, with the model through the same tone beside it, where the second harmonic aliases to 31.25 MHz. On a clean clone of 3d8941b, which has the switch cell's twin slave latch but not yet its overlap cancellers, the shorter msp and msn chain or the wake's precharge devices and both-on term (the chain does not act in NRZ, and the precharge and both-on term are idle once the macro is awake), the transistors gave an NRZ SFDR of 44.21 dBc at tt and 44.25 dBc at ss_cold, with the second harmonic at -58.7 and -60.9 dBc, where the tone's 6-bit codes give 44.18 dBc and -62.9 dBc. The model gave 44.18 dBc at both corners, with the second harmonic at -66.1 and -66.7 dBc. With the earlier slave latch the same record gave 38.6 and 32.4 dBc (design review, R18).
 
 ## Planted faults
 

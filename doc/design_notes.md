@@ -97,6 +97,10 @@ With the wake's both-on term added to the mode generator's output gates (note on
 
 With the mode pair now close to the data, a cell that leaves RCR's both-on quarters with a data change shows its old data for a moment, because leaving both-on releases a steer line at once, while a swap must first pull the other line down. In the timing bench's record the output dips by 0.9 mA at tt and 3.3 mA at ss_cold for about 150 ps before it steps (hand runs). The old chain, which brought the mode pair 80 to 170 ps after the data, had no such dip, but missed the steering rows by far. Output drivers for msp and msn with a strong PMOS and a weak NMOS (2 and 10 um), so that the pair rises early and falls late, removed the dip at tt, but the steering spread rose to +-19.9 ps at tt and +-37.2 ps at ss_cold, so they were not kept. The model takes the dip in, because it takes the instant of each exit from both-on from the output's step in its cells run, and the images rows judge what the dip does to the spectrum.
 
+**Overlap charge at the exit from both-on (R14).** With both switches held on through the wake and the outputs precharged, -0.18 pC was left on the differential output at tt, because the gates that fall as the cells leave both-on at bias_en pull their overlap charge out of one output only. Each gate now also drives an always-off NMOS whose source and drain sit on the other output, so every gate edge moves the same charge on both outputs. At full size (half the switch width, so its two overlaps match the switch's drain overlap) the wake charge was +0.037 pC at tt, and the steering spread at ss_cold rose from +-17.3 to +-19.8 ps, because every gate carries about 5 fF more. At three eighths of the switch width the wake charge is -0.016, -0.006 and +0.078 pC at tt, ss_cold and ff_hot, and the spread at ss_cold +-19.3 ps (hand runs of the wake and timing benches). The same devices cancel the feedthrough of every data and mode swap, so the output now steps 13 ps after the gates cross at tt, where it stepped 54 ps after them (the wake bench's cells run). A three-quarter-width second stage in the msp and msn chain, tried to win back timing margin, moved both ends of the spread together (+-18.8 ps at ss_cold) and was not kept.
+
+**Operating point lost on a small resize.** With that second stage at three-quarter width, the timing deck's operating point at ss_cold failed again (gmin and source stepping, then the transient operating point, singular at floating array nodes and the reference's cascode foot). 1 Tohm from every node to ground (ngspice's rshunt, in the configuration's simulator options) made the same deck converge. It adds at most 1.2 pA at each node, a few nA over the core, against the 1.9 uA that power-down draws, so every bench now runs with it.
+
 **Termination leakage in power-down.** One switch of each pair stayed on in power-down, so the termination rail sent 3.55 uA at ff_hot through it into the off array, on top of 1.52 uA from vdd. msp and msn are now both held low while ref_en is low, and two 0.3 um PMOS in each cell pull both steer lines high, so both switches are off. The sum at ff_hot fell to 2.51 uA (1.66 uA from vdd, 0.84 uA from the termination, hand runs of the powerdown bench).
 
 ## Mode generator
@@ -139,7 +143,22 @@ With the mode pair now close to the data, a cell that leaves RCR's both-on quart
 
 **dclk missed its edge at ss_cold.** The cells run matched each dclk edge to the clk edge just before it, and at ss_cold the dclk pin lags by 0.66 ns, more than a quarter, so no edge matched and the model bench stopped. Each dclk edge is now matched to the last rising clk edge.
 
-**One-sided charge at every wake (R14).** In power-down both switches of every pair are off, and the array's outputs and the cells' source nodes leak down to 11 mV. When ref_en rose, the switch that the data selected turned on first and recharged them from its own output: with the wake bench's full-scale code, outp sank 1.39 pC with a 5.5 mA peak 9 ns after the release of pd and outn nothing (tt, hand run of the wake deck with the nodes saved). The mode generator now holds msp and msn high from ref_en to bias_en, so both switches are on while the bias comes up, and the slow part of the recharge (65%) is shared exactly. The fast part still went through whichever gate rose first, because the source node follows the higher gate, and 20 ps of lead gave 0.28 pC net. The array's outputs are therefore pulled to vdd while prebias is high, by one small PMOS on each, and the differential charge from the release to 1 ns after bias_en fell to -0.18 pC with a -1.6 mA peak. What is left is the overlap capacitance of the switches whose gates fall when the cells leave both-on, which any wake from both-off into a full-scale code must move.
+**One-sided charge at every wake (R14).** In power-down both switches of every pair are off, and the array's outputs and the cells' source nodes leak down to 11 mV. When ref_en rose, the switch that the data selected turned on first and recharged them from its own output: with the wake bench's full-scale code, outp sank 1.39 pC with a 5.5 mA peak 9 ns after the release of pd and outn nothing (tt, hand run of the wake deck with the nodes saved). The mode generator now holds msp and msn high from ref_en to bias_en, so both switches are on while the bias comes up, and the slow part of the recharge (65%) is shared exactly. The fast part still went through whichever gate rose first, because the source node follows the higher gate, and 20 ps of lead gave 0.28 pC net. The array's outputs are therefore pulled to vdd while prebias is high, by one small PMOS on each, and the differential charge from the release to 1 ns after bias_en fell to -0.18 pC with a -1.6 mA peak. What was left is the overlap charge of the switches whose gates fall when the cells leave both-on, now cancelled in the switch cell (note on overlap charge at the exit from both-on, under Switch cell).
 
 **The cells run stopped at ss_cold on the exit dip.** The search for the output's steps took each stretch's level as the mean of its second half, and at ss_cold the dip of a cell leaving both-on with a data change (note on the second harmonic, under Switch cell) fell inside the both-on stretch before it, which then read -0.53 mA for 0 mA. The step check failed, and the wake bench stopped at ss_cold. The level is now the median of the second half, and the search converged at tt and ss_cold on the same records (hand runs of the parameter step). It also needed up to 12 passes at tt where 6 were allowed, so 20 are allowed.
 
+**The model's RCR image 0.14 to 0.47 dB below the transistors'.** In the clean-clone CI run of da76058 the model's RCR image error was -0.491, -1.975 and -0.056 dB at tt, ss_cold and ff_hot, where the transistors gave -0.263, -1.503 and +0.079 dB. The RCR image lies at 753 MHz, where the shape of each output step matters and not only its charge. The model stepped each cell's current at one instant, while the transistors' output overshoots by 4 to 15% of the step for about 150 ps after every swap and exit, dips by up to 9% before the swaps and takes about 200 ps to settle after an entry into both-on. Each kind of change and direction now plays the output's step response from the cells run. A response is the output around the change, normalised to its step on a 10 ps grid, from the middle of the stretch before the step to the middle of the stretch after it, at most 600 ps either side and never before the change's clk edge, and it ends where the output stays within 0.1% of its levels. Its charge-equivalent instant is placed on the change's steering instant, so every change keeps its charge where it was. The model adds each cell's step times its kind's response into the 10 ps grid steps that it covers, each grid step holding the response's exact mean, and the cell's gates, with its output conductance, land once the response has ended. `model_compare.held_bins` now sums the steps that lie on whole picoseconds by FFT, which keeps the spectrum exact at the larger number of steps.
+
+The differences below (model less transistors) come from the block runs and records that the CI run of da76058 left at each corner, run again through the model without ngspice.
+
+| corner | RC image, before | RC image, after | RCR image, before | RCR image, after | NRZ SFDR, before | NRZ SFDR, after |
+|---|---|---|---|---|---|---|
+| tt | -0.019 dB | +0.017 dB | -0.227 dB | -0.103 dB | +0.05 dB | +0.05 dB |
+| ss_cold | -0.024 dB | +0.020 dB | -0.471 dB | -0.276 dB | +0.03 dB | +0.02 dB |
+| ff_hot | -0.017 dB | +0.013 dB | -0.135 dB | -0.045 dB | +0.06 dB | +0.05 dB |
+
+What remains at ss_cold comes from the exits from both-on with a data change. In the cells run every cell changes its data at those exits together, and the output first swings toward the old data by 0.87 of its step at ss_cold (0.21 at tt) before it steps. In the tone only the cells whose bit changes do so. Fitted over every exit of the aligned records to the LSB weight of each sort of cell, the transistors carry 6.6 and 4.6 fC per LSB more charge toward the new data than the model at the exits with a data change toward outp and toward outn, and under 0.7 fC per LSB at the other exits (ss_cold). The early swing of a cell is therefore smaller when few cells change their data together, which points at a path that the cells share, such as the msp, msn or ck lines. The cells run cannot tell that part from the cell's own, because all its cells change together. Played as plain exits instead, the exits with a data change give RCR image errors of +0.013, -0.433 and +0.107 dB at tt, ss_cold and ff_hot, so the transistors lie between the two at every corner, 73, 79 and 38% of the way toward the cells run's exits. Separating the two parts needs a cells run in which only some of the cells change their data at an exit from both-on.
+
+The wake is unchanged (130.2, 131.0 and 127.4 ns from the CI run's model-bench block runs), and so is model_sfdr's static linearity. Its SFDR moved by at most 0.013 dB on three of the CI run's mismatch samples. The model's CPU grew, because Icarus pays for every grid step that a response covers. The images bench's three model runs took 3.8 to 7.1 s against 1.3 to 2.4 s, and model_sfdr's stream 54 to 74 s against 26 to 32 s, while its spectra fell from 17 s to 2.5 to 5.5 s (this machine, with other jobs running).
+
+**The cells run stopped at ss_cold on a quarter-long stretch.** With the switch cell's overlap cancellers the output overshoots by a fifth after a swap at ss_cold, and the stretch between a swap and the both-on entry a quarter later never settles: the median of its second half read -3.04 mA where the swap settles at -3.68 mA, because the entry's edge had already started, and the step search stopped on its settling check (images and wake benches at ss_cold, hand runs). Each stretch's level is now the schedule's level for its quarter times the output's level on that side, read from the longest stretch at that level (a whole NRZ sample), and the check lets the output stand a fifth of a step off its level at a window's end, where it stood 10.5% off after the overshoot. At tt the steering instants moved by at most 2 ps. With the cancellers, the model's RCR image errors are -0.528 dB at tt and -2.168 dB at ss_cold against the transistors' -0.355 and -1.733 dB (hand runs of the images bench's records through the model), so the difference is 0.17 and 0.44 dB, and the cells run's exits with a data change at ss_cold steer 130 ps after its swaps.
