@@ -183,10 +183,13 @@ CI run named in the README unless a cell names a hand run.
        from outp when ref_en rose. Both switches of every pair are now held on
        from ref_en to bias_en by the mode generator, and the array outputs are
        pulled to vdd while prebias is high, so the recharge is common mode and
-       comes from the supply. The wake bench prints the net differential charge
-       and the peak from the release to 1 ns after bias_en, against a project
-       row of 0.16 pC (one LSB for one sample), set before the first run.
-     - The wake bench (row wake_glitch). Net differential charge -0.176 pC at tt, -0.086 pC at ss_cold and -0.099 pC at ff_hot, peak -1.56, -1.25 and -1.65 mA (CI run of da76058), against 1.39 pC and 5.55 mA at tt before the fix (hand run). The row misses at tt by 10% and stands in the pending list: the rest is the switches' gate overlap charge as the cells leave both-on. Wake 136.4, 136.6 and 137.3 ns, unchanged.
+       comes from the supply. What was left, the overlap charge of the gates
+       that fall as the cells leave both-on, is cancelled by an always-off
+       device on the other output at each switch gate. The wake bench prints
+       the net differential charge and the peak from the release to 1 ns after
+       bias_en, against a project row of 0.16 pC (one LSB for one sample), set
+       before the first run.
+     - The wake bench (row wake_glitch). Net differential charge -0.016 pC at tt, -0.006 pC at ss_cold and +0.078 pC at ff_hot, peak -0.13, -0.10 and +0.26 mA (CI run of cb4a66c), against 1.39 pC and 5.55 mA at tt with neither fix (hand run), 0.283 pC with the both-on term alone (hand run) and -0.176 pC without the cancelling devices (CI run of da76058). Wake 136.4, 136.6 and 137.3 ns, unchanged.
    * - R15
      - gate_timing mixes the intended overlap of the rising and falling gate
        edges with the timing error that moves the images.
@@ -196,7 +199,7 @@ CI run named in the README unless a cell names a hand run.
        clk pin's edges, and the mean p-to-n instant less the mean n-to-p one,
        held by project rows of 20 ps and 10 ps. gate_timing stays pending as
        it is.
-     - The timing bench (rows steer_spread and steer_direction). Steering spread +-9.8, +-17.3 and +-9.4 ps and direction -0.6, -3.2 and +0.5 ps at tt, ss_cold and ff_hot (CI run of da76058). gate_timing, pending, gives +-82.4, +-145.7 and +-50.9 ps.
+     - The timing bench (rows steer_spread and steer_direction). Steering spread +-9.4, +-19.3 and +-10.5 ps and direction -0.7, -2.6 and +0.1 ps at tt, ss_cold and ff_hot (CI run of cb4a66c; +-17.3 ps at ss_cold before the switch gates took the cancelling devices of R14). gate_timing, pending, gives +-81.5, +-144.1 and +-51.0 ps.
    * - R16
      - The model's images lay 0.39 and 0.99 dB below their ideal levels near
        47 MHz at tt, where the transistors gave +0.02 and -0.04 dB, because the
@@ -209,7 +212,7 @@ CI run named in the README unless a cell names a hand run.
        model through the same tone at each corner from its own array and cells
        runs and prints the differences, held by project rows of 0.2 dB on the
        images and 2 dB on the NRZ SFDR.
-     - The images bench (rows model_image_difference and model_sfdr_difference). RC within 0.024 dB and NRZ SFDR within 0.06 dB at every corner, but RCR 0.23, 0.47 and 0.14 dB apart at tt, ss_cold and ff_hot (CI run of da76058), so model_image_difference stands in the pending list. Leaving RCR's both-on quarters steers 140 ps before the swaps at tt, and the model, which steps at each change's charge-equivalent instant, leaves out the shape of those ramps.
+     - The images bench (rows model_image_difference and model_sfdr_difference). RC within 0.022 dB and NRZ SFDR within 0.06 dB at every corner, but RCR 0.17, 0.43 and 0.06 dB apart at tt, ss_cold and ff_hot (CI run of cb4a66c), so model_image_difference stands in the pending list after two attempts (design notes, model). With the steering instants alone the RCR difference was 0.23, 0.47 and 0.14 dB (CI run of da76058); the model now also plays each kind of change's output step response from the cells run, in which all cells change together, and at ss_cold the exits from both-on with a data change swing toward the old data there by more than they do in the tone.
    * - R17
      - CI had too little headroom on a slower machine: 46.6 minutes and
        337 CPU-minutes alone, and a power bench at 26.0 of its 30 minutes.
@@ -222,7 +225,7 @@ CI run named in the README unless a cell names a hand run.
        starts a further ngspice process only while fewer than the machine's
        cores run, and every command bench prints its wall time, which the
        README's CPU table shows beside its time-out.
-     - The CPU table of the CI run and the side-by-side table in the README. The CI run of da76058 took 41.3 minutes and 260.5 CPU-minutes by `time` on this machine (the clean-clone run of 7e597c2 took 46.6 minutes and 337 CPU-minutes here in the review). Its longest bench wall time was 19.3 of 45 minutes (images at ff_hot), and the mismatch seeds of the linearity bench took 0.4 to 1.4 CPU-minutes where the ramp takes 6. The side-by-side table of the heaviest benches is in the README.
+     - The CPU table of the CI run and the side-by-side table in the README. The CI run of da76058 took 41.3 minutes and 260.5 CPU-minutes by `time` on this machine (the clean-clone run of 7e597c2 took 46.6 minutes and 337 CPU-minutes here in the review), and the mismatch seeds of the linearity bench took 0.4 to 1.4 CPU-minutes where the ramp takes 6. The CI run of cb4a66c, with the model's step responses, took 43.6 minutes and 277.0 CPU-minutes; its longest bench wall time was 20.3 of 45 minutes (images at ss_cold). The side-by-side table of the heaviest benches is in the README.
    * - R18
      - The transistors' NRZ output carried a second harmonic of -46.1 dBc at
        tt and -41.3 dBc at ss_cold at 46.875 MHz, where the codes give
@@ -236,4 +239,4 @@ CI run named in the README unless a cell names a hand run.
        msp and msn chain is two stages shorter to match the faster data path
        (design notes, switch cell). The images bench prints the NRZ SFDR and
        the second and third harmonics, held by a project row of 45 dBc.
-     - The images bench (row nrz_sfdr). NRZ SFDR 47.63, 47.66 and 47.63 dBc with the second harmonic at -66.5, -66.0 and -66.6 dBc at tt, ss_cold and ff_hot (CI run of da76058), against 47.69 and -66.72 dBc for the codes. At 184.4 MHz, 44.21 and 44.25 dBc at tt and ss_cold against 44.18 dBc for the codes (`make high-tone` on a clean clone of 3d8941b). The shorter msp and msn chain brings RCR's exits from both-on earlier against the swaps, so the RCR image error at ss_cold moved from -0.73 to -1.50 dB, still within 2 dB.
+     - The images bench (row nrz_sfdr). NRZ SFDR 47.63, 47.64 and 47.63 dBc with the second harmonic at -66.0, -66.1 and -66.6 dBc at tt, ss_cold and ff_hot (CI run of cb4a66c), against 47.69 and -66.72 dBc for the codes. At 184.4 MHz, 44.18 and 44.24 dBc at tt and ss_cold against 44.18 dBc for the codes (`make high-tone` on a clean clone of cb4a66c; 44.21 and 44.25 dBc on 3d8941b, before the cancelling devices of R14). The shorter msp and msn chain brings RCR's exits from both-on earlier against the swaps, so the RCR image error at ss_cold moved from -0.73 to -1.50 dB, and to -1.73 dB with the cancelling devices, still within 2 dB.
