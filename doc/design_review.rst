@@ -212,7 +212,7 @@ CI run named in the README unless a cell names a hand run.
        model through the same tone at each corner from its own array and cells
        runs and prints the differences, held by project rows of 0.2 dB on the
        images and 2 dB on the NRZ SFDR.
-     - The images bench (rows model_image_difference and model_sfdr_difference). RC within 0.022 dB and NRZ SFDR within 0.06 dB at every corner, but RCR 0.17, 0.43 and 0.06 dB apart at tt, ss_cold and ff_hot (CI run of cb4a66c), so model_image_difference stands in the pending list after two attempts (design notes, model). With the steering instants alone the RCR difference was 0.23, 0.47 and 0.14 dB (CI run of da76058); the model now also plays each kind of change's output step response from the cells run, in which all cells change together, and at ss_cold the exits from both-on with a data change swing toward the old data there by more than they do in the tone.
+     - The images bench (rows model_image_difference and model_sfdr_difference). RC within 0.022 dB and NRZ SFDR within 0.06 dB at every corner, but RCR 0.17, 0.43 and 0.06 dB apart at tt, ss_cold and ff_hot (CI run of cb4a66c), so model_image_difference stands in the pending list after three attempts (design notes, model). With the steering instants alone the RCR difference was 0.23, 0.47 and 0.14 dB (CI run of da76058); the model now also plays each kind of change's output step response from the cells run, in which all cells change together, and at ss_cold the exits from both-on with a data change swing toward the old data there by more than they do in the tone. A third attempt took those exits from a hand run in which only five cells (15 LSB) change their data: 0.08, 0.29 and 0.01 dB on the same records, still missed at ss_cold and not kept, because the response depends on how many cells move at once.
    * - R17
      - CI had too little headroom on a slower machine: 46.6 minutes and
        337 CPU-minutes alone, and a power bench at 26.0 of its 30 minutes.

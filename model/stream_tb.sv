@@ -108,6 +108,8 @@ module stream_tb #(
     real written_level = 0.0, written_at = -1.0;
     real difference;
 
+    // $fstrobe writes difference as it stands at the end of the time step. The comparisons below spell the
+    // difference out, because the continuous assign may not have updated yet when this block wakes.
     assign difference = outp_current - outn_current;
 
     always @(outp_current or outn_current)

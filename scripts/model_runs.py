@@ -366,6 +366,17 @@ def step_instant(time, current, start, stop, before, after):
     return (charge - after * stop + before * start) / (before - after)
 
 
+def stretch_level(time, current, first, last):
+    """The output's level over the stretch first..last, the median of its second half short of its last tenth.
+
+    A median, because at ss_cold a cell that leaves both-on with a data change first shows its old data for
+    about 150 ps, and a mean would take that in."""
+    if not last > first:
+        fail(f"a stretch from {first * 1e9:.3f} to {last * 1e9:.3f} ns")
+    grid = np.linspace(first + 0.5 * (last - first), last - 0.1 * (last - first), 101)
+    return float(np.median(np.interp(grid, time, current)))
+
+
 def side_levels(time, current, bounds, guesses, expected):
     """The output's level on each side, keyed by +1 and -1, from the longest run of quarters at that level.
 
@@ -385,9 +396,7 @@ def side_levels(time, current, bounds, guesses, expected):
         if not runs:
             fail(f"the schedule holds no stretch at {sign:+d} of full scale between two steps")
         first, last = max(runs, key=lambda run: run[1] - run[0])
-        begin, end = bounds[first] + guesses[first], bounds[last] + guesses[last]
-        grid = np.linspace(begin + 0.5 * (end - begin), end - 0.1 * (end - begin), 101)
-        levels[sign] = float(np.median(np.interp(grid, time, current)))
+        levels[sign] = stretch_level(time, current, bounds[first] + guesses[first], bounds[last] + guesses[last])
         if not sign * levels[sign] > 0:
             fail(f"the output sits at {levels[sign] * 1e3:.3f} mA where the schedule puts {sign:+d} of full scale")
     return levels
@@ -413,17 +422,11 @@ def output_steps(time, current, bounds, guesses, expected=None):
         ends = np.concatenate(([steps[0] - 2 * gate_timing.QUARTER], steps,
                                [min(steps[-1] + 2 * gate_timing.QUARTER, time[-1])]))
 
-        # Take each stretch's level as the median of its second half, because at ss_cold a cell that leaves
-        # both-on with a data change first shows its old data for about 150 ps, and a mean would take that in.
-        def level(first, last):
-            grid = np.linspace(first + 0.5 * (last - first), last - 0.1 * (last - first), 101)
-            return float(np.median(np.interp(grid, time, current)))
-
         found = {}
         for index, boundary in enumerate(order, 1):
             before, this, after = ends[index - 1], ends[index], ends[index + 1]
             if expected is None:
-                old, new = level(before, this), level(this, after)
+                old, new = stretch_level(time, current, before, this), stretch_level(time, current, this, after)
             else:
                 old, new = (abs(expected[quarter]) * sides[1 if expected[quarter] > 0 else -1]
                             for quarter in (boundary - 1, boundary))

@@ -233,6 +233,22 @@ def test_output_steps_take_levels_from_the_schedule_where_stretches_are_short():
         assert found[boundary] == pytest.approx(offset, abs=0.5e-12)
 
 
+def test_stretch_level_takes_the_median_of_the_second_half():
+    # 0 over the first half, then 2 mA with a dip to -3 mA over a fifth of the second half: the median reads 2 mA
+    time = np.linspace(0.0, 1e-9, 1001)
+    current = np.where(time < 0.5e-9, 0.0, 2e-3)
+    current[(time > 0.5e-9) & (time < 0.6e-9)] = -3e-3
+    assert model_runs.stretch_level(time, current, 0.0, 1e-9) == pytest.approx(2e-3)
+    # the first half is left out: a stretch that starts at the middle reads its own second half
+    assert model_runs.stretch_level(time, np.where(time < 0.75e-9, 1e-3, 4e-3), 0.5e-9, 1e-9) == pytest.approx(4e-3)
+
+
+def test_stretch_level_fails_on_a_reversed_stretch():
+    time = np.linspace(0.0, 1e-9, 101)
+    with pytest.raises(measure.MeasureError, match="a stretch from"):
+        model_runs.stretch_level(time, np.ones_like(time), 1e-9, 0.0)
+
+
 def test_side_levels_fail_on_an_output_of_the_wrong_sign():
     steps = [(4, 0.84e-9, -4e-3), (8, 0.90e-9, 4e-3)]
     time, current = stepped_output(steps)
