@@ -170,21 +170,38 @@ xdclk_retime phase_a_n phase_b_n dclk_mux clk_t clk_c reset_b vdd vss mode_gener
 xmsp_retime msp_rising msp_falling msp_mux clk_t clk_c reset_b vdd vss mode_generator_both_edges_set ; sets to msp high
 xmsn_retime msn_rising msn_falling msn_mux clk_t clk_c reset vdd vss mode_generator_both_edges_clear ; clears to msn low
 
+* hold msn through the exit from both-on
+* Leaving both-on releases a steer line at once, while every other change must first pull a line down, so the exit
+* came about 250 ps early at ss_cold and the quad saw the new mode with the old data. While msp was high before the
+* edge, which happens only at an exit from both-on, a delayed copy of msn holds msn high through the output gate's
+* second term. At RC's return msp rises at the same edge, and its delayed copy rises after msn's has fallen, so the
+* held level does not dip. The copies are taken beside the chain, so its edges keep their timing.
+xmsn_late1 msn_delay1 msn_late1 vdd vss mode_generator_inverter wn=0.15u wp=0.3u ; narrow, loads the chain little
+xmsn_late2 msn_late1 msn_late2 vdd vss mode_generator_inverter ; minimum, one stage of the hold
+xmsn_late3 msn_late2 msn_late vdd vss mode_generator_inverter ; minimum, one stage of the hold
+xmsp_late1 msp_delay1 msp_late1 vdd vss mode_generator_inverter wn=0.15u wp=0.3u ; twin of msn's first hold stage
+xmsp_late2 msp_late1 msp_late2 vdd vss mode_generator_inverter ; minimum, outlasts msn's copy
+xmsp_late3 msp_late2 msp_late3 vdd vss mode_generator_inverter ; minimum, outlasts msn's copy
+xmsp_late4 msp_late3 msp_late4 vdd vss mode_generator_inverter ; minimum, outlasts msn's copy
+xmsp_late5 msp_late4 msp_late vdd vss mode_generator_inverter ; minimum, outlasts msn's copy
+xhold_nand msn_late msp_late msn_hold_b vdd vss mode_generator_nand wn=0.3u wp=0.45u ; sets the end of the hold with the gate after it
+xmsn_hold_gate bias_en msn_hold_b msn_held vdd vss mode_generator_nand wn=0.6u wp=0.45u ; high from ref_en to bias_en and through an exit
+
 * delay the mode pair behind ck
 * The chain matches the delay from ck to the data lines inside the switch cell, so data and mode pair reach the Gilbert quad together. It must be retuned whenever the cell's flop changes.
 * With the cell's twin clocked-inverter slave, four stages put the mode swaps within about 25 ps of the data swaps at every corner.
 * A rising edge leaves the last gate later than a falling one, so a swap of msp and msn reaches the cells with both low for a moment.
 * With ref_en low the first stage holds msp and msn low, so the cells can turn both switches off in power-down.
 xmsp_delay1 msp_mux ref_en msp_delay1 vdd vss mode_generator_nand wn=0.8u wp=0.9u ; first of four stages, double NMOS for the stack
-xmsp_delay2 msp_delay1 msp_delay2 vdd vss mode_generator_inverter wn=0.2u wp=0.45u ; half width, sets the last 10 to 15 ps of the delay
+xmsp_delay2 msp_delay1 msp_delay2 vdd vss mode_generator_inverter wn=0.25u wp=0.55u ; narrow, sets the last 10 to 15 ps of the delay
 xmsp_delay3 msp_delay2 msp_delay3 vdd vss mode_generator_inverter wn=0.4u wp=0.9u ; four stages set the delay behind ck
 xmsp_delay4 msp_delay3 msp_delay4 vdd vss mode_generator_inverter wn=0.4u wp=0.9u ; four stages set the delay behind ck
 xmsp_gate msp_delay4 ref_en bias_en_b msp_pre vdd vss mode_generator_aoi21 wn=1.2u wp=3.6u ; same gate as ck, second term holds msp high while the bias comes up
 xmsn_delay1 msn_mux ref_en msn_delay1 vdd vss mode_generator_nand wn=0.8u wp=0.9u ; first of four stages, double NMOS for the stack
-xmsn_delay2 msn_delay1 msn_delay2 vdd vss mode_generator_inverter wn=0.2u wp=0.45u ; half width, sets the last 10 to 15 ps of the delay
-xmsn_delay3 msn_delay2 msn_delay3 vdd vss mode_generator_inverter wn=0.4u wp=0.9u ; four stages set the delay behind ck
+xmsn_delay2 msn_delay1 msn_delay2 vdd vss mode_generator_inverter wn=0.25u wp=0.65u ; narrow, PMOS a little wider than msp's to win back the hold stage's load on msn's rise
+xmsn_delay3 msn_delay2 msn_delay3 vdd vss mode_generator_inverter wn=0.5u wp=0.9u ; NMOS a little wider than msp's, for msn's rise
 xmsn_delay4 msn_delay3 msn_delay4 vdd vss mode_generator_inverter wn=0.4u wp=0.9u ; four stages set the delay behind ck
-xmsn_gate msn_delay4 ref_en bias_en_b msn_pre vdd vss mode_generator_aoi21 wn=1.2u wp=3.6u ; same gate as ck, second term holds msn high while the bias comes up
+xmsn_gate msn_delay4 ref_en msn_held msn_pre vdd vss mode_generator_aoi21 wn=1.2u wp=3.6u ; same gate as ck, second term holds msn high while the bias comes up and through an exit from both-on
 
 * turn both switches on while the bias comes up
 * From ref_en to bias_en the array's outputs and the cells' source nodes recharge from the outputs, so both

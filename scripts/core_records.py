@@ -30,11 +30,11 @@ def tone_data(start, writer, samples=RECORD_SAMPLES, cycles=CYCLES):
     return "\n".join(text) + "\n"
 
 
-def core_deck(title, mode, header, netlist, samples, record, extra=""):
+def core_deck(title, mode, header, netlist, samples, record, extra="", step="50p"):
     """The core as transistors behind a lead of LEAD_SAMPLES, then samples of the tone in one mode.
 
     The enables are high from the start, so the reference and bias lines start settled. record is
-    the wrdata line, into record.txt, and extra any elements the bench adds."""
+    the wrdata line, into record.txt, extra any elements the bench adds and step the largest time step."""
     mode0, mode1 = PINS[mode]
     return f"""mmdac6 {title}, {mode} mode
 .include {header}
@@ -54,7 +54,7 @@ vref_en ref_en_src 0 {{vdd}}
 vbias_en bias_en_src 0 {{vdd}}
 vprebias prebias_src 0 0
 {extra}
-.tran 10p {{tfirst + {samples}*tsample}} 0 50p
+.tran 10p {{tfirst + {samples}*tsample}} 0 {step}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -40,6 +40,9 @@ RUN_HALVES = {"nrz": HALVES, "rc": HALVES[:1], "rcr": HALVES[:1]}
 ANTISYMMETRY_DB = 0.05
 LEAD_SAMPLES = core_records.LEAD_SAMPLES
 EDGE_TOLERANCE = core_records.EDGE_TOLERANCE
+# The largest time step. RCR's image at ss_cold read 0.55 dB high with 50 ps, and halving 20 ps moves no
+# image error by more than 0.05 dB there. A make target outside CI halves it through this variable.
+MAX_STEP = os.environ.get("MMDAC6_MAX_STEP", "20p")
 # The joined halves must agree at the seam sample within a tenth of an LSB.
 SEAM_TOLERANCE_LSB = 0.1
 
@@ -52,7 +55,7 @@ def half_start(half):
 def deck(mode, header, netlist):
     """Half of the record, and a quarter sample past the seam sample."""
     return core_records.core_deck("images, half of the record", mode, header, netlist, HALF_SAMPLES + 1.25,
-                     "v(outp) v(outn) v(xdut.ck) v(xdut.xmodes.sync_q)")
+                                   "v(outp) v(outn) v(xdut.ck) v(xdut.xmodes.sync_q)", step=MAX_STEP)
 
 
 def simulate(folder, header, netlist):
@@ -261,6 +264,7 @@ def main():
         for half in RUN_HALVES[mode]:
             report(f"{mode}_{half}_cpu_s", cpu_seconds(folder / mode / half / "run.log"))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    report("max_step_ps", float(MAX_STEP.rstrip("p")))
     report("cpu_s", usage.ru_utime + usage.ru_stime)
 
 

@@ -33,6 +33,19 @@ def test_amplitude_missing_waves_fails(tmp_path):
         images_bench.amplitude(tmp_path, "nrz", 1.2)
 
 
+def test_deck_takes_the_converged_step():
+    text = images_bench.deck("rcr", "header.spice", "cells.spice")
+    assert re.search(r"^\.tran 10p \{[^}]*\} 0 20p$", text, re.MULTILINE)
+    assert not re.search(r"^\.tran .* 50p$", text, re.MULTILINE)
+
+
+def test_core_deck_keeps_its_own_step_unless_told():
+    default = core_records.core_deck("test", "nrz", "h", "n", 4, "v(outp)")
+    halved = core_records.core_deck("test", "nrz", "h", "n", 4, "v(outp)", step="10p")
+    assert re.search(r"^\.tran 10p \{[^}]*\} 0 50p$", default, re.MULTILINE)
+    assert re.search(r"^\.tran 10p \{[^}]*\} 0 10p$", halved, re.MULTILINE)
+
+
 # the record in two halves
 
 def pwl_levels(text, name, times):
