@@ -174,8 +174,9 @@ xmsn_retime msn_rising msn_falling msn_mux clk_t clk_c reset vdd vss mode_genera
 * Leaving both-on releases a steer line at once, while every other change must first pull a line down, so the exit
 * came about 250 ps early at ss_cold and the quad saw the new mode with the old data. While msp was high before the
 * edge, which happens only at an exit from both-on, a delayed copy of msn holds msn high through the output gate's
-* second term. At RC's return msp rises at the same edge, and its delayed copy rises after msn's has fallen, so the
-* held level does not dip. The copies are taken beside the chain, so its edges keep their timing.
+* second term until q and qb have settled. At RC's return msp rises at the same edge, and its copy rises two stages
+* after msn's has fallen, so the held level does not dip. A longer hold leaves the tails too little time off before
+* RCR's quarter-1 swap, which then comes early.
 xmsn_late1 msn_delay1 msn_late1 vdd vss mode_generator_inverter wn=0.15u wp=0.3u ; narrow, loads the chain little
 xmsn_late2 msn_late1 msn_late2 vdd vss mode_generator_inverter ; minimum, one stage of the hold
 xmsn_late3 msn_late2 msn_late vdd vss mode_generator_inverter ; minimum, one stage of the hold

@@ -212,7 +212,7 @@ CI run named in the README unless a cell names a hand run.
        model through the same tone at each corner from its own array and cells
        runs and prints the differences, held by project rows of 0.2 dB on the
        images and 2 dB on the NRZ SFDR.
-     - The images bench (rows model_image_difference and model_sfdr_difference). RC within 0.022 dB and NRZ SFDR within 0.06 dB at every corner, but RCR 0.17, 0.43 and 0.06 dB apart at tt, ss_cold and ff_hot (CI run of cb4a66c), so model_image_difference stands in the pending list after three attempts (design notes, model). With the steering instants alone the RCR difference was 0.23, 0.47 and 0.14 dB (CI run of da76058); the model now also plays each kind of change's output step response from the cells run, in which all cells change together, and at ss_cold the exits from both-on with a data change swing toward the old data there by more than they do in the tone. A third attempt took those exits from a hand run in which only five cells (15 LSB) change their data: 0.08, 0.29 and 0.01 dB on the same records, still missed at ss_cold and not kept, because the response depends on how many cells move at once.
+     - The images bench (rows model_image_difference and model_sfdr_difference). RC within 0.013 dB, RCR within 0.052 dB and NRZ SFDR within 0.062 dB at every corner (hand runs of the images bench on the circuit of 3feea1b, with a 20 ps step). Before msn was held through the exits from both-on, the exits with a data change swung toward the old data by more in the all-cells run than in the tone, and three attempts left RCR 0.17, 0.43 and 0.06 dB apart at tt, ss_cold and ff_hot (CI run of cb4a66c, design notes, model).
    * - R17
      - CI had too little headroom on a slower machine: 46.6 minutes and
        337 CPU-minutes alone, and a power bench at 26.0 of its 30 minutes.
@@ -240,3 +240,22 @@ CI run named in the README unless a cell names a hand run.
        (design notes, switch cell). The images bench prints the NRZ SFDR and
        the second and third harmonics, held by a project row of 45 dBc.
      - The images bench (row nrz_sfdr). NRZ SFDR 47.63, 47.64 and 47.63 dBc with the second harmonic at -66.0, -66.1 and -66.6 dBc at tt, ss_cold and ff_hot (CI run of cb4a66c), against 47.69 and -66.72 dBc for the codes. At 184.4 MHz, 44.18 and 44.24 dBc at tt and ss_cold against 44.18 dBc for the codes (`make high-tone` on a clean clone of cb4a66c; 44.21 and 44.25 dBc on 3d8941b, before the cancelling devices of R14). The shorter msp and msn chain brings RCR's exits from both-on earlier against the swaps, so the RCR image error at ss_cold moved from -0.73 to -1.50 dB, and to -1.73 dB with the cancelling devices, still within 2 dB.
+
+Later findings
+==============
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run, with its figure
+   * - F1
+     - At a converged step the RCR image lay 2.28 dB low at ss_cold, as exits
+       from both-on came 250 ps early.
+     - moderate
+     - msn held through the exit, a 20 ps step.
+     - Images bench (row rcr_image), `make image-crossings`.

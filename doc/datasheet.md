@@ -150,7 +150,7 @@ The worst INL over the 10 samples is 0.083 LSB and the worst DNL is 0.057 LSB, a
 
 ![Spectra of NRZ, RC and RCR](spectra.png)
 
-With a 46.875 MHz full-scale tone, the RC image at fs - f0 lies within 0.007 dB of its ideal level at every corner, and the RCR image at 2fs - f0 lies -0.35 dB from its ideal level at tt, -1.73 dB at ss_cold and -0.01 dB at ff_hot, against a limit of 2 dB (images bench, CI run of cb4a66c). The RCR image is low at ss_cold because a cell leaves the both-on quarters by releasing a steer line at once, while a swap must first pull the other line down, so the exits from both-on come early against the other changes (design notes, switch cell). The ideal levels, relative to the NRZ fundamental, are sinc(f/2fs)·sin(πf/2fs)/sinc(f0/fs) for RC (-2.94 dB) and 0.5·sinc(f/4fs)·sin(πf/4fs)/sinc(f0/fs) for RCR (-9.30 dB), with f the image frequency. The spectra have the resolution of the 128-sample record, 3.125 MHz.
+With a 46.875 MHz full-scale tone, the RC image at fs - f0 lies within 0.008 dB of its ideal level at every corner, and the RCR image at 2fs - f0 lies +0.063 dB from its ideal level at tt, -0.074 dB at ss_cold and +0.061 dB at ff_hot, against a limit of 2 dB (images bench, hand runs of the circuit of 3feea1b). The records are simulated with a 20 ps maximum step, because a 50 ps step read the RCR image 0.55 dB high at ss_cold, and halving 20 ps moved no image error there by more than 0.031 dB. A cell leaves RCR's both-on quarters by releasing a steer line at once, while every other change must first pull a line down, so the mode generator holds msn through each exit until the cell's data has settled (design notes, mode generator). The ideal levels, relative to the NRZ fundamental, are sinc(f/2fs)·sin(πf/2fs)/sinc(f0/fs) for RC (-2.94 dB) and 0.5·sinc(f/4fs)·sin(πf/4fs)/sinc(f0/fs) for RCR (-9.30 dB), with f the image frequency. The spectra have the resolution of the 128-sample record, 3.125 MHz.
 
 The NRZ record is simulated as two halves of 64 samples, each led in by the 8 tone samples before it, and the halves are joined before the spectrum is taken; the bench fails if the two halves differ by more than 0.1 LSB over the sample where they meet. The tone's second half plays the complement of its first, so RC and RCR are simulated for their first half only, and their image bins, which are odd, are taken with the second half as the negative of the first. Every run checks this on its own NRZ record, whose fundamental from the first half alone must agree with the whole record's within 0.05 dB (at most 0.0001 dB in that run).
 
@@ -219,7 +219,7 @@ The model wakes as the circuit does, from the same sequencer, and its wake time 
 |---|---|---|
 | wake, model against transistors | 130.2 against 136.4 ns at tt, 131.0 against 136.6 ns at ss_cold, 127.4 against 137.3 ns at ff_hot (error 4.5, 4.1 and 7.2%) | wake bench, CI run of cb4a66c |
 | ready after the pd release, model | 165.5 ns at tt, 165.7 ns at ss_cold, 165.4 ns at ff_hot | wake bench, CI run of cb4a66c |
-| RC and RCR image errors at 46.875 MHz, model against transistors | RC +0.019, +0.009 and +0.015 dB against -0.003, -0.006 and +0.002 dB; RCR -0.53, -2.17 and -0.07 dB against -0.35, -1.73 and -0.01 dB at tt, ss_cold and ff_hot (the RCR difference is in the pending list) | images bench, CI run of cb4a66c |
+| RC and RCR image errors at 46.875 MHz, model against transistors | RC +0.020, +0.012 and +0.016 dB against +0.007, -0.005 and +0.002 dB; RCR +0.115, -0.022 and +0.105 dB against +0.063, -0.074 and +0.061 dB at tt, ss_cold and ff_hot | images bench, hand runs of the circuit of 3feea1b |
 | NRZ SFDR at 46.875 MHz, model against transistors | 47.68, 47.70 and 47.68 dBc against 47.63, 47.64 and 47.63 dBc at tt, ss_cold and ff_hot | images bench, CI run of cb4a66c |
 | NRZ SFDR over four tones from 12 to 180 MHz, worst tone | 48.2 to 48.4 dBc over 20 mismatch samples at tt, worst at 180.4 MHz, against 48.3 dBc for ideal 6-bit codes | model_sfdr bench, CI run of cb4a66c |
 | the same without the code's quantisation | 54.1 to 67.0 dBc | model_sfdr bench, CI run of cb4a66c |

@@ -95,7 +95,7 @@ Each note records a design failure met on the way, with its cause and its fix. T
 
 With the wake's both-on term added to the mode generator's output gates (note on the one-sided charge at every wake, under Model), the timing deck's operating point at ss_cold no longer converged (gmin and source stepping failed, and the transient operating point stopped on a step too small). With ref_en on the gate's device next to the output and bias_en_b below it, it converges. The first stage after the NAND in the msp and msn chain is now half width, which moves the mode pair 10 to 15 ps later. The kept circuit gives +-9.8, +-17.3 and +-9.4 ps of steering spread and -0.6, -3.2 and +0.5 ps of direction at tt, ss_cold and ff_hot (hand runs of the timing bench).
 
-With the mode pair now close to the data, a cell that leaves RCR's both-on quarters with a data change shows its old data for a moment, because leaving both-on releases a steer line at once, while a swap must first pull the other line down. In the timing bench's record the output dips by 0.9 mA at tt and 3.3 mA at ss_cold for about 150 ps before it steps (hand runs). The old chain, which brought the mode pair 80 to 170 ps after the data, had no such dip, but missed the steering rows by far. Output drivers for msp and msn with a strong PMOS and a weak NMOS (2 and 10 um), so that the pair rises early and falls late, removed the dip at tt, but the steering spread rose to +-19.9 ps at tt and +-37.2 ps at ss_cold, so they were not kept. The model takes the dip in, because it takes the instant of each exit from both-on from the output's step in its cells run, and the images rows judge what the dip does to the spectrum.
+With the mode pair now close to the data, a cell that leaves RCR's both-on quarters with a data change shows its old data for a moment, because leaving both-on releases a steer line at once, while a swap must first pull the other line down. In the timing bench's record the output dips by 0.9 mA at tt and 3.3 mA at ss_cold for about 150 ps before it steps (hand runs). The old chain, which brought the mode pair 80 to 170 ps after the data, had no such dip, but missed the steering rows by far. Output drivers for msp and msn with a strong PMOS and a weak NMOS (2 and 10 um), so that the pair rises early and falls late, removed the dip at tt, but the steering spread rose to +-19.9 ps at tt and +-37.2 ps at ss_cold, so they were not kept. The mode generator now holds msn through every exit from both-on until q and qb have settled (note on the RCR image under Mode generator).
 
 **Overlap charge at the exit from both-on (R14).** With both switches held on through the wake and the outputs precharged, -0.18 pC was left on the differential output at tt, because the gates that fall as the cells leave both-on at bias_en pull their overlap charge out of one output only. Each gate now also drives an always-off NMOS whose source and drain sit on the other output, so every gate edge moves the same charge on both outputs. At full size (half the switch width, so its two overlaps match the switch's drain overlap) the wake charge was +0.037 pC at tt, and the steering spread at ss_cold rose from +-17.3 to +-19.8 ps, because every gate carries about 5 fF more. At three eighths of the switch width the wake charge is -0.016, -0.006 and +0.078 pC at tt, ss_cold and ff_hot, and the spread at ss_cold +-19.3 ps (hand runs of the wake and timing benches). The same devices cancel the feedthrough of every data and mode swap, so the output now steps 13 ps after the gates cross at tt, where it stepped 54 ps after them (the wake bench's cells run). A three-quarter-width second stage in the msp and msn chain, tried to win back timing margin, moved both ends of the spread together (+-18.8 ps at ss_cold) and was not kept.
 
@@ -104,6 +104,13 @@ With the mode pair now close to the data, a cell that leaves RCR's both-on quart
 **Termination leakage in power-down.** One switch of each pair stayed on in power-down, so the termination rail sent 3.55 uA at ff_hot through it into the off array, on top of 1.52 uA from vdd. msp and msn are now both held low while ref_en is low, and two 0.3 um PMOS in each cell pull both steer lines high, so both switches are off. The sum at ff_hot fell to 2.51 uA (1.66 uA from vdd, 0.84 uA from the termination, hand runs of the powerdown bench).
 
 ## Mode generator
+
+**RCR image 2.28 dB low at ss_cold with a converged step.** The images bench took its records with a 50 ps maximum step, which read the RCR image 0.55 dB high at ss_cold. With 20 ps the RCR image error was -2.279 dB there and with 10 ps -2.309 dB, while RC moved from -0.0083 to -0.0080 dB (hand runs of the images bench at ss_cold), so the row failed and the bench now steps 20 ps. The timing bench's summed output showed the cause. Swaps, entries into both-on and data changes moved the output 1,367 to 1,403 ps after their clk edges, but an exit from both-on without a data change moved it at 1,126 ps, because the exit releases a steer line at once, while every other change must first pull a line down. An exit with a data change swung 77 to 81% of its step toward the old data before it stepped, because msn fell before q and qb had changed. msn's fall is now held back while msp was high before the edge, which happens only at an exit from both-on. A delayed copy of msn, ANDed with a delayed copy of msp, enters the output gate's second term, which already holds msn high from ref_en to bias_en. At RC's return msp rises at the same edge, and its copy comes two stages after msn's, so the held level does not dip. The attempts were run with the timing bench at ss_cold:
+
+1. The hold as an OAI21 first stage, fed by copies taken at the mode multiplexer. The exits stepped at 1,528 ps and every mode swap came 50 to 100 ps late (steering spread 65.2 ps), because the first stage's stacked PMOS slowed the falls of msp and msn.
+2. The hold in a NAND second stage, with copies taken at the multiplexer or after the first stage, at several widths. The exits landed at 1,378 to 1,395 ps, but the mode swaps stayed 20 to 45 ps late (steering spread 26 to 32 ps).
+3. The hold through the output gate's second term, with the chain untouched. The exits landed at 1,377 to 1,387 ps and the RCR image error at ss_cold was -0.046 dB (a hand run of the images bench), but the steering spread was 23.6 ps. Where an exit came late, msn stayed low for only about 400 ps before the next quarter-1 swap, whose tails had not yet charged, so that swap came 17 ps earlier than after a long low (with a 250 ps longer hold, 125 ps earlier). Wider msn and msp drivers made it worse (33.0 ps).
+4. A shorter hold (three copy stages in place of five), so that msn falls just after q and qb have settled and stays low for about 500 ps. The exits step at 1,262 to 1,265 ps, about 110 ps before the swaps, with no swing toward the old data, and the quarter-1 swaps after an exit come within 5 ps of the others. The copy's load slowed msn's rise by about 5 ps, which widened the gap between RC's two swaps, so msn's second and third stages are a little wider than msp's. Kept: steering spread 17.1 ps at ss_cold (19.3 before), 7.0 ps at tt and 7.9 ps at ff_hot, and RCR image errors of +0.063 dB at tt and -0.074 dB at ss_cold (hand runs of the timing and images benches). At 1.08 and 1.32 V and -40 and 85 C the RCR image error lies between -0.074 and +0.162 dB for typical, slow and fast transistors, the worst at slow transistors, 1.32 V and 85 C (`make image-crossings` on 3feea1b, `doc/image_crossings.md`).
 
 **clk_c rose ahead of clk_t.** With the xclk_c_pre NMOS at 0.8 um, clk_c rose 5.5, 14.2 and 2.2 ps before clk_t fell at tt, ss_cold and ff_hot, and msp fell 8.9, 17.6 and 7.1 ps apart at the two kinds of quarter boundary (timing deck with msp, msn, clk_t and clk_c saved, hand runs). 0.6 um overshot to -11.5, -15.5 and -9.9 ps. The NMOS is now 0.7 um: the lines cross within 1.8, 1.5 and 3.2 ps, msp falls within 2.6, 5.0 and 2.7 ps at the two boundaries, and the timing bench's edge spread moved by less than 0.4 ps (85.2, 154.4 and 61.4 ps).
 
@@ -161,6 +168,6 @@ What remains at ss_cold comes from the exits from both-on with a data change. In
 
 The wake is unchanged (130.2, 131.0 and 127.4 ns from the CI run's model-bench block runs), and so is model_sfdr's static linearity. Its SFDR moved by at most 0.013 dB on three of the CI run's mismatch samples. The model's CPU grew, because Icarus pays for every grid step that a response covers. The images bench's three model runs took 3.8 to 7.1 s against 1.3 to 2.4 s, and model_sfdr's stream 54 to 74 s against 26 to 32 s, while its spectra fell from 17 s to 2.5 to 5.5 s (this machine, with other jobs running).
 
-**Exits with a data change from a run where few cells change (third attempt on the model's RCR image, not kept).** A hand run of the cells deck at each corner, on the block-run folders that the CI run of cb4a66c left, gave only t0, t1, t2, b0 and b1 the schedule's data (15 LSB, near the bench tone's mean code step of 14.6 LSB) and held six thermometer cells at 1 and six at 0, so that the held cells' outputs cancel; its total output stood within 2% of 15/63 of the all-cells run in every settled quarter, so no correction for the held cells was needed. The ck line was the same in both runs within 10 mV. The changing cells' gates dip less at the exits with a data change (the gate that stays high falls to 0.94 V against 0.89 V at ss_cold), the output's early swing toward the old data falls from 0.80 to 0.63 of the step at ss_cold, and those exits steer 27 to 29 ps (tt), 39 to 49 ps (ss_cold) and 20 ps (ff_hot) earlier. The plain exits from both-on also come 14 to 16 ps earlier in that run, while swaps and entries move by less than 7 ps. Played in the model in place of the all-cells run's exits with a data change, with the instants of every cell shifted by the change of the five cells' mean, they give RCR differences of 0.076, 0.292 and 0.007 dB at tt, ss_cold and ff_hot (against 0.17, 0.43 and 0.06 dB), on the CI run's records; RC stays within 0.022 dB and the NRZ SFDR within 0.06 dB. Taking the plain exits from that run as well gives 0.33 dB at ss_cold, and taking every kind from it 0.45 dB. So the output's response at an exit depends on how many cells move at once, which one response for each kind cannot carry, and the row is still missed at ss_cold. It was not kept, because it does not meet the row and would add a fourth block run to every model bench while CI stands at 43.6 of its 45 minutes. Closing the row needs a model whose exit timing depends on the number of cells that move together, fitted from two cells runs with different numbers of changing cells.
+**Exits with a data change from a run where few cells change (third attempt on the model's RCR image, not kept).** A hand run of the cells deck at each corner, on the block-run folders that the CI run of cb4a66c left, gave only t0, t1, t2, b0 and b1 the schedule's data (15 LSB, near the bench tone's mean code step of 14.6 LSB) and held six thermometer cells at 1 and six at 0, so that the held cells' outputs cancel; its total output stood within 2% of 15/63 of the all-cells run in every settled quarter, so no correction for the held cells was needed. The ck line was the same in both runs within 10 mV. The changing cells' gates dip less at the exits with a data change (the gate that stays high falls to 0.94 V against 0.89 V at ss_cold), the output's early swing toward the old data falls from 0.80 to 0.63 of the step at ss_cold, and those exits steer 27 to 29 ps (tt), 39 to 49 ps (ss_cold) and 20 ps (ff_hot) earlier. The plain exits from both-on also come 14 to 16 ps earlier in that run, while swaps and entries move by less than 7 ps. Played in the model in place of the all-cells run's exits with a data change, with the instants of every cell shifted by the change of the five cells' mean, they give RCR differences of 0.076, 0.292 and 0.007 dB at tt, ss_cold and ff_hot (against 0.17, 0.43 and 0.06 dB), on the CI run's records; RC stays within 0.022 dB and the NRZ SFDR within 0.06 dB. Taking the plain exits from that run as well gives 0.33 dB at ss_cold, and taking every kind from it 0.45 dB. So the output's response at an exit depends on how many cells move at once, which one response for each kind cannot carry, and the row is still missed at ss_cold. It was not kept, because it does not meet the row and would add a fourth block run to every model bench while CI stands at 43.6 of its 45 minutes. Closing the row needs a model whose exit timing depends on the number of cells that move together, fitted from two cells runs with different numbers of changing cells. The row closed once msn was held through the exits from both-on (note on the RCR image, under Mode generator), because the exits no longer swing toward the old data: with a 20 ps step the RCR difference is 0.051, 0.052 and 0.043 dB at tt, ss_cold and ff_hot (hand runs of the images bench on the circuit of 3feea1b).
 
 **The cells run stopped at ss_cold on a quarter-long stretch.** With the switch cell's overlap cancellers the output overshoots by a fifth after a swap at ss_cold, and the stretch between a swap and the both-on entry a quarter later never settles: the median of its second half read -3.04 mA where the swap settles at -3.68 mA, because the entry's edge had already started, and the step search stopped on its settling check (images and wake benches at ss_cold, hand runs). Each stretch's level is now the schedule's level for its quarter times the output's level on that side, read from the longest stretch at that level (a whole NRZ sample), and the check lets the output stand a fifth of a step off its level at a window's end, where it stood 10.5% off after the overshoot. At tt the steering instants moved by at most 2 ps. With the cancellers, the model's RCR image errors are -0.528 dB at tt and -2.168 dB at ss_cold against the transistors' -0.355 and -1.733 dB (hand runs of the images bench's records through the model), so the difference is 0.17 and 0.44 dB, and the cells run's exits with a data change at ss_cold steer 130 ps after its swaps.
