@@ -8,6 +8,7 @@ runs a quarter sample further to hold that sample whole. RC and RCR run their fi
 
 import math
 import os
+import re
 import resource
 from pathlib import Path
 
@@ -41,10 +42,18 @@ ANTISYMMETRY_DB = 0.05
 LEAD_SAMPLES = core_records.LEAD_SAMPLES
 EDGE_TOLERANCE = core_records.EDGE_TOLERANCE
 # The largest time step. RCR's image at ss_cold read 0.55 dB high with 50 ps, and halving 20 ps moves no
-# image error by more than 0.05 dB there. A make target outside CI halves it through this variable.
+# image error by more than 0.05 dB there. make step-check halves it through this variable.
 MAX_STEP = os.environ.get("MMDAC6_MAX_STEP", "20p")
 # The joined halves must agree at the seam sample within a tenth of an LSB.
 SEAM_TOLERANCE_LSB = 0.1
+
+
+def step_picoseconds(step):
+    """The maximum step in picoseconds, from a SPICE value such as 20p."""
+    match = re.fullmatch(r"([0-9]+(?:\.[0-9]+)?)p", step)
+    if not match or not float(match.group(1)) > 0:
+        fail(f"maximum step {step!r}: a positive number of picoseconds such as 20p is expected")
+    return float(match.group(1))
 
 
 def half_start(half):
@@ -204,6 +213,7 @@ def main():
             fail(f"{name} is not set")
     if "nrz" not in MODES or math.gcd(CYCLES, RECORD_SAMPLES) != 1 or not 0 < CYCLES < RECORD_SAMPLES // 2:
         fail(f"modes {' '.join(MODES)} and {CYCLES} cycles: the NRZ record of a coherent tone is needed")
+    step_picoseconds(MAX_STEP)
     folder = Path(os.environ["SIGNOFF_DIR"])
     simulate(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -264,7 +274,7 @@ def main():
         for half in RUN_HALVES[mode]:
             report(f"{mode}_{half}_cpu_s", cpu_seconds(folder / mode / half / "run.log"))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    report("max_step_ps", float(MAX_STEP.rstrip("p")))
+    report("max_step_ps", step_picoseconds(MAX_STEP))
     report("cpu_s", usage.ru_utime + usage.ru_stime)
 
 

@@ -39,6 +39,17 @@ def test_deck_takes_the_converged_step():
     assert not re.search(r"^\.tran .* 50p$", text, re.MULTILINE)
 
 
+@pytest.mark.parametrize("step, picoseconds", [("20p", 20.0), ("10p", 10.0), ("12.5p", 12.5)])
+def test_step_in_picoseconds(step, picoseconds):
+    assert images_bench.step_picoseconds(step) == picoseconds
+
+
+@pytest.mark.parametrize("step", ["20", "20n", "2e-11", "", "0p", "p"])
+def test_garbled_step_fails(step):
+    with pytest.raises(measure.MeasureError, match="maximum step"):
+        images_bench.step_picoseconds(step)
+
+
 def test_core_deck_keeps_its_own_step_unless_told():
     default = core_records.core_deck("test", "nrz", "h", "n", 4, "v(outp)")
     halved = core_records.core_deck("test", "nrz", "h", "n", 4, "v(outp)", step="10p")

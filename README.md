@@ -115,7 +115,7 @@ The images bench takes the NRZ SFDR from the amplitudes of the joined NRZ record
 Every window is as short as its figure allows, because a transient of the core with its 800 MHz clock costs about 4 CPU-minutes for every 100 ns at tt. The windows were chosen as follows.
 
 - linearity: four samples of lead after the first sample edge, then one sample a code. Each code is averaged over 60% to 95% of its sample, because at ss_cold its step still rings by 0.1 LSB at 50%. A mismatch sample's INL and DNL are static figures, so each sample is read from two operating points with the clock stopped and every cell's latch set to its data, and its 64 levels are the sums of the cells' currents. On seed 1 at tt, in hand runs of the netlist of 7e597c2, they gave 0.0578 and 0.0429 LSB against 0.0574 and 0.0434 LSB from the ramp, for 13 CPU-seconds against 333, and on an intermediate netlist of this change 0.0575 and 0.0432 LSB against 0.0570 and 0.0438 LSB. Each run fails if a gate, ck, msp or msn is off the rail that its code asks for, or if the switch currents of a side miss that output's load current by more than 0.1%.
-- images: one record of 128 samples, the shortest that holds 15 whole cycles of the tone, run as two halves of 64 samples so that no run holds more than half of it. Each half starts behind a lead of eight samples that plays the samples before it, as in a record that repeats, and the first half runs one sample past its end. That sample, taken over the whole sample, must agree with the second half's first one within 0.1 LSB, or the bench fails, and the worst seam is printed as seam_lsb. After a lead of four samples the part of each sample where the gates switch was still settling by up to 0.09 LSB (design notes), so the lead is eight. In a scratch run at tt with a four-sample lead, the joined halves gave the NRZ fundamental within 0.01% of the whole record of the CI run of 0b9f75f and the two image errors within 0.006 dB. The tone's second half plays the complement of its first (all but sample 64, which rounds to code 32 where the complement of sample 0 is 31), so a record whose two switching directions behave alike is the negative of itself half a record later, and its odd bins, where the fundamental and both images lie, come from its first half alone. RC and RCR therefore run their first half only, and NRZ runs both, because its even bins carry the second harmonic. Each run checks the assumption on its own NRZ record: the fundamental from the first half alone, with the second taken as its negative, must agree with the whole record's within 0.05 dB (antisymmetry_error_db). In hand runs of the NRZ record at tt and ss_cold (the final switch cell) the first half alone gave bins 15, 113 and 241 within 0.0001, 0.0011 and 0.0025 dB of the whole record. Each half steps at most 20 ps. At ss_cold the RCR image error was -2.279 dB with 20 ps and -2.309 dB with 10 ps, and the RC error -0.0083 and -0.0080 dB (hand runs of the images bench on the circuit of 2c2869b, before the fix of the exits from both-on), while 50 ps read the RCR image 0.55 dB high. `MMDAC6_MAX_STEP=10p` halves the step for such a check.
+- images: one record of 128 samples, the shortest that holds 15 whole cycles of the tone, run as two halves of 64 samples so that no run holds more than half of it. Each half starts behind a lead of eight samples that plays the samples before it, as in a record that repeats, and the first half runs one sample past its end. That sample, taken over the whole sample, must agree with the second half's first one within 0.1 LSB, or the bench fails, and the worst seam is printed as seam_lsb. After a lead of four samples the part of each sample where the gates switch was still settling by up to 0.09 LSB (design notes), so the lead is eight. In a scratch run at tt with a four-sample lead, the joined halves gave the NRZ fundamental within 0.01% of the whole record of the CI run of 0b9f75f and the two image errors within 0.006 dB. The tone's second half plays the complement of its first (all but sample 64, which rounds to code 32 where the complement of sample 0 is 31), so a record whose two switching directions behave alike is the negative of itself half a record later, and its odd bins, where the fundamental and both images lie, come from its first half alone. RC and RCR therefore run their first half only, and NRZ runs both, because its even bins carry the second harmonic. Each run checks the assumption on its own NRZ record: the fundamental from the first half alone, with the second taken as its negative, must agree with the whole record's within 0.05 dB (antisymmetry_error_db). In hand runs of the NRZ record at tt and ss_cold (the final switch cell) the first half alone gave bins 15, 113 and 241 within 0.0001, 0.0011 and 0.0025 dB of the whole record. Each half steps at most 20 ps. At ss_cold the RCR image error was -2.279 dB with 20 ps and -2.309 dB with 10 ps, and the RC error -0.0083 and -0.0080 dB (hand runs of the images bench on the circuit of 2c2869b, before the fix of the exits from both-on), while 50 ps read the RCR image 0.55 dB high. `make step-check` runs the images bench at ss_cold with 20 and 10 ps side by side and prints both. The power bench keeps a 50 ps step for its averages, which was not checked against a smaller one.
 - wake: the clock runs until ready has risen, 200 ns after the release, because a static NRZ code needs no clock after that. The rest of the run, to 1.1 us after the release, steps at up to 500 ps and costs little.
 - power: 24 samples of the tone after a lead of eight. In RC mode every cell switches twice a sample whatever its data, so the power hardly depends on the codes. In the CI run of a02cac2, which averaged 64 samples, the first 32 gave 8.168 mW against 8.173 mW for all 64, and in the CI run of 151cd87 the first 24 of 32 samples gave 8.163 mW against 8.168 mW. The macro's wake, about 180 ns of the 800 MHz clock before ready, cost three quarters of the old whole-macro deck, so the core now runs with its enables high from the start, which needs no wake, and carries the synthesised sequencer on a rail of its own, so that its clock pins load dclk as in the macro. The sequencer's own current comes from a run of the sequencer alone, woken and clocked at 400 MHz. The core and the sequencer are the whole macro, and after ready only dclk passes between them. At tt the sum gave 8.1631 mW against 8.1626 mW from the whole-macro deck in the CI run of 0b9f75f (scratch run of the split bench at tt, with a four-sample lead).
 - supply: 20 ns at each supply, averaged over the last 8 ns.

@@ -150,7 +150,7 @@ The worst INL over the 10 samples is 0.083 LSB and the worst DNL is 0.057 LSB, a
 
 ![Spectra of NRZ, RC and RCR](spectra.png)
 
-With a 46.875 MHz full-scale tone, the RC image at fs - f0 lies within 0.008 dB of its ideal level at every corner, and the RCR image at 2fs - f0 lies +0.063 dB from its ideal level at tt, -0.074 dB at ss_cold and +0.061 dB at ff_hot, against a limit of 2 dB (images bench, hand runs of the circuit of 3feea1b). The records are simulated with a 20 ps maximum step, because a 50 ps step read the RCR image 0.55 dB high at ss_cold, and halving 20 ps moved no image error there by more than 0.031 dB. A cell leaves RCR's both-on quarters by releasing a steer line at once, while every other change must first pull a line down, so the mode generator holds msn through each exit until the cell's data has settled (design notes, mode generator). The ideal levels, relative to the NRZ fundamental, are sinc(f/2fs)·sin(πf/2fs)/sinc(f0/fs) for RC (-2.94 dB) and 0.5·sinc(f/4fs)·sin(πf/4fs)/sinc(f0/fs) for RCR (-9.30 dB), with f the image frequency. The spectra have the resolution of the 128-sample record, 3.125 MHz.
+With a 46.875 MHz full-scale tone, the RC image at fs - f0 lies within 0.008 dB of its ideal level at every corner, and the RCR image at 2fs - f0 lies +0.063 dB from its ideal level at tt, -0.074 dB at ss_cold and +0.061 dB at ff_hot, against a limit of 2 dB (images bench, hand runs of the circuit of 3feea1b). The records are simulated with a 20 ps maximum step, because a 50 ps step read the RCR image 0.55 dB high at ss_cold, and halving 20 ps moved no image error there by more than 0.031 dB (hand runs of the images bench at ss_cold on the circuit of 2c2869b, before the fix of the exits). A cell leaves RCR's both-on quarters by releasing a steer line at once, while every other change must first pull a line down, so the mode generator holds msn through each exit until the cell's data has settled (design notes, mode generator). The ideal levels, relative to the NRZ fundamental, are sinc(f/2fs)·sin(πf/2fs)/sinc(f0/fs) for RC (-2.94 dB) and 0.5·sinc(f/4fs)·sin(πf/4fs)/sinc(f0/fs) for RCR (-9.30 dB), with f the image frequency. The spectra have the resolution of the 128-sample record, 3.125 MHz.
 
 The NRZ record is simulated as two halves of 64 samples, each led in by the 8 tone samples before it, and the halves are joined before the spectrum is taken; the bench fails if the two halves differ by more than 0.1 LSB over the sample where they meet. The tone's second half plays the complement of its first, so RC and RCR are simulated for their first half only, and their image bins, which are odd, are taken with the second half as the negative of the first. Every run checks this on its own NRZ record, whose fundamental from the first half alone must agree with the whole record's within 0.05 dB (at most 0.0001 dB in that run).
 
