@@ -189,7 +189,7 @@ CI run named in the README unless a cell names a hand run.
        the net differential charge and the peak from the release to 1 ns after
        bias_en, against a project row of 0.16 pC (one LSB for one sample), set
        before the first run.
-     - The wake bench (row wake_glitch). Net differential charge -0.016 pC at tt, -0.006 pC at ss_cold and +0.078 pC at ff_hot, peak -0.13, -0.10 and +0.26 mA (CI run of cb4a66c), against 1.39 pC and 5.55 mA at tt with neither fix (hand run), 0.283 pC with the both-on term alone (hand run) and -0.176 pC without the cancelling devices (CI run of da76058). Wake 136.4, 136.6 and 137.3 ns, unchanged.
+     - The wake bench (row wake_glitch). Net differential charge -0.016 pC at tt, -0.013 pC at ss_cold and +0.085 pC at ff_hot, peak -0.14, -0.10 and +0.26 mA (CI run of 719133b), against 1.39 pC and 5.55 mA at tt with neither fix (hand run), 0.283 pC with the both-on term alone (hand run) and -0.176 pC without the cancelling devices (CI run of da76058). Wake 136.4, 136.6 and 137.3 ns, unchanged.
    * - R15
      - gate_timing mixes the intended overlap of the rising and falling gate
        edges with the timing error that moves the images.
@@ -199,7 +199,7 @@ CI run named in the README unless a cell names a hand run.
        clk pin's edges, and the mean p-to-n instant less the mean n-to-p one,
        held by project rows of 20 ps and 10 ps. gate_timing stays pending as
        it is.
-     - The timing bench (rows steer_spread and steer_direction). Steering spread +-9.4, +-19.3 and +-10.5 ps and direction -0.7, -2.6 and +0.1 ps at tt, ss_cold and ff_hot (CI run of cb4a66c; +-17.3 ps at ss_cold before the switch gates took the cancelling devices of R14). gate_timing, pending, gives +-81.5, +-144.1 and +-51.0 ps.
+     - The timing bench (rows steer_spread and steer_direction). Steering spread +-7.0, +-17.1 and +-7.9 ps and direction -1.2, -4.2 and +0.5 ps at tt, ss_cold and ff_hot (CI run of 719133b; +-9.4, +-19.3 and +-10.5 ps in the CI run of cb4a66c, before msn was held through the exits from both-on). gate_timing, pending, gives +-61.7, +-103.5 and +-42.5 ps.
    * - R16
      - The model's images lay 0.39 and 0.99 dB below their ideal levels near
        47 MHz at tt, where the transistors gave +0.02 and -0.04 dB, because the
@@ -212,7 +212,7 @@ CI run named in the README unless a cell names a hand run.
        model through the same tone at each corner from its own array and cells
        runs and prints the differences, held by project rows of 0.2 dB on the
        images and 2 dB on the NRZ SFDR.
-     - The images bench (rows model_image_difference and model_sfdr_difference). RC within 0.013 dB, RCR within 0.052 dB and NRZ SFDR within 0.062 dB at every corner (hand runs of the images bench on the circuit of 3feea1b, with a 20 ps step). Before msn was held through the exits from both-on, the exits with a data change swung toward the old data by more in the all-cells run than in the tone, and three attempts left RCR 0.17, 0.43 and 0.06 dB apart at tt, ss_cold and ff_hot (CI run of cb4a66c, design notes, model).
+     - The images bench (rows model_image_difference and model_sfdr_difference). RC within 0.013 dB, RCR within 0.052 dB and NRZ SFDR within 0.062 dB at every corner (CI run of 719133b, with a 20 ps step). Before msn was held through the exits from both-on, the exits with a data change swung toward the old data by more in the all-cells run than in the tone, and three attempts left RCR 0.17, 0.43 and 0.06 dB apart at tt, ss_cold and ff_hot (CI run of cb4a66c, design notes, model).
    * - R17
      - CI had too little headroom on a slower machine: 46.6 minutes and
        337 CPU-minutes alone, and a power bench at 26.0 of its 30 minutes.
@@ -239,7 +239,7 @@ CI run named in the README unless a cell names a hand run.
        msp and msn chain is two stages shorter to match the faster data path
        (design notes, switch cell). The images bench prints the NRZ SFDR and
        the second and third harmonics, held by a project row of 45 dBc.
-     - The images bench (row nrz_sfdr). NRZ SFDR 47.63, 47.64 and 47.63 dBc with the second harmonic at -66.0, -66.1 and -66.6 dBc at tt, ss_cold and ff_hot (CI run of cb4a66c), against 47.69 and -66.72 dBc for the codes. At 184.4 MHz, 44.18 and 44.24 dBc at tt and ss_cold against 44.18 dBc for the codes (`make high-tone` on a clean clone of cb4a66c; 44.21 and 44.25 dBc on 3d8941b, before the cancelling devices of R14). The shorter msp and msn chain brings RCR's exits from both-on earlier against the swaps, so the RCR image error at ss_cold moved from -0.73 to -1.50 dB, and to -1.73 dB with the cancelling devices, still within 2 dB.
+     - The images bench (row nrz_sfdr). NRZ SFDR 47.65, 47.66 and 47.62 dBc with the second harmonic at -66.1, -65.9 and -66.5 dBc at tt, ss_cold and ff_hot (CI run of 719133b), against 47.69 and -66.72 dBc for the codes. At 184.4 MHz, 44.18 and 44.24 dBc at tt and ss_cold against 44.18 dBc for the codes (`make high-tone` on a clean clone of cb4a66c; 44.21 and 44.25 dBc on 3d8941b, before the cancelling devices of R14). The shorter msp and msn chain brings RCR's exits from both-on earlier against the swaps, so the RCR image error at ss_cold moved from -0.73 to -1.50 dB, and to -1.73 dB with the cancelling devices, figures read with a 50 ps step (F1).
 
 Later findings
 ==============

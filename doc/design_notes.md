@@ -168,6 +168,6 @@ What remains at ss_cold comes from the exits from both-on with a data change. In
 
 The wake is unchanged (130.2, 131.0 and 127.4 ns from the CI run's model-bench block runs), and so is model_sfdr's static linearity. Its SFDR moved by at most 0.013 dB on three of the CI run's mismatch samples. The model's CPU grew, because Icarus pays for every grid step that a response covers. The images bench's three model runs took 3.8 to 7.1 s against 1.3 to 2.4 s, and model_sfdr's stream 54 to 74 s against 26 to 32 s, while its spectra fell from 17 s to 2.5 to 5.5 s (this machine, with other jobs running).
 
-**Exits with a data change from a run where few cells change (third attempt on the model's RCR image, not kept).** A hand run of the cells deck at each corner, on the block-run folders that the CI run of cb4a66c left, gave only t0, t1, t2, b0 and b1 the schedule's data (15 LSB, near the bench tone's mean code step of 14.6 LSB) and held six thermometer cells at 1 and six at 0, so that the held cells' outputs cancel; its total output stood within 2% of 15/63 of the all-cells run in every settled quarter, so no correction for the held cells was needed. The ck line was the same in both runs within 10 mV. The changing cells' gates dip less at the exits with a data change (the gate that stays high falls to 0.94 V against 0.89 V at ss_cold), the output's early swing toward the old data falls from 0.80 to 0.63 of the step at ss_cold, and those exits steer 27 to 29 ps (tt), 39 to 49 ps (ss_cold) and 20 ps (ff_hot) earlier. The plain exits from both-on also come 14 to 16 ps earlier in that run, while swaps and entries move by less than 7 ps. Played in the model in place of the all-cells run's exits with a data change, with the instants of every cell shifted by the change of the five cells' mean, they give RCR differences of 0.076, 0.292 and 0.007 dB at tt, ss_cold and ff_hot (against 0.17, 0.43 and 0.06 dB), on the CI run's records; RC stays within 0.022 dB and the NRZ SFDR within 0.06 dB. Taking the plain exits from that run as well gives 0.33 dB at ss_cold, and taking every kind from it 0.45 dB. So the output's response at an exit depends on how many cells move at once, which one response for each kind cannot carry, and the row is still missed at ss_cold. It was not kept, because it does not meet the row and would add a fourth block run to every model bench while CI stands at 43.6 of its 45 minutes. Closing the row needs a model whose exit timing depends on the number of cells that move together, fitted from two cells runs with different numbers of changing cells. The row closed once msn was held through the exits from both-on (note on the RCR image, under Mode generator), because the exits no longer swing toward the old data: with a 20 ps step the RCR difference is 0.051, 0.052 and 0.043 dB at tt, ss_cold and ff_hot (hand runs of the images bench on the circuit of 3feea1b).
+**Exits with a data change from a run where few cells change (third attempt on the model's RCR image, not kept).** A hand run of the cells deck at each corner, on the block-run folders that the CI run of cb4a66c left, gave only t0, t1, t2, b0 and b1 the schedule's data (15 LSB, near the bench tone's mean code step of 14.6 LSB) and held six thermometer cells at 1 and six at 0, so that the held cells' outputs cancel; its total output stood within 2% of 15/63 of the all-cells run in every settled quarter, so no correction for the held cells was needed. The ck line was the same in both runs within 10 mV. The changing cells' gates dip less at the exits with a data change (the gate that stays high falls to 0.94 V against 0.89 V at ss_cold), the output's early swing toward the old data falls from 0.80 to 0.63 of the step at ss_cold, and those exits steer 27 to 29 ps (tt), 39 to 49 ps (ss_cold) and 20 ps (ff_hot) earlier. The plain exits from both-on also come 14 to 16 ps earlier in that run, while swaps and entries move by less than 7 ps. Played in the model in place of the all-cells run's exits with a data change, with the instants of every cell shifted by the change of the five cells' mean, they give RCR differences of 0.076, 0.292 and 0.007 dB at tt, ss_cold and ff_hot (against 0.17, 0.43 and 0.06 dB), on the CI run's records; RC stays within 0.022 dB and the NRZ SFDR within 0.06 dB. Taking the plain exits from that run as well gives 0.33 dB at ss_cold, and taking every kind from it 0.45 dB. So the output's response at an exit depends on how many cells move at once, which one response for each kind cannot carry, and the row is still missed at ss_cold. It was not kept, because it does not meet the row and would add a fourth block run to every model bench while CI stands at 43.6 of its 45 minutes. Closing the row needs a model whose exit timing depends on the number of cells that move together, fitted from two cells runs with different numbers of changing cells. The row closed once msn was held through the exits from both-on (note on the RCR image, under Mode generator), because the exits no longer swing toward the old data: with a 20 ps step the RCR difference is 0.051, 0.052 and 0.043 dB at tt, ss_cold and ff_hot (CI run of 719133b, the same figures as hand runs of the images bench on 3feea1b).
 
 **The cells run stopped at ss_cold on a quarter-long stretch.** With the switch cell's overlap cancellers the output overshoots by a fifth after a swap at ss_cold, and the stretch between a swap and the both-on entry a quarter later never settles: the median of its second half read -3.04 mA where the swap settles at -3.68 mA, because the entry's edge had already started, and the step search stopped on its settling check (images and wake benches at ss_cold, hand runs). Each stretch's level is now the schedule's level for its quarter times the output's level on that side, read from the longest stretch at that level (a whole NRZ sample), and the check lets the output stand a fifth of a step off its level at a window's end, where it stood 10.5% off after the overshoot. At tt the steering instants moved by at most 2 ps. With the cancellers, the model's RCR image errors are -0.528 dB at tt and -2.168 dB at ss_cold against the transistors' -0.355 and -1.733 dB (hand runs of the images bench's records through the model), so the difference is 0.17 and 0.44 dB, and the cells run's exits with a data change at ss_cold steer 130 ps after its swaps.
