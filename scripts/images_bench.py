@@ -213,7 +213,7 @@ def main():
             fail(f"{name} is not set")
     if "nrz" not in MODES or math.gcd(CYCLES, RECORD_SAMPLES) != 1 or not 0 < CYCLES < RECORD_SAMPLES // 2:
         fail(f"modes {' '.join(MODES)} and {CYCLES} cycles: the NRZ record of a coherent tone is needed")
-    step_picoseconds(MAX_STEP)
+    step_ps = step_picoseconds(MAX_STEP)
     folder = Path(os.environ["SIGNOFF_DIR"])
     simulate(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -274,7 +274,7 @@ def main():
         for half in RUN_HALVES[mode]:
             report(f"{mode}_{half}_cpu_s", cpu_seconds(folder / mode / half / "run.log"))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    report("max_step_ps", step_picoseconds(MAX_STEP))
+    report("max_step_ps", step_ps)
     report("cpu_s", usage.ru_utime + usage.ru_stime)
 
 
