@@ -49,6 +49,8 @@ For code c you set d_t0 up to d_t(k-1) high, with k the integer part of c/4, and
 | output load | 50 ohm to vterm and 0.5 pF on each of outp and outn |
 | vterm | 1.2 V nominal |
 
+Every image figure was simulated with an exact 50% clk duty. The falling clk edge sets RCR's quarter-1 boundary, so a duty error moves that boundary by the same time and changes the RCR image.
+
 Every figure below was simulated at the three corners of the table that follows. vterm moves with the corner, which takes the termination rail's own tolerance into the headroom.
 
 | corner | process | vdd | temperature | vterm |
